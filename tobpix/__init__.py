@@ -1,0 +1,1 @@
+"""tobpix: the optimal pseudo-active pixel readout drawn from one generator."""

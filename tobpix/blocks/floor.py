@@ -1,0 +1,139 @@
+"""Band placement and rail routing shared by the blocks.
+
+Devices sit in horizontal bands, one device a band. Every terminal is brought to a met1 pad of
+its own height in the band, and a met1 stub runs from it to the net's vertical met2 rail. Row
+lines run across the block on met3. Stubs of one band never meet those of another, so the only
+shorts possible are between stubs of one height, which draw() refuses."""
+
+import collections
+import dataclasses
+
+from ..primitives import devices as dev
+from ..primitives.canvas import DrawingError
+
+TRACK = 0.46  # met2 rail pitch: a via pad (0.32) and a space (0.14)
+SOURCE_DROP = 0.45  # source pads sit this far under the diffusion
+BAND_GAP = 1.35  # from a band's diffusion top to the next band's diffusion bottom, less its width
+
+
+@dataclasses.dataclass
+class Access:
+    net: str
+    x: float
+    y: float
+    layer: str = "met1"  # met1: a stub to the rail; met3: a via2 on the rail from a plate or a row line
+
+
+@dataclasses.dataclass
+class Rail:
+    net: str
+    x: float
+    y0: float
+    y1: float
+
+
+class Floor:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.access = collections.defaultdict(list)
+        self.rails = {}
+        self.drawn = {}
+
+    # devices
+
+    def mos(self, device, x, y, source_drop=SOURCE_DROP):
+        """Draw a transistor with its diffusion's lower left at (x, y); returns the y where the next band may start."""
+        c = self.canvas
+        size, nets = device.size, device.nets
+        fingers = size.get("fingers", 1)
+        width = size["w"] / fingers
+        drawn = dev.mos(c, device.kind, width, size["l"], x, y, fingers)
+        self.drawn[device.name] = drawn
+
+        # sources: strips dropped under the diffusion and joined by an li bar there
+        sources = drawn.terminals["s"]
+        ys = y - source_drop
+        for strip in sources:
+            c.rect("li", strip.x0, ys - 0.165, strip.x1, strip.y0 + 0.01)
+        if len(sources) > 1:
+            c.rect("li", sources[0].x0, ys - 0.165, sources[-1].x1, ys + 0.165)
+        self.pad(nets["s"], sources[0].cx, ys)
+
+        # drains: joined on met1 at mid width
+        drains = drawn.terminals["d"]
+        yd = y + width / 2
+        for strip in drains:
+            dev.via(c, strip.cx, yd, "li", "met1")
+        if len(drains) > 1:
+            c.rect("met1", drains[0].cx - 0.15, yd - 0.15, drains[-1].cx + 0.15, yd + 0.15)
+        self.access[nets["d"]].append(Access(nets["d"], drains[0].cx, yd))
+
+        # gate
+        self.pad(nets["g"], drawn.gate.cx, drawn.gate.cy)
+        return y + width + BAND_GAP
+
+    def pad(self, net, x, y):
+        dev.via(self.canvas, x, y, "li", "met1")
+        self.access[net].append(Access(net, x, y))
+
+    def tap(self, kind, net, x0, x1, y):
+        """A tap strip with its lower edge at y; returns the y where the next band may start."""
+        strip = dev.tap(self.canvas, kind, x0, y, x1, y + 0.41)
+        self.pad(net, strip.x0 + 0.165, strip.cy)
+        return y + 0.41 + 0.9
+
+    # rails
+
+    def assign(self, order, x0, spans=None):
+        """Give each net in order a met2 track from x0 rightwards, sharing a track where spans do not meet."""
+        tracks = []
+        spans = spans or {}
+        for net in order:
+            ys = [a.y for a in self.access[net]]
+            if net in spans:
+                ys += list(spans[net])
+            if not ys:
+                raise DrawingError(f"net {net} has no terminal to route")
+            low, high = min(ys) - 0.3, max(ys) + 0.3
+            for index, taken in enumerate(tracks):
+                if all(high + 0.6 < a or low - 0.6 > b for a, b in taken):
+                    taken.append((low, high))
+                    break
+            else:
+                index = len(tracks)
+                tracks.append([(low, high)])
+            self.rails[net] = Rail(net, x0 + index * TRACK, low, high)
+        return x0 + len(tracks) * TRACK
+
+    def route(self):
+        """Stubs from every met1 pad to its rail, the rails, and the via2 of every met3 access."""
+        c = self.canvas
+        stubs = collections.defaultdict(list)
+        for net, points in self.access.items():
+            if net not in self.rails:
+                raise DrawingError(f"net {net} has terminals but no rail")
+            rail = self.rails[net]
+            landed = {"met1": [], "met3": []}
+            for point in points:
+                # one via where two points of the net land at about one height, since two cuts would overlap
+                near = [y for y in landed[point.layer] if abs(y - point.y) < 0.4]
+                if point.layer == "met1":
+                    stubs[point.y].append((net, min(point.x, rail.x) - 0.16, max(point.x, rail.x) + 0.16))
+                    c.rect("met1", min(point.x, rail.x), point.y - 0.07, max(point.x, rail.x), point.y + 0.07)
+                    if not near:
+                        dev.via(c, rail.x, point.y, "met1", "met2")
+                elif not near:
+                    dev.via(c, rail.x, point.y, "met2", "met3")
+                if not near:
+                    landed[point.layer].append(point.y)
+            c.rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y1)
+
+        # stubs of different nets must keep the met1 spacing
+        flat = [(net, x0, x1, y) for y, row in stubs.items() for net, x0, x1 in row]
+        clashes = []
+        for i, (net_a, a0, a1, ya) in enumerate(flat):
+            for net_b, b0, b1, yb in flat[i + 1:]:
+                if net_a != net_b and abs(ya - yb) < 0.46 and a0 < b1 + 0.14 and b0 < a1 + 0.14:
+                    clashes.append(f"{net_a} (y = {ya:g}) and {net_b} (y = {yb:g}) near x = {max(a0, b0):g} um")
+        if clashes:
+            raise DrawingError("met1 stubs meet: " + "; ".join(clashes))

@@ -1,0 +1,42 @@
+"""Schematic netlists written from a topology through jinja2 templates."""
+
+import pathlib
+
+import jinja2
+
+from ..primitives.devices import photodiode_area, photodiode_perimeter
+
+TEMPLATES = pathlib.Path(__file__).parent / "templates"
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def parameters(device):
+    size = device.size
+    if device.kind in ("nmos", "pmos"):
+        return f"W={number(size['w'])} L={number(size['l'])}"
+    if device.kind == "photodiode":
+        area = photodiode_area(size["side"], size["clip"], size["step"])
+        perimeter = photodiode_perimeter(size["side"], size["clip"], size["step"])
+        return f"area={number(area)} pj={number(perimeter)}"
+    if device.kind == "mim":
+        return f"W={number(size['width'])} L={number(size['length'])}"
+    raise NetlistError(f"{device.name}: no parameters for a {device.kind}")
+
+
+def render(topology, kit, template="subckt.spice.j2"):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    try:
+        source = environment.get_template(template)
+    except jinja2.TemplateNotFound as missing:
+        raise NetlistError(f"netlist template {missing.name} is missing from {TEMPLATES}") from None
+    devices = [{"name": d.name, "pins": d.pins, "model": kit.DEVICES[d.kind], "parameters": parameters(d)}
+               for d in topology.devices]
+    return source.render(name=topology.name, kit=kit.NAME, ports=topology.ports, devices=devices)

@@ -1,0 +1,223 @@
+"""Transistors, taps, contacts, photodiodes and MiM capacitors drawn from the kit's rules."""
+
+import dataclasses
+import math
+
+from .canvas import DrawingError, Rect
+
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+
+@dataclasses.dataclass
+class Mos:
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    diffusion: Rect
+    gate: Rect  # li pad on the poly bar
+    terminals: dict  # "s" and "d": li strips, source first, alternating
+
+    @property
+    def outline(self):
+        return (self.diffusion.x0, self.diffusion.y0, self.diffusion.x1, self.gate.y1)
+
+
+def snap(canvas, value):
+    grid = canvas.rule["grid"]
+    return round(value / grid) * grid
+
+
+def contact_rows(canvas, span, enclosure):
+    """Centres of a column of licons that fits in span with the given enclosure."""
+    size, space = canvas.rule["licon.size"], canvas.rule["licon.space"]
+    count = max(1, int(math.floor((span - 2 * enclosure - size) / (size + space) + 1e-9)) + 1)
+    if span - 2 * enclosure < size - 1e-9:
+        raise DrawingError(f"{span:g} um leaves no room for a contact (licon.1 and its enclosure)")
+    first = (span - (count - 1) * (size + space)) / 2
+    return [first + i * (size + space) for i in range(count)]
+
+
+def mos(canvas, kind, w, l, x, y, fingers=1):
+    """A transistor with its gates vertical, diffusion's lower left at (x, y), gates joined by a poly bar on top."""
+    r = canvas.rule
+    if kind not in ("nmos", "pmos"):
+        raise DrawingError(f"unknown transistor kind {kind}")
+    if l < r["poly.width"] - 1e-9:
+        raise DrawingError(f"L = {l:g} um is under the least poly width (poly.1a, {r['poly.width']:g} um)")
+    if w < 0.42 - 1e-9:
+        raise DrawingError(f"W = {w:g} um is under 0.42 um, the least width the generator draws with a contact (licon.5)")
+    size, gap = r["licon.size"], r["licon.gate_space"]
+    end = r["licon.diff_enclosure"] + size + gap
+    inner = size + 2 * gap
+    length = 2 * end + fingers * l + (fingers - 1) * inner
+    diffusion = canvas.rect("diff", x, y, x + length, y + w)
+    implant = "nsdm" if kind == "nmos" else "psdm"
+    canvas.cover(implant, [diffusion], r["implant.enclosure"])
+
+    # contact columns
+    rows = contact_rows(canvas, w, r["licon.diff_enclosure"])
+    columns = [x + r["licon.diff_enclosure"] + size / 2]
+    for finger in range(fingers):
+        gate_right = x + end + finger * (l + inner) + l
+        columns.append(gate_right + gap + size / 2 if finger < fingers - 1 else x + length - r["licon.diff_enclosure"] - size / 2)
+    strips = []
+    for cx in columns:
+        for cy in rows:
+            canvas.box("licon", cx, y + cy, size, size)
+        strips.append(canvas.rect("li", cx - size / 2, y + rows[0] - size / 2 - r["li.licon_extension"],
+                                  cx + size / 2, y + rows[-1] + size / 2 + r["li.licon_extension"]))
+
+    # gates and the bar that joins them
+    top = y + w
+    pad_bottom = top + 0.2
+    pad_height = size + 2 * r["licon.poly_enclosure"]
+    gates = []
+    for finger in range(fingers):
+        gx = x + end + finger * (l + inner)
+        gates.append(canvas.rect("poly", gx, y - r["poly.endcap"], gx + l, pad_bottom + 0.01))
+    bar_x0 = gates[0].x0
+    bar_x1 = max(gates[-1].x1, bar_x0 + pad_height)
+    if bar_x1 - bar_x0 < pad_height:
+        bar_x1 = bar_x0 + pad_height
+    middle = (gates[0].x0 + gates[-1].x1) / 2
+    bar_x0, bar_x1 = min(bar_x0, middle - pad_height / 2), max(bar_x1, middle + pad_height / 2)
+    canvas.rect("poly", bar_x0, pad_bottom, bar_x1, pad_bottom + pad_height)
+    span = bar_x1 - bar_x0
+    count = max(1, int((span - 2 * r["licon.poly_enclosure"] - size) / (size + r["licon.space"])) + 1)
+    first = bar_x0 + (span - (count - 1) * (size + r["licon.space"])) / 2
+    cy = pad_bottom + pad_height / 2
+    cuts = [canvas.box("licon", first + i * (size + r["licon.space"]), cy, size, size) for i in range(count)]
+    canvas.cover("npc", cuts, r["licon.npc_enclosure"])
+    gate = canvas.rect("li", bar_x0, pad_bottom, bar_x1, pad_bottom + pad_height)
+
+    terminals = {"s": strips[0::2], "d": strips[1::2]}
+    return Mos(kind, w, l, fingers, diffusion, gate, terminals)
+
+
+def tap(canvas, kind, x0, y0, x1, y1):
+    """A substrate (ptap) or well (ntap) tap strip with its contacts and li."""
+    r = canvas.rule
+    body = canvas.rect("tap", x0, y0, x1, y1)
+    canvas.cover("psdm" if kind == "ptap" else "nsdm", [body], r["implant.enclosure"])
+    size = r["licon.size"]
+    horizontal = body.width >= body.height
+    along, across = (body.width, body.height) if horizontal else (body.height, body.width)
+    if across < size + 2 * r["licon.diff_enclosure"] - 1e-9:
+        raise DrawingError(f"tap {across:g} um across is too narrow for a contact (licon.5)")
+    if along < size + 2 * r["licon.tap_enclosure"] - 1e-9:
+        raise DrawingError(f"tap {along:g} um long is too short for a contact (licon.7)")
+    positions = contact_rows(canvas, along, r["licon.tap_enclosure"])
+    for p in positions:
+        if horizontal:
+            canvas.box("licon", x0 + p, body.cy, size, size)
+        else:
+            canvas.box("licon", body.cx, y0 + p, size, size)
+    if horizontal:
+        return canvas.rect("li", x0 + positions[0] - size / 2 - 0.08, body.cy - size / 2, x0 + positions[-1] + size / 2 + 0.08, body.cy + size / 2)
+    return canvas.rect("li", body.cx - size / 2, y0 + positions[0] - size / 2 - 0.08, body.cx + size / 2, y0 + positions[-1] + size / 2 + 0.08)
+
+
+# landing pads (x, y) of each layer on each cut: the rails run in y, so pads are narrow in x
+PAD = {
+    ("li", "mcon"): (0.33, 0.33),
+    ("met1", "mcon"): (0.32, 0.32),
+    ("met1", "via"): (0.26, 0.32),
+    ("met2", "via"): (0.26, 0.32),
+    ("met2", "via2"): (0.28, 0.37),
+    ("met3", "via2"): (0.5, 0.5),
+    ("met3", "via3"): (0.5, 0.5),
+    ("met4", "via3"): (0.5, 0.5),
+}
+CUT = {"mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2}
+
+
+def via(canvas, x, y, lower, upper):
+    """Cuts and pads from layer lower up to layer upper, centred at (x, y); returns the pads by layer."""
+    first, last = STACK.index(lower), STACK.index(upper)
+    if first >= last:
+        raise DrawingError(f"no via from {lower} to {upper}")
+    pads = {}
+    for index in range(first, last):
+        below, above = STACK[index], STACK[index + 1]
+        cut = CUTS[(below, above)]
+        canvas.box(cut, x, y, CUT[cut], CUT[cut])
+        for layer in (below, above):
+            pads[layer] = canvas.box(layer, x, y, *PAD[(layer, cut)])
+    return pads
+
+
+def wire(canvas, layer, points, width=None):
+    """A Manhattan wire through the points, as overlapping boxes."""
+    width = width or max(canvas.rule.get(f"{layer}.width", 0.17), 0.17 if layer == "li" else 0.0)
+    rects = []
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+            raise DrawingError(f"wire on {layer} from ({xa:g}, {ya:g}) to ({xb:g}, {yb:g}) is not Manhattan")
+        rects.append(canvas.rect(layer, min(xa, xb) - width / 2, min(ya, yb) - width / 2,
+                                 max(xa, xb) + width / 2, max(ya, yb) + width / 2))
+    return rects
+
+
+def photodiode_area(side, clip, step):
+    """Area of the clipped square: each corner loses a staircase of columns step wide and clip high at the corner."""
+    return side * side - 2 * (clip * clip + clip * step)
+
+
+def photodiode_perimeter(side, clip, step):
+    """A staircase is Manhattan, so the junction edge is as long as the square's."""
+    return 4 * side
+
+
+def photodiode(canvas, x, y, side, clip, step, anode_x):
+    """P+ in N-well photodiode, lower left of its square at (x, y), anode contact under the top edge at anode_x.
+
+    The 135-degree corner cuts are drawn as staircases of step-wide columns along the 45-degree line,
+    because the kit's Magic rules allow only right angles on diffusion (x.2)."""
+    import klayout.db as db
+
+    r = canvas.rule
+    if step <= 0 or clip < 2 * step or clip >= side / 2:
+        raise DrawingError(f"photodiode clip {clip:g} um must be at least two steps of {step:g} um and under half the side {side:g} um")
+    if abs(round(clip / step) * step - clip) > 1e-6:
+        raise DrawingError(f"photodiode clip {clip:g} um is not a whole number of {step:g} um steps")
+    if not x + clip + 0.2 <= anode_x <= x + side - clip - 0.2:
+        raise DrawingError(f"anode contact at x = {anode_x:g} um lies in a clipped corner (licon.5)")
+    square = db.Region(db.Box(canvas.nm(x), canvas.nm(y), canvas.nm(x + side), canvas.nm(y + side)))
+    cut = db.Region()
+    count = round(clip / step)
+    for i in range(count):
+        height = clip - i * step
+        for sx, sy in ((1, 1), (-1, 1), (1, -1), (-1, -1)):
+            cx0 = x + (i * step if sx > 0 else side - (i + 1) * step)
+            cy0 = y if sy > 0 else y + side - height
+            cut.insert(db.Box(canvas.nm(cx0), canvas.nm(cy0), canvas.nm(cx0 + step), canvas.nm(cy0 + height)))
+    body = (square - cut).merged()
+    canvas.cell.shapes(canvas.index("diff")).insert(body)
+    canvas.rect("diode", x, y, x + side, y + side)
+    canvas.cover("psdm", [Rect("diff", x, y, x + side, y + side)], r["implant.enclosure"])
+    size = r["licon.size"]
+    cy = y + side - r["licon.diff_enclosure"] - size / 2
+    canvas.box("licon", anode_x, cy, size, size)
+    anode = canvas.box("li", anode_x, cy, size, size + 0.16)
+    return {"anode": anode, "area": photodiode_area(side, clip, step), "perimeter": photodiode_perimeter(side, clip, step),
+            "box": Rect("diff", x, y, x + side, y + side)}
+
+
+def mim(canvas, x, y, width, length):
+    """cap_mim_m3_1: capm of width by length with its lower left at (x, y); met3 below, met4 above."""
+    r = canvas.rule
+    if min(width, length) < r["capm.width"] - 1e-9:
+        raise DrawingError(f"MiM side {min(width, length):g} um is under capm.1 ({r['capm.width']:g} um)")
+    plate = canvas.rect("capm", x, y, x + width, y + length)
+    bottom = canvas.cover("met3", [plate], r["capm.met3_enclosure"])
+    size, pitch = 0.2, 0.2 + 0.2
+    margin = r["capm.via3_enclosure"]
+    nx = max(1, int((width - 2 * margin - size) / pitch) + 1)
+    ny = max(1, int((length - 2 * margin - size) / pitch) + 1)
+    x_first = x + (width - (nx - 1) * pitch) / 2
+    y_first = y + (length - (ny - 1) * pitch) / 2
+    cuts = [canvas.box("via3", x_first + i * pitch, y_first + j * pitch, size, size) for i in range(nx) for j in range(ny)]
+    top = canvas.cover("met4", cuts, r["met4.via3_enclosure"] + 0.0)
+    return {"top": top, "bottom": bottom, "plate": plate}
