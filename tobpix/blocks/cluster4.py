@@ -124,7 +124,6 @@ def _draw(kit, topo, right_x):
             y = floor.tap(tap_kind, tap_net, right_x, right_x + max(max(widths), 1.0), y - 0.4)
         top = y - 1.35 + 0.55
         if tap_kind == "ntap":
-            shapes = [floor.drawn[n].diffusion for n in names]
             c.rect("nwell", right_x - 0.4, start - 0.3, right_x + max(max(widths), 1.0) + 0.4, top + 0.1)
             y = top + 0.1 + (1.27 if index + 1 < len(GROUPS) and GROUPS[index + 1][0] == "ntap" else 0.34) + 0.3
         else:

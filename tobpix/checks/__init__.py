@@ -1,0 +1,1 @@
+"""Checks that judge what was built or simulated."""
