@@ -91,7 +91,7 @@ def device_line(device, kit, diffusion=True):
 def render(template, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    environment.filters["number"] = lambda value: f"{value:.6g}"
+    environment.filters["number"] = lambda value: f"{value:.9g}"
     try:
         deck = environment.get_template(template).render(**values)
     except jinja2.TemplateNotFound as missing:

@@ -1,6 +1,9 @@
 """tobpix_cluster4: four pixels on one bus, the cluster half of the zero-biased buffer, the reset and the follower."""
 
+from ..primitives import devices as dev
+from ..primitives.canvas import Canvas, DrawingError, Rect
 from ..topology import Device, Topology, mos
+from .floor import BAND_GAP, TRACK, Access, Floor
 
 NAME = "tobpix_cluster4"
 
@@ -85,10 +88,12 @@ LEFT_NETS = ["BUS", "VNW", "INT", "G", "PREB", "AZG", "VSS"]
 COLUMN_NETS = ["VDDPIX", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
 SECOND_ROW = {0: "PRE", 1: "AZ", 2: "RST", 3: "RSEL"}
 GAP_DEVICES = {0: "MPRE", 1: "MIN"}
+# bands of the right-hand column, bottom up: a well with its tap, or bare substrate
 GROUPS = [
-    ("ptap", "VSS", ["M1", "M1C", "MRST", "MRSTD", "MIAZN", "MIPREN", "MIRSTN"]),
-    ("ntap", "VDDPIX", ["ML", "MLC", "MIAZP", "MIPREP", "MIRSTP"]),
+    ("ntap", "VDDPIX", ["MIAZP", "MIPREP", "MIRSTP", "ML", "MLC"]),
+    (None, "VSS", ["M1C", "M1", "MIAZN", "MIPREN", "MIRSTN"]),
     ("ntap", "G", ["SAZ", "SAZD"]),
+    (None, "VSS", ["MRST", "MRSTD"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
 ]
 MIM_SLOTS = {"CAZ": 0, "CINT": 2}
@@ -97,42 +102,35 @@ MIM_SLOTS = {"CAZ": 0, "CINT": 2}
 def draw(kit, topo=None):
     """Lay out the cluster from its topology; returns the canvas."""
     topo = topo or topology()
-    # the rails' track count depends only on heights, so a first pass sizes the rail channel
-    probe = _draw(kit, topo, right_x=30.0)
-    return _draw(kit, topo, right_x=probe.rails_end + 0.5)
+    # The devices sit under the column rails, right of the rails that the photodiode strip
+    # reaches. Track numbers depend only on heights, so the first track of a column net is known.
+    return _draw(kit, topo, right_x=STRIP + 0.15 + len(LEFT_NETS) * TRACK + 0.2)
 
 
 def _draw(kit, topo, right_x):
-    from ..primitives import devices as dev
-    from ..primitives.canvas import Canvas, DrawingError, Rect
-    from .floor import Access, Floor
-
     c = Canvas(kit, topo.name)
     floor = Floor(c)
     pd = topo.device("PD1").size
 
-    # right-hand column of bands, bottom up
+    # right-hand column of bands, bottom up; the substrate is tapped along the rail channel
     y = 0.3
-    bands_top = {}
-    for index, (tap_kind, tap_net, names) in enumerate(GROUPS):
+    for tap_kind, tap_net, names in GROUPS:
         start = y
-        widths = [dev_width(topo.device(n)) for n in names]
-        y = floor.tap(tap_kind, tap_net, right_x, right_x + max(max(widths), 1.0), y)
+        width = max(max(dev_width(topo.device(n)) for n in names), 1.0)
+        if tap_kind:
+            y = floor.tap(tap_kind, tap_net, right_x, right_x + width, y)
         for name in names:
             y = floor.mos(topo.device(name), right_x, y + 0.165 + 0.45)
-        if tap_kind == "ptap":
-            y = floor.tap(tap_kind, tap_net, right_x, right_x + max(max(widths), 1.0), y - 0.4)
-        top = y - 1.35 + 0.55
-        if tap_kind == "ntap":
-            c.rect("nwell", right_x - 0.4, start - 0.3, right_x + max(max(widths), 1.0) + 0.4, top + 0.1)
-            y = top + 0.1 + (1.27 if index + 1 < len(GROUPS) and GROUPS[index + 1][0] == "ntap" else 0.34) + 0.3
+        top = y - BAND_GAP + 0.55
+        if tap_kind:
+            c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1)
+            y = top + 0.15
         else:
-            y = top + 0.4
-        bands_top[tap_net] = top
+            y = top + 0.3
     height_right = y
 
     # slots of the photodiode strip
-    pitch = max(11.4, round(height_right / 4 + 0.05, 1))
+    pitch = max(10.8, round(height_right / 4 + 0.05, 1))
     height = 4 * pitch
     rows = {}
     for k in range(4):
@@ -164,13 +162,10 @@ def _draw(kit, topo, right_x):
     column = dev.tap(c, "ptap", STRIP + 0.25, 0.3, STRIP + 0.66, height - 0.3)
     floor.pad("VSS", column.cx, 0.5)
 
-    # row lines across the block
-    right = right_x + max(dev_width(d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6
+    # row-line nets reach their rails by via2
     for net, y_row in rows.items():
-        line = c.rect("met3", 0, y_row - 0.15, right, y_row + 0.15)
         if not net.startswith("SEL"):
             floor.access[net].append(Access(net, 0, y_row, "met3"))
-        rows[net] = line
 
     # MiM capacitors between row-line pairs
     plates = {}
@@ -183,14 +178,21 @@ def _draw(kit, topo, right_x):
         floor.access[cap.nets["top"]].append(Access(cap.nets["top"], 0, top_y, "met3"))
 
     spans = {net: (0.0, height) for net in COLUMN_NETS + ["VNW", "VSS"]}
-    rails_end = floor.assign(LEFT_NETS + COLUMN_NETS + sorted(n for n in floor.access if n not in LEFT_NETS + COLUMN_NETS),
-                             STRIP + 0.15, spans)
+    # nets of the right-hand column alone keep off the tracks that the photodiode strip's stubs cross
+    others = sorted(n for n in floor.access if n not in LEFT_NETS + COLUMN_NETS)
+    rails_end = floor.assign(LEFT_NETS + COLUMN_NETS + others, STRIP + 0.15, spans, {n: len(LEFT_NETS) for n in others})
+    right = max(right_x + max(dev_width(d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2)
+
+    # row lines across the block
+    for net, y_row in rows.items():
+        rows[net] = c.rect("met3", 0, y_row - 0.15, right, y_row + 0.15)
 
     for name, bottom_y in plates.items():
         cap = topo.device(name)
         low = floor.rails[cap.nets["bottom"]].x
         high = floor.rails[cap.nets["top"]].x
-        x0 = min(low, high) - 0.45
+        # clear of the photodiodes, whose slots the plate overlaps in y
+        x0 = max(min(low, high) - 0.45, PHOTODIODE_X + topo.device("PD1").size["side"] + 0.6)
         mim = dev.mim(c, x0, bottom_y, cap.size["width"], cap.size["length"])
         if max(low, high) > x0 + cap.size["width"] - 0.45:
             raise DrawingError(f"{name} does not reach the rails of {cap.nets['bottom']} and {cap.nets['top']}")

@@ -84,10 +84,13 @@ class Floor:
 
     # rails
 
-    def assign(self, order, x0, spans=None):
-        """Give each net in order a met2 track from x0 rightwards, sharing a track where spans do not meet."""
+    def assign(self, order, x0, spans=None, first=None):
+        """Give each net in order a met2 track from x0 rightwards, sharing a track where spans do not meet.
+
+        first gives a net its leftmost allowed track."""
         tracks = []
         spans = spans or {}
+        first = first or {}
         for net in order:
             ys = [a.y for a in self.access[net]]
             if net in spans:
@@ -95,8 +98,10 @@ class Floor:
             if not ys:
                 raise DrawingError(f"net {net} has no terminal to route")
             low, high = min(ys) - 0.3, max(ys) + 0.3
+            if net in spans:
+                low, high = max(low, spans[net][0]), min(high, spans[net][1])
             for index, taken in enumerate(tracks):
-                if all(high + 0.6 < a or low - 0.6 > b for a, b in taken):
+                if index >= first.get(net, 0) and all(high + 0.6 < a or low - 0.6 > b for a, b in taken):
                     taken.append((low, high))
                     break
             else:
@@ -119,7 +124,10 @@ class Floor:
                 near = [y for y in landed[point.layer] if abs(y - point.y) < 0.4]
                 if point.layer == "met1":
                     stubs[point.y].append((net, min(point.x, rail.x) - 0.16, max(point.x, rail.x) + 0.16))
-                    c.rect("met1", min(point.x, rail.x), point.y - 0.07, max(point.x, rail.x), point.y + 0.07)
+                    # a short stub is drawn as tall as its pads, to leave no notch between them
+                    half = 0.16 if abs(point.x - rail.x) < 0.6 else 0.07
+                    if abs(point.x - rail.x) > 1e-6:
+                        c.rect("met1", min(point.x, rail.x), point.y - half, max(point.x, rail.x), point.y + half)
                     if not near:
                         dev.via(c, rail.x, point.y, "met1", "met2")
                 elif not near:
