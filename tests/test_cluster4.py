@@ -126,9 +126,11 @@ def test_netlist_follows_the_topology(built, sky130):
 def test_netlist_sizes_of_the_plan(built):
     devices = parse((built / "netlist" / "tobpix_cluster4.spice").read_text())
     assert devices["MRI1"][0] == ["BUS", "SEL1", "PD1", "VNW"]
-    assert devices["MRI1"][2] == {"W": "0.42", "L": "1"}
+    # drawn diffusion: 0.06 + 0.17 + 0.055 = 0.285 um beyond the gate, 0.28 um between two gates
+    assert devices["MRI1"][2] == {"W": "0.42", "L": "1", "ad": "0.1197", "as": "0.1197", "pd": "1.41", "ps": "1.41"}
+    assert devices["MP1"][2] == {"W": "4", "L": "0.5", "ad": "0.56", "as": "1.14", "pd": "4.56", "ps": "9.14"}
     assert devices["MIN"][0] == ["INT", "G", "BUS", "VNW"]
-    assert devices["SAZ"][0][3] == "G" and devices["SAZD"][0][3] == "G"
+    assert devices["SAZ"][0][3] == "VNW" and devices["SAZD"][0][3] == "VNW"
     assert devices["MP1"][0][2:] == ["SF", "SF"]
     assert float(devices["PD1"][2]["area"]) == pytest.approx(28.81)
     # MiM capacitance at the kit's nominal 2 fF/um2
@@ -141,3 +143,12 @@ def test_gates_in_layout_match_transistors(cell):
     gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
     fingers = sum(d.size.get("fingers", 1) for d in topo.devices if d.kind in ("nmos", "pmos"))
     assert len(gates) == fingers
+
+
+def test_fill_factor_against_the_gds(cell, sky130):
+    # second reader: photodiode polygons and the boundary from gdstk
+    (bx0, by0), (bx1, by1) = polygons(cell, 235, 4)[0].bounding_box()
+    by_hand = sum(p.area() for p in photodiodes(cell)) / ((bx1 - bx0) * (by1 - by0))
+    topo = cluster4.topology()
+    assert cluster4.fill_factor(cluster4.draw(sky130, topo), topo) == pytest.approx(by_hand, rel=1e-6)
+    assert by_hand == pytest.approx(4 * 28.81 / ((bx1 - bx0) * (by1 - by0)))

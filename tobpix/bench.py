@@ -64,28 +64,9 @@ def corners(limits):
     return {corner["name"]: corner for corner in found}
 
 
-def junctions(device, kit):
-    """Source and drain diffusion as the generator draws it, in the full-outline convention of extraction."""
-    rule = kit.RULES
-    end = rule["licon.diff_enclosure"] + rule["licon.size"] + rule["licon.gate_space"]
-    inner = rule["licon.size"] + 2 * rule["licon.gate_space"]
-    w = device.size["w"]
-    fingers = device.size.get("fingers", 1)
-    strips = [end] + [inner] * (fingers - 1) + [end]
-    source, drain = strips[0::2], strips[1::2]
-    return {
-        "ad": sum(w * s for s in drain),
-        "as": sum(w * s for s in source),
-        "pd": sum(2 * (w + s) for s in drain),
-        "ps": sum(2 * (w + s) for s in source),
-    }
-
-
 def device_line(device, kit, diffusion=True):
-    line = f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device)}"
-    if diffusion and device.kind in ("nmos", "pmos"):
-        line += " " + " ".join(f"{key}={value:.6g}" for key, value in junctions(device, kit).items())
-    return line
+    """A device as the schematic netlist writes it; without diffusion, W and L alone."""
+    return f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit if diffusion else None)}"
 
 
 def render(template, **values):

@@ -39,7 +39,10 @@ def main(argv=None):
         return 2
     for name, (canvas, _) in made.items():
         x0, y0, x1, y1 = canvas.bbox()
-        print(f"{args.kit} {name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        line = f"{args.kit} {name}: {x1 - x0:.2f} x {y1 - y0:.2f} um"
+        if hasattr(BLOCKS[name], "fill_factor"):
+            line += f", fill factor {100 * BLOCKS[name].fill_factor(canvas, BLOCKS[name].topology()):.1f} %"
+        print(line)
     return 0
 
 

@@ -21,8 +21,8 @@ SIZES = {
     "M1C": (2.0, 1.0),
     "ML": (2.0, 4.0),
     "MLC": (2.0, 2.0),
-    "SAZ": (0.42, 0.5),
-    "SAZD": (0.42, 0.25),
+    "SAZ": (0.84, 0.3),
+    "SAZD": (0.42, 0.15),
     "MRST": (0.42, 1.0),
     "MRSTD": (0.42, 0.5),
     "MP1": (4.0, 0.5, 2),
@@ -57,10 +57,10 @@ def _topology(s):
     devices.append(mos("ML", "pmos", "N2", "PBIAS", "VDDPIX", "VDDPIX", *s["ML"]))
     devices.append(mos("MLC", "pmos", "G", "PCAS", "N2", "VDDPIX", *s["MLC"]))
 
-    # auto-zero: C_AZ from the bus to M1's gate, switch and dummy in a well tied to G
+    # auto-zero: C_AZ from the bus to M1's gate, switch and dummy in the VNW well, where M1's gate sits
     devices.append(Device("CAZ", "mim", {"top": "AZG", "bottom": "BUS"}, {"width": s["CAZ"][0], "length": s["CAZ"][1]}))
-    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "G", "G", *s["SAZ"]))
-    devices.append(mos("SAZD", "pmos", "AZG", "AZ", "AZG", "G", *s["SAZD"]))
+    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "G", "VNW", *s["SAZ"]))
+    devices.append(mos("SAZD", "pmos", "AZG", "AZ", "AZG", "VNW", *s["SAZD"]))
 
     # reset to VRST with its dummy, integration capacitor
     devices.append(mos("MRST", "nmos", "INT", "RST", "VRST", "VSS", *s["MRST"]))
@@ -92,7 +92,7 @@ GAP_DEVICES = {0: "MPRE", 1: "MIN"}
 GROUPS = [
     ("ntap", "VDDPIX", ["MIAZP", "MIPREP", "MIRSTP", "ML", "MLC"]),
     (None, "VSS", ["M1C", "M1", "MIAZN", "MIPREN", "MIRSTN"]),
-    ("ntap", "G", ["SAZ", "SAZD"]),
+    ("ntap", "VNW", ["SAZ", "SAZD"]),
     (None, "VSS", ["MRST", "MRSTD"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
 ]
@@ -225,3 +225,11 @@ def dev_width(device):
     size = device.size
     fingers = size.get("fingers", 1)
     return 2 * 0.285 + fingers * size["l"] + (fingers - 1) * 0.28
+
+
+def fill_factor(canvas, topo):
+    """Photodiode area over the block's boundary area."""
+    box = canvas.region("boundary").bbox()
+    area = box.width() * box.height() * canvas.kit.DBU ** 2
+    diodes = sum(dev.photodiode_area(d.size["side"], d.size["clip"], d.size["step"]) for d in topo.devices if d.kind == "photodiode")
+    return diodes / area

@@ -136,6 +136,12 @@ class Floor:
                     landed[point.layer].append(point.y)
             c.rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y1)
 
+            # pads close along a rail are joined, to leave no notch between them
+            centres = sorted(landed["met1"] + landed["met3"])
+            for low, high in zip(centres, centres[1:]):
+                if high - low < 0.8:
+                    c.rect("met2", rail.x - 0.14, low, rail.x + 0.14, high)
+
         # stubs of different nets must keep the met1 spacing
         flat = [(net, x0, x1, y) for y, row in stubs.items() for net, x0, x1 in row]
         clashes = []

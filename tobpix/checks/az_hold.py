@@ -13,7 +13,7 @@ from ..blocks import cluster4
 from ..kits import get
 
 DEVICES = ("SAZ", "SAZD", "CAZ", "M1", "MIAZN", "MIAZP")
-HELD = ("VSS", "VDDPIX", "G", "BUS", "TAIL", "N1", "AZ")
+HELD = ("VSS", "VDDPIX", "VNW", "G", "BUS", "TAIL", "N1", "AZ")
 FIGURES = ("az_kick_mv", "az_drift_mv", "az_bias_mv")
 LEAK_FIGURES = ("az_leak_fa", "az_cap_ff")
 LIMITS = bench.ROOT / "signoff" / "tobpix_sky130.limits.toml"
@@ -22,8 +22,8 @@ LIMITS = bench.ROOT / "signoff" / "tobpix_sky130.limits.toml"
 DRIFT_LIMIT_MV = 0.5
 
 # held levels, V
-G = 0.85
-G_LEVELS = (0.7, 0.85, 0.95)
+G = 1.2
+G_LEVELS = (1.1975, 1.2, 1.2025)
 TAIL = 0.3
 N1 = 0.6
 
@@ -133,10 +133,10 @@ def main(argv=None):
                                     diffusion=not arguments.no_diffusion) for run in runs}
         results = {run: future.result() for run, future in futures.items()}
 
-    print(f"{'corner':8} {'G (V)':>6} {'kick (mV)':>10} {'drift (mV)':>11} {'run (s)':>8}")
+    print(f"{'corner':8} {'G (V)':>7} {'kick (mV)':>10} {'drift (mV)':>11} {'run (s)':>8}")
     for (name, g), result in results.items():
         found = result.figures
-        print(f"{name:8} {g:6.2f} {found['az_kick_mv']:10.3f} {found['az_drift_mv']:11.4f} {result.seconds:8.1f}")
+        print(f"{name:8} {g:7.4f} {found['az_kick_mv']:10.3f} {found['az_drift_mv']:11.4f} {result.seconds:8.1f}")
     verdict = judge({f"{name} G={g:g}": result.figures for (name, g), result in results.items()})
     print(verdict)
     return 0 if verdict.passed else 1

@@ -17,10 +17,33 @@ def number(value):
     return f"{value:.6g}"
 
 
-def parameters(device):
+def junctions(device, kit):
+    """Source and drain diffusion as the generator draws it (um2 and um, full outline as extraction counts it).
+
+    Without these the kit's model takes a fixed junction current at every temperature, which hides
+    most of the hot leakage."""
+    rule = kit.RULES
+    end = rule["licon.diff_enclosure"] + rule["licon.size"] + rule["licon.gate_space"]
+    inner = rule["licon.size"] + 2 * rule["licon.gate_space"]
+    fingers = device.size.get("fingers", 1)
+    w = device.size["w"] / fingers
+    strips = [end] + [inner] * (fingers - 1) + [end]
+    source, drain = strips[0::2], strips[1::2]
+    return {
+        "ad": sum(w * s for s in drain),
+        "as": sum(w * s for s in source),
+        "pd": sum(2 * (w + s) for s in drain),
+        "ps": sum(2 * (w + s) for s in source),
+    }
+
+
+def parameters(device, kit=None):
     size = device.size
     if device.kind in ("nmos", "pmos"):
-        return f"W={number(size['w'])} L={number(size['l'])}"
+        text = f"W={number(size['w'])} L={number(size['l'])}"
+        if kit is not None:
+            text += "".join(f" {key}={number(value)}" for key, value in junctions(device, kit).items())
+        return text
     if device.kind == "photodiode":
         area = photodiode_area(size["side"], size["clip"], size["step"])
         perimeter = photodiode_perimeter(size["side"], size["clip"], size["step"])
@@ -37,6 +60,6 @@ def render(topology, kit, template="subckt.spice.j2"):
         source = environment.get_template(template)
     except jinja2.TemplateNotFound as missing:
         raise NetlistError(f"netlist template {missing.name} is missing from {TEMPLATES}") from None
-    devices = [{"name": d.name, "pins": d.pins, "model": kit.DEVICES[d.kind], "parameters": parameters(d)}
+    devices = [{"name": d.name, "pins": d.pins, "model": kit.DEVICES[d.kind], "parameters": parameters(d, kit)}
                for d in topology.devices]
     return source.render(name=topology.name, kit=kit.NAME, ports=topology.ports, devices=devices)
