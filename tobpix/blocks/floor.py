@@ -7,6 +7,7 @@ shorts possible are between stubs of one height, which draw() refuses."""
 
 import collections
 import dataclasses
+import math
 
 from ..primitives import devices as dev
 from ..primitives.canvas import DrawingError
@@ -142,12 +143,21 @@ class Floor:
                 if high - low < 0.8:
                     c.rect("met2", rail.x - 0.14, low, rail.x + 0.14, high)
 
-        # stubs of different nets must keep the met1 spacing
-        flat = [(net, x0, x1, y) for y, row in stubs.items() for net, x0, x1 in row]
-        clashes = []
-        for i, (net_a, a0, a1, ya) in enumerate(flat):
-            for net_b, b0, b1, yb in flat[i + 1:]:
-                if net_a != net_b and abs(ya - yb) < 0.46 and a0 < b1 + 0.14 and b0 < a1 + 0.14:
-                    clashes.append(f"{net_a} (y = {ya:g}) and {net_b} (y = {yb:g}) near x = {max(a0, b0):g} um")
-        if clashes:
-            raise DrawingError("met1 stubs meet: " + "; ".join(clashes))
+        found = clashes([(net, x0, x1, y) for y, row in stubs.items() for net, x0, x1 in row])
+        if found:
+            raise DrawingError("met1 stubs meet: " + "; ".join(found))
+
+
+def clashes(stubs, space=0.14, pad=0.32):
+    """Pairs of stubs of different nets closer than the met1 spacing.
+
+    A stub is (net, x0, x1, y): its pads' extent in x and its height; every stub is a pad tall."""
+    for net, x0, x1, y in stubs:
+        if not all(math.isfinite(v) for v in (x0, x1, y)) or x0 > x1:
+            raise DrawingError(f"stub of {net} from x = {x0} to {x1} at y = {y} cannot be drawn")
+    found = []
+    for i, (net_a, a0, a1, ya) in enumerate(stubs):
+        for net_b, b0, b1, yb in stubs[i + 1:]:
+            if net_a != net_b and abs(ya - yb) < pad + space and a0 < b1 + space and b0 < a1 + space:
+                found.append(f"{net_a} (y = {ya:g}) and {net_b} (y = {yb:g}) near x = {max(a0, b0):g} um")
+    return found
