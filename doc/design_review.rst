@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviews that had no part in writing it, each given
-only the requirements and the plan and asked to break it with worked cases. A second review of
-the plan sent cases R2-1 and R2-2. The change of the auto-zero switch to a well of its own was
-reviewed the same way before it was kept (AZ-1 to AZ-5). Each row gives the failing case as
-found, the fix or the reason for none, what covers it, and where it stands.
+Before design work the plan went to reviews that had no part in writing it, each given only the
+requirements and the plan and asked to break it with worked cases (DR-1 to DR-11). A second
+reading of the plan sent cases R2-1 and R2-2. The first drawing of the auto-zero switch, in a
+well tied to G, went to a review of the same kind with short ngspice runs, and the G well was
+dropped (AZ-1 to AZ-5). Each row gives the failing case as found, the fix or the reason for
+none, what covers it, and where it stands.
 
 The status names the work that brings a missing test: *sizing* is the cluster's sizing by
 simulation with its DC loop bench, *column* the column and slice schematic, *bench* the pixel

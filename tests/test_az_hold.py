@@ -115,22 +115,14 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
         bench.run("* title\n.end\n", tmp_path / "runs", "fake", ["threads"])
 
 
-def test_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", 'echo "az_drift_mv = 0.1"\nexit 1\n'))
-    with pytest.raises(bench.BenchError, match="exited with 1"):
-        bench.run("* title\n.end\n", tmp_path / "runs", "fake", ["az_drift_mv"])
-
-
-def test_run_that_prints_an_error_fails(tmp_path, monkeypatch):
-    script = 'echo "Error: measure  azg_stop  find(AT) : out of interval"\necho "az_drift_mv = 0.1"\n'
+@pytest.mark.parametrize("script, message", [
+    ('echo "az_drift_mv = 0.1"\nexit 1\n', "exited with 1"),
+    ('echo "Error: measure  azg_stop  find(AT) : out of interval"\necho "az_drift_mv = 0.1"\n', "out of interval"),
+    ('echo "az_kick_mv = -1.2"\n', "az_drift_mv is missing"),
+], ids=["exit status", "error line", "missing figure"])
+def test_failed_run_is_refused(tmp_path, monkeypatch, script, message):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", script))
-    with pytest.raises(bench.BenchError, match="out of interval"):
-        bench.run("* title\n.end\n", tmp_path / "runs", "fake", ["az_drift_mv"])
-
-
-def test_run_without_the_figure_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", 'echo "az_kick_mv = -1.2"\n'))
-    with pytest.raises(bench.BenchError, match="az_drift_mv is missing"):
+    with pytest.raises(bench.BenchError, match=message):
         bench.run("* title\n.end\n", tmp_path / "runs", "fake", ["az_drift_mv"])
 
 

@@ -102,8 +102,7 @@ MIM_SLOTS = {"CAZ": 0, "CINT": 2}
 def draw(kit, topo=None):
     """Lay out the cluster from its topology; returns the canvas."""
     topo = topo or topology()
-    # The devices sit under the column rails, right of the rails that the photodiode strip
-    # reaches. Track numbers depend only on heights, so the first track of a column net is known.
+    # the devices sit under the column rails, just right of the tracks that the strip's stubs reach
     return _draw(kit, topo, right_x=STRIP + 0.15 + len(LEFT_NETS) * TRACK + 0.2)
 
 
@@ -116,7 +115,7 @@ def _draw(kit, topo, right_x):
     y = 0.3
     for tap_kind, tap_net, names in GROUPS:
         start = y
-        width = max(max(dev_width(topo.device(n)) for n in names), 1.0)
+        width = max(max(dev_width(kit, topo.device(n)) for n in names), 1.0)
         if tap_kind:
             y = floor.tap(tap_kind, tap_net, right_x, right_x + width, y)
         for name in names:
@@ -129,7 +128,7 @@ def _draw(kit, topo, right_x):
             y = top + 0.3
     height_right = y
 
-    # slots of the photodiode strip
+    # slots of the photodiode strip; 10.8 um holds a photodiode, its switch, a gap device and a tap
     pitch = max(10.8, round(height_right / 4 + 0.05, 1))
     height = 4 * pitch
     rows = {}
@@ -167,11 +166,11 @@ def _draw(kit, topo, right_x):
         if not net.startswith("SEL"):
             floor.access[net].append(Access(net, 0, y_row, "met3"))
 
-    # MiM capacitors between row-line pairs
+    # MiM capacitors between row-line pairs; the bottom plate keeps 1.2 um from other met3
     plates = {}
     for name, k in MIM_SLOTS.items():
         cap = topo.device(name)
-        bottom_y = k * pitch + MRI_Y + 0.785 + ROW_PITCH + 0.15 + 1.2 + 0.64 + 0.05
+        bottom_y = rows[SECOND_ROW[k]] + 0.15 + 1.2 + 0.64 + 0.05
         plates[name] = bottom_y
         floor.access[cap.nets["bottom"]].append(Access(cap.nets["bottom"], 0, bottom_y - 0.39, "met3"))
         top_y = bottom_y + cap.size["length"] + 1.65
@@ -181,7 +180,7 @@ def _draw(kit, topo, right_x):
     # nets of the right-hand column alone keep off the tracks that the photodiode strip's stubs cross
     others = sorted(n for n in floor.access if n not in LEFT_NETS + COLUMN_NETS)
     rails_end = floor.assign(LEFT_NETS + COLUMN_NETS + others, STRIP + 0.15, spans, {n: len(LEFT_NETS) for n in others})
-    right = max(right_x + max(dev_width(d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2)
+    right = max(right_x + max(dev_width(kit, d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2)
 
     # row lines across the block
     for net, y_row in rows.items():
@@ -204,10 +203,7 @@ def _draw(kit, topo, right_x):
     floor.route()
 
     # ports
-    for net in COLUMN_NETS + ["VNW", "VSS"]:
-        rail = floor.rails[net]
-        c.port(net, Rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y0 + 0.6))
-    for net in ("BUS", "INT"):
+    for net in COLUMN_NETS + ["VNW", "VSS", "BUS", "INT"]:
         rail = floor.rails[net]
         c.port(net, Rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y0 + 0.6))
     for net, line in rows.items():
@@ -220,11 +216,8 @@ def _draw(kit, topo, right_x):
     return c
 
 
-def dev_width(device):
-    """Diffusion length of a transistor along x as the generator draws it."""
-    size = device.size
-    fingers = size.get("fingers", 1)
-    return 2 * 0.285 + fingers * size["l"] + (fingers - 1) * 0.28
+def dev_width(kit, device):
+    return dev.mos_length(kit.RULES, device.size["l"], device.size.get("fingers", 1))
 
 
 def fill_factor(canvas, topo):

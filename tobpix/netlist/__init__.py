@@ -4,7 +4,7 @@ import pathlib
 
 import jinja2
 
-from ..primitives.devices import photodiode_area, photodiode_perimeter
+from ..primitives.devices import diffusion_ends, photodiode_area, photodiode_perimeter
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
@@ -22,9 +22,7 @@ def junctions(device, kit):
 
     Without these the kit's model takes a fixed junction current at every temperature, which hides
     most of the hot leakage."""
-    rule = kit.RULES
-    end = rule["licon.diff_enclosure"] + rule["licon.size"] + rule["licon.gate_space"]
-    inner = rule["licon.size"] + 2 * rule["licon.gate_space"]
+    end, inner = diffusion_ends(kit.RULES)
     fingers = device.size.get("fingers", 1)
     w = device.size["w"] / fingers
     strips = [end] + [inner] * (fingers - 1) + [end]

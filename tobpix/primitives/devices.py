@@ -39,6 +39,19 @@ def contact_rows(canvas, span, enclosure):
     return [first + i * (size + space) for i in range(count)]
 
 
+def diffusion_ends(rule):
+    """Diffusion beyond the outer gates and between two gates: a contact with its spacings."""
+    end = rule["licon.diff_enclosure"] + rule["licon.size"] + rule["licon.gate_space"]
+    inner = rule["licon.size"] + 2 * rule["licon.gate_space"]
+    return end, inner
+
+
+def mos_length(rule, l, fingers=1):
+    """Diffusion length of a transistor along x as mos() draws it."""
+    end, inner = diffusion_ends(rule)
+    return 2 * end + fingers * l + (fingers - 1) * inner
+
+
 def mos(canvas, kind, w, l, x, y, fingers=1):
     """A transistor with its gates vertical, diffusion's lower left at (x, y), gates joined by a poly bar on top."""
     r = canvas.rule
@@ -49,9 +62,8 @@ def mos(canvas, kind, w, l, x, y, fingers=1):
     if w < 0.42 - 1e-9:
         raise DrawingError(f"W = {w:g} um is under 0.42 um, the least width the generator draws with a contact (licon.5)")
     size, gap = r["licon.size"], r["licon.gate_space"]
-    end = r["licon.diff_enclosure"] + size + gap
-    inner = size + 2 * gap
-    length = 2 * end + fingers * l + (fingers - 1) * inner
+    end, inner = diffusion_ends(r)
+    length = mos_length(r, l, fingers)
     diffusion = canvas.rect("diff", x, y, x + length, y + w)
     implant = "nsdm" if kind == "nmos" else "psdm"
     canvas.cover(implant, [diffusion], r["implant.enclosure"])
