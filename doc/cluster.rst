@@ -98,6 +98,14 @@ The row signals run across the block on met3, two lines in each gap between phot
 they tile across columns. C_AZ and C_INT sit over the channel between row-line pairs, because
 the kit wants 1.34 um from a MiM plate to any other met3.
 
+Clusters abut on all four sides. The column rails run from edge to edge, the row lines and a
+VSS strap along the bottom edge run from side to side, and every well keeps half the N-well
+spacing from the edges of the boundary. ``tobpix_cluster4_array2x2`` places four clusters at
+that pitch, two along the column and two across, and goes through DRC, LVS and extraction in
+signoff beside the cluster. Its ports are the column lines of each column (``VDDPIX_C0``), the
+row lines of each row (``SEL1_R0``), the test ports of each cluster (``BUS_R0C1``) and one
+``VSS``, because every cluster taps the same substrate.
+
 Figures
 -------
 
@@ -108,14 +116,14 @@ The figures below come from ``make`` (``python -m tobpix.build --kit sky130``) a
 figure                               value
 ===================================  ==========================================
 X
-pixel pitch                          15.95 um across the column, 12.1 um along it
+pixel pitch                          16.21 um across the column, 12.4 um along it
 photodiode area                      4 x 28.81 um2
-fill factor                          14.9 % (photodiode area over the cluster's boundary)
-stretch rows pitch_x and pitch_y     missed: 15.95 um against 10 um, 48.4 um against 40 um
+fill factor                          14.3 % (photodiode area over the cluster's boundary)
+stretch rows pitch_x and pitch_y     missed: 16.21 um against 10 um, 49.6 um against 40 um
 ===================================  ==========================================
 
 The pitch misses the stretch rows. Across the column the rail channel costs about 9 um, and
-along it the one-device-per-band column of the buffer sets 48.4 um. Closing the pitch needs the
+along it the one-device-per-band column of the buffer sets 49.6 um. Closing the pitch needs the
 buffer's devices spread over all four slots with shorter rails, which goes with the resizing
 by simulation.
 

@@ -4,27 +4,33 @@ import argparse
 import pathlib
 import sys
 
-from . import kits, netlist
-from .blocks import cluster4
-from .primitives.canvas import DrawingError
+import klayout.db as db
 
-BLOCKS = {"tobpix_cluster4": cluster4}
+from . import kits, netlist
+from .blocks import array, cluster4
+from .primitives.canvas import DrawingError
 
 
 def build(kit_name, out):
+    """Draw every cell, then write them all; a cell that cannot be drawn leaves no file behind."""
     kit = kits.get(kit_name)
-    # draw everything first, so that a block that cannot be drawn leaves no file behind
-    made = {}
-    for name, block in BLOCKS.items():
-        topo = block.topology()
-        made[name] = (block.draw(kit, topo), netlist.render(topo, kit))
+    topo = cluster4.topology()
+    canvas = cluster4.draw(kit, topo)
+    tiles = array.draw(canvas)
+    cells = {
+        cluster4.NAME: (canvas.cell, netlist.render(topo, kit)),
+        array.NAME: (tiles, array.netlist()),
+    }
+
     root = pathlib.Path(out) / kit_name
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "netlist").mkdir(parents=True, exist_ok=True)
-    for name, (canvas, text) in made.items():
-        canvas.write(root / "gds" / f"{name}.gds")
+    for name, (cell, text) in cells.items():
+        options = db.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        canvas.layout.write(str(root / "gds" / f"{name}.gds"), options)
         (root / "netlist" / f"{name}.spice").write_text(text)
-    return made
+    return {"canvas": canvas, "topology": topo, "cells": cells}
 
 
 def main(argv=None):
@@ -37,11 +43,11 @@ def main(argv=None):
     except (kits.UnknownKit, DrawingError, netlist.NetlistError) as error:
         print(f"tobpix.build: {error}", file=sys.stderr)
         return 2
-    for name, (canvas, _) in made.items():
-        x0, y0, x1, y1 = canvas.bbox()
-        line = f"{args.kit} {name}: {x1 - x0:.2f} x {y1 - y0:.2f} um"
-        if hasattr(BLOCKS[name], "fill_factor"):
-            line += f", fill factor {100 * BLOCKS[name].fill_factor(canvas, BLOCKS[name].topology()):.1f} %"
+    for name, (cell, _) in made["cells"].items():
+        box = cell.dbbox()
+        line = f"{args.kit} {name}: {box.width():.2f} x {box.height():.2f} um"
+        if name == cluster4.NAME:
+            line += f", fill factor {100 * cluster4.fill_factor(made['canvas'], made['topology']):.1f} %"
         print(line)
     return 0
 

@@ -111,8 +111,11 @@ def _draw(kit, topo, right_x):
     floor = Floor(c)
     pd = topo.device("PD1").size
 
-    # right-hand column of bands, bottom up; the substrate is tapped along the rail channel
-    y = 0.3
+    # right-hand column of bands, bottom up; the substrate is tapped along the rail channel.
+    # Wells keep half the N-well spacing from the block's edges, so clusters abut on every side.
+    edge = kit.RULES["nwell.space"] / 2
+    wells = []
+    y = edge + 0.3
     for tap_kind, tap_net, names in GROUPS:
         start = y
         width = max(max(dev_width(kit, topo.device(n)) for n in names), 1.0)
@@ -122,11 +125,11 @@ def _draw(kit, topo, right_x):
             y = floor.mos(topo.device(name), right_x, y + 0.165 + 0.45)
         top = y - BAND_GAP + 0.55
         if tap_kind:
-            c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1)
+            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
             y = top + 0.15
         else:
             y = top + 0.3
-    height_right = y
+    height_right = max(y, wells[-1].y1 + edge)
 
     # slots of the photodiode strip; 10.8 um holds a photodiode, its switch, a gap device and a tap
     pitch = max(10.8, round(height_right / 4 + 0.05, 1))
@@ -158,8 +161,8 @@ def _draw(kit, topo, right_x):
     c.rect("nwell", 0, 0, STRIP, height)
 
     # substrate taps along the rail channel, for latch-up distance from the pixel wells
-    column = dev.tap(c, "ptap", STRIP + 0.25, 0.3, STRIP + 0.66, height - 0.3)
-    floor.pad("VSS", column.cx, 0.5)
+    column = dev.tap(c, "ptap", STRIP + 0.25, 0.35, STRIP + 0.66, height - 0.35)
+    floor.pad("VSS", column.cx, 0.75)
 
     # row-line nets reach their rails by via2
     for net, y_row in rows.items():
@@ -180,7 +183,11 @@ def _draw(kit, topo, right_x):
     # nets of the right-hand column alone keep off the tracks that the photodiode strip's stubs cross
     others = sorted(n for n in floor.access if n not in LEFT_NETS + COLUMN_NETS)
     rails_end = floor.assign(LEFT_NETS + COLUMN_NETS + others, STRIP + 0.15, spans, {n: len(LEFT_NETS) for n in others})
-    right = max(right_x + max(dev_width(kit, d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2)
+    right = max(right_x + max(dev_width(kit, d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2,
+                max(well.x1 for well in wells) + kit.RULES["nwell.space"])
+
+    # VSS strap along the bottom edge, so that abutted clusters share their ground in metal
+    floor.access["VSS"] += [Access("VSS", 0.0, 0.2), Access("VSS", right, 0.2)]
 
     # row lines across the block
     for net, y_row in rows.items():

@@ -121,20 +121,34 @@ class Floor:
             rail = self.rails[net]
             landed = {"met1": [], "met3": []}
             for point in points:
-                # one via where two points of the net land at about one height, since two cuts would overlap
-                near = [y for y in landed[point.layer] if abs(y - point.y) < 0.4]
                 if point.layer == "met1":
                     stubs[point.y].append((net, min(point.x, rail.x) - 0.16, max(point.x, rail.x) + 0.16))
                     # a short stub is drawn as tall as its pads, to leave no notch between them
                     half = 0.16 if abs(point.x - rail.x) < 0.6 else 0.07
                     if abs(point.x - rail.x) > 1e-6:
                         c.rect("met1", min(point.x, rail.x), point.y - half, max(point.x, rail.x), point.y + half)
-                    if not near:
-                        dev.via(c, rail.x, point.y, "met1", "met2")
-                elif not near:
+                    landed["met1"].append(point.y)
+                elif not any(abs(y - point.y) < 0.4 for y in landed["met3"]):
+                    # one via2 where two plates or lines land at about one height, since the cuts would overlap
                     dev.via(c, rail.x, point.y, "met2", "met3")
-                if not near:
-                    landed[point.layer].append(point.y)
+                    landed["met3"].append(point.y)
+
+            # stubs landing close together share one met1 bar on the rail and its vias
+            heights = sorted(landed["met1"])
+            groups = [[heights[0]]] if heights else []
+            for y in heights[1:]:
+                if y - groups[-1][-1] < 0.6:
+                    groups[-1].append(y)
+                else:
+                    groups.append([y])
+            landed["met1"] = []
+            for group in groups:
+                if len(group) > 1:
+                    c.rect("met1", rail.x - 0.13, group[0] - 0.16, rail.x + 0.13, group[-1] + 0.16)
+                for y in group:
+                    if not landed["met1"] or y - landed["met1"][-1] >= 0.35:
+                        dev.via(c, rail.x, y, "met1", "met2")
+                        landed["met1"].append(y)
             c.rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y1)
 
             # pads close along a rail are joined, to leave no notch between them

@@ -36,6 +36,7 @@ row of `signoff/pending` stands, the verdict is `SIGNOFF OPEN` at best, and no r
 | cell | contents | status |
 |---|---|---|
 | tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its switch, Min, the reset, C_INT, the follower and row select | first sizing, clean in DRC, LVS and extraction; the auto-zero hold misses 0.5 mV at 85 C |
+| tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction |
 
 The design notes are in `doc/`: `doc/cluster.rst` for the cluster, `doc/az_hold.rst` for the
 hold of the auto-zero node, and `doc/design_review.rst` for the review of the plan and of later
