@@ -2,8 +2,8 @@
 
 Devices sit in horizontal bands, one device a band. Every terminal is brought to a met1 pad of
 its own height in the band, and a met1 stub runs from it to the net's vertical met2 rail. Row
-lines run across the block on met3. Stubs of one band never meet those of another, so the only
-shorts possible are between stubs of one height, which draw() refuses."""
+lines run across the block on met3. route() refuses to draw stubs of two nets that come within
+the met1 spacing of each other."""
 
 import collections
 import dataclasses

@@ -44,17 +44,12 @@ PINS = {
     "met4": (71, 16),
 }
 
-# Drawing rules in um. Where the deck allows less, the generator keeps a few nm
-# more so that every shape stays on the 5 nm grid after centring.
+# Drawing rules in um that the generator reads. Where the deck allows less, the generator keeps
+# a few nm more so that every shape stays on the 5 nm grid after centring.
 RULES = {
     "grid": 0.005,
     "poly.width": 0.15,
-    "poly.space": 0.21,
     "poly.endcap": 0.13,
-    "poly.diff_space": 0.075,
-    "diff.width": 0.15,
-    "diff.space": 0.27,
-    "tap.diff_space": 0.13,
     "licon.size": 0.17,
     "licon.space": 0.17,
     "licon.diff_enclosure": 0.06,
@@ -62,53 +57,23 @@ RULES = {
     "licon.gate_space": 0.055,
     "licon.poly_enclosure": 0.08,
     "licon.npc_enclosure": 0.1,
-    "licon.poly_diff_space": 0.19,
-    "li.width": 0.17,
-    "li.space": 0.17,
     "li.licon_extension": 0.08,
-    "mcon.size": 0.17,
-    "mcon.space": 0.19,
-    "met1.width": 0.14,
-    "met1.space": 0.14,
-    "met1.mcon_enclosure": 0.06,
-    "met1.area": 0.083,
-    "via.size": 0.15,
-    "via.space": 0.17,
-    "met1.via_enclosure": 0.085,
-    "met2.via_enclosure": 0.085,
-    "met2.width": 0.14,
-    "met2.space": 0.14,
-    "met2.area": 0.0676,
-    "via2.size": 0.2,
-    "via2.space": 0.2,
-    "met2.via2_enclosure": 0.085,
-    "met3.via2_enclosure": 0.065,
-    "met3.width": 0.3,
-    "met3.space": 0.3,
-    "via3.size": 0.2,
-    "via3.space": 0.2,
-    "met3.via3_enclosure": 0.09,
     "met4.via3_enclosure": 0.065,
-    "met4.width": 0.3,
-    "met4.space": 0.3,
     "capm.width": 1.0,
-    "capm.space": 0.84,
     "capm.met3_enclosure": 0.14,
     "capm.via3_enclosure": 0.14,
-    "capm.met3_space": 1.34,
-    "capm.density": 2.0,  # fF/um2
-    "nwell.width": 0.84,
     "nwell.space": 1.27,
-    "nwell.pdiff_enclosure": 0.18,
-    "nwell.ntap_enclosure": 0.18,
-    "nwell.ndiff_space": 0.34,
-    "nwell.ptap_space": 0.13,
     "implant.enclosure": 0.125,
-    "implant.width": 0.38,
-    "implant.space": 0.38,
-    "npc.width": 0.27,
-    "npc.space": 0.27,
-    "diode.min_area": 0.0,
+}
+
+# metal stack, and for each step up the cut, its size and the landing pads (x, y) below and
+# above it; rails run in y, so the pads are narrow in x
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {
+    ("li", "met1"): ("mcon", 0.17, (0.33, 0.33), (0.32, 0.32)),
+    ("met1", "met2"): ("via", 0.15, (0.26, 0.32), (0.26, 0.32)),
+    ("met2", "met3"): ("via2", 0.2, (0.28, 0.37), (0.5, 0.5)),
+    ("met3", "met4"): ("via3", 0.2, (0.5, 0.5), (0.5, 0.5)),
 }
 
 # device kinds of the topology and the kit's names

@@ -5,8 +5,6 @@ import math
 
 from .canvas import DrawingError, Rect
 
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
 
 
 @dataclasses.dataclass
@@ -22,11 +20,6 @@ class Mos:
     @property
     def outline(self):
         return (self.diffusion.x0, self.diffusion.y0, self.diffusion.x1, self.gate.y1)
-
-
-def snap(canvas, value):
-    grid = canvas.rule["grid"]
-    return round(value / grid) * grid
 
 
 def contact_rows(canvas, span, enclosure):
@@ -131,45 +124,19 @@ def tap(canvas, kind, x0, y0, x1, y1):
     return canvas.rect("li", body.cx - size / 2, y0 + positions[0] - size / 2 - 0.08, body.cx + size / 2, y0 + positions[-1] + size / 2 + 0.08)
 
 
-# landing pads (x, y) of each layer on each cut: the rails run in y, so pads are narrow in x
-PAD = {
-    ("li", "mcon"): (0.33, 0.33),
-    ("met1", "mcon"): (0.32, 0.32),
-    ("met1", "via"): (0.26, 0.32),
-    ("met2", "via"): (0.26, 0.32),
-    ("met2", "via2"): (0.28, 0.37),
-    ("met3", "via2"): (0.5, 0.5),
-    ("met3", "via3"): (0.5, 0.5),
-    ("met4", "via3"): (0.5, 0.5),
-}
-CUT = {"mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2}
-
-
 def via(canvas, x, y, lower, upper):
     """Cuts and pads from layer lower up to layer upper, centred at (x, y); returns the pads by layer."""
-    first, last = STACK.index(lower), STACK.index(upper)
-    if first >= last:
+    stack = canvas.kit.STACK
+    if lower not in stack or upper not in stack or stack.index(lower) >= stack.index(upper):
         raise DrawingError(f"no via from {lower} to {upper}")
     pads = {}
-    for index in range(first, last):
-        below, above = STACK[index], STACK[index + 1]
-        cut = CUTS[(below, above)]
-        canvas.box(cut, x, y, CUT[cut], CUT[cut])
-        for layer in (below, above):
-            pads[layer] = canvas.box(layer, x, y, *PAD[(layer, cut)])
+    for index in range(stack.index(lower), stack.index(upper)):
+        below, above = stack[index], stack[index + 1]
+        cut, size, pad_below, pad_above = canvas.kit.CUTS[(below, above)]
+        canvas.box(cut, x, y, size, size)
+        pads[below] = canvas.box(below, x, y, *pad_below)
+        pads[above] = canvas.box(above, x, y, *pad_above)
     return pads
-
-
-def wire(canvas, layer, points, width=None):
-    """A Manhattan wire through the points, as overlapping boxes."""
-    width = width or max(canvas.rule.get(f"{layer}.width", 0.17), 0.17 if layer == "li" else 0.0)
-    rects = []
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
-            raise DrawingError(f"wire on {layer} from ({xa:g}, {ya:g}) to ({xb:g}, {yb:g}) is not Manhattan")
-        rects.append(canvas.rect(layer, min(xa, xb) - width / 2, min(ya, yb) - width / 2,
-                                 max(xa, xb) + width / 2, max(ya, yb) + width / 2))
-    return rects
 
 
 def photodiode_area(side, clip, step):
@@ -224,7 +191,8 @@ def mim(canvas, x, y, width, length):
         raise DrawingError(f"MiM side {min(width, length):g} um is under capm.1 ({r['capm.width']:g} um)")
     plate = canvas.rect("capm", x, y, x + width, y + length)
     bottom = canvas.cover("met3", [plate], r["capm.met3_enclosure"])
-    size, pitch = 0.2, 0.2 + 0.2
+    _, size, _, _ = canvas.kit.CUTS[("met3", "met4")]
+    pitch = 2 * size
     margin = r["capm.via3_enclosure"]
     nx = max(1, int((width - 2 * margin - size) / pitch) + 1)
     ny = max(1, int((length - 2 * margin - size) / pitch) + 1)

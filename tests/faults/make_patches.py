@@ -1,0 +1,56 @@
+"""Writes the layout fault patches of tests/faults from the current tobpix/blocks/cluster4.py.
+
+Run it after a change to the cluster's generator: python3 tests/faults/make_patches.py"""
+
+import pathlib
+import shutil
+import subprocess
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+TARGET = "tobpix/blocks/cluster4.py"
+
+FAULTS = {
+ "bus_int_short": ("Deliberate test bug: draws metal between BUS and INT in tobpix_cluster4.\nSignoff plants it in a copy of the project; LVS must fail on it.\n",
+   '''    floor.route()
+''', '''    floor.route()
+
+    # BUS joined to INT on met1 at the foot of the BUS rail
+    bus, node = floor.rails["BUS"], floor.rails["INT"]
+    join_y = max(bus.y0, node.y0) + 0.2
+    c.rect("met1", bus.x - 0.13, join_y - 0.16, node.x + 0.13, join_y + 0.16)
+    dev.via(c, bus.x, join_y, "met1", "met2")
+    dev.via(c, node.x, join_y, "met1", "met2")
+'''),
+ "open_select": ("Deliberate test bug: leaves out the via stack from the SEL1 row line to the gate of MRI1,\nso pixel 1 can never be selected. Signoff plants it in a copy of the project; LVS must fail on it.\n",
+   '''        dev.via(c, gate.x, gate.y, "met1", "met3")
+''', '''        if k != 0:
+            dev.via(c, gate.x, gate.y, "met1", "met3")
+'''),
+ "well_spacing": ("Deliberate test bug: stretches the follower (MP1) well to 1.0 um from the VNW well,\nunder the kit's N-well spacing. Signoff plants it in a copy of the project; DRC must fail on it.\n",
+   '''            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
+''', '''            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
+            if tap_net == "SF":
+                # the follower's well reaches 1.0 um from the VNW well, under the 1.27 um of nwell.2a
+                c.rect("nwell", STRIP + 1.0, start - 0.3, right_x, top + 0.1)
+'''),
+}
+
+
+def main():
+    source = (ROOT / TARGET).read_text()
+    scratch = pathlib.Path(tempfile.mkdtemp())
+    for name, (head, old, new) in FAULTS.items():
+        if source.count(old) != 1:
+            raise SystemExit(f"{name}: the lines it changes are not found once in {TARGET}")
+        for side, text in (("a", source), ("b", source.replace(old, new))):
+            (scratch / name / side / TARGET).parent.mkdir(parents=True)
+            (scratch / name / side / TARGET).write_text(text)
+        diff = subprocess.run(["diff", "-u", "--label", f"a/{TARGET}", "--label", f"b/{TARGET}", f"a/{TARGET}", f"b/{TARGET}"],
+                              cwd=scratch / name, capture_output=True, text=True).stdout
+        (ROOT / "tests" / "faults" / f"{name}.patch").write_text(head + "Written by tests/faults/make_patches.py.\n\n" + diff)
+    shutil.rmtree(scratch)
+
+
+if __name__ == "__main__":
+    main()
