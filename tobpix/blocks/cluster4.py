@@ -230,6 +230,8 @@ def dev_width(kit, device):
 def fill_factor(canvas, topo):
     """Photodiode area over the block's boundary area."""
     box = canvas.region("boundary").bbox()
+    if box.empty():
+        raise DrawingError(f"{canvas.name} has no boundary to take the fill factor of")
     area = box.width() * box.height() * canvas.kit.DBU ** 2
     diodes = sum(dev.photodiode_area(d.size["side"], d.size["clip"], d.size["step"]) for d in topo.devices if d.kind == "photodiode")
     return diodes / area
