@@ -6,7 +6,6 @@ import math
 from .canvas import DrawingError, Rect
 
 
-
 @dataclasses.dataclass
 class Mos:
     kind: str
@@ -16,10 +15,6 @@ class Mos:
     diffusion: Rect
     gate: Rect  # li pad on the poly bar
     terminals: dict  # "s" and "d": li strips, source first, alternating
-
-    @property
-    def outline(self):
-        return (self.diffusion.x0, self.diffusion.y0, self.diffusion.x1, self.gate.y1)
 
 
 def contact_rows(canvas, span, enclosure):
@@ -74,20 +69,17 @@ def mos(canvas, kind, w, l, x, y, fingers=1):
         strips.append(canvas.rect("li", cx - size / 2, y + rows[0] - size / 2 - r["li.licon_extension"],
                                   cx + size / 2, y + rows[-1] + size / 2 + r["li.licon_extension"]))
 
-    # gates and the bar that joins them
-    top = y + w
-    pad_bottom = top + 0.2
+    # Gates and the bar that joins them. The bar sits 0.2 um above the diffusion, which keeps its
+    # li pad 0.17 um clear of the drain strips.
+    pad_bottom = y + w + 0.2
     pad_height = size + 2 * r["licon.poly_enclosure"]
     gates = []
     for finger in range(fingers):
         gx = x + end + finger * (l + inner)
         gates.append(canvas.rect("poly", gx, y - r["poly.endcap"], gx + l, pad_bottom + 0.01))
-    bar_x0 = gates[0].x0
-    bar_x1 = max(gates[-1].x1, bar_x0 + pad_height)
-    if bar_x1 - bar_x0 < pad_height:
-        bar_x1 = bar_x0 + pad_height
     middle = (gates[0].x0 + gates[-1].x1) / 2
-    bar_x0, bar_x1 = min(bar_x0, middle - pad_height / 2), max(bar_x1, middle + pad_height / 2)
+    half = max(gates[-1].x1 - gates[0].x0, pad_height) / 2
+    bar_x0, bar_x1 = middle - half, middle + half
     canvas.rect("poly", bar_x0, pad_bottom, bar_x1, pad_bottom + pad_height)
     span = bar_x1 - bar_x0
     count = max(1, int((span - 2 * r["licon.poly_enclosure"] - size) / (size + r["licon.space"])) + 1)
