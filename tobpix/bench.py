@@ -13,7 +13,6 @@ import tomllib
 
 import jinja2
 
-from .netlist import parameters
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -62,11 +61,6 @@ def corners(limits):
     if not found:
         raise BenchError(f"{limits} names no corners")
     return {corner["name"]: corner for corner in found}
-
-
-def device_line(device, kit, diffusion=True):
-    """A device as the schematic netlist writes it; without diffusion, W and L alone."""
-    return f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit if diffusion else None)}"
 
 
 def render(template, **values):

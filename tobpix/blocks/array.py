@@ -45,30 +45,30 @@ def netlist(cluster_ports=None):
     return "\n".join(lines) + "\n"
 
 
+def labelled_here(port, row, column):
+    """Each array port is labelled once: a column line on its bottom cluster, a row line on its
+    left cluster, VSS on the first cluster, and a cluster's own ports on that cluster."""
+    if port == "VSS":
+        return row == 0 and column == 0
+    if port in COLUMN_NETS:
+        return row == 0
+    if port in ROW_NETS:
+        return column == 0
+    return True
+
+
 def draw(cluster):
     """Place the drawn cluster ROWS by COLUMNS at its boundary pitch and label the array's ports."""
-    layout = cluster.layout
-    top = layout.create_cell(NAME)
+    top = cluster.layout.create_cell(NAME)
     box = cluster.region("boundary").bbox()
     dbu = cluster.kit.DBU
     for row in range(ROWS):
         for column in range(COLUMNS):
-            move = db.Trans(db.Point(column * box.width(), row * box.height()))
-            top.insert(db.CellInstArray(cluster.cell.cell_index(), move))
-
-            # each port is labelled once, on its first cluster
+            top.insert(db.CellInstArray(cluster.cell.cell_index(), db.Trans(db.Point(column * box.width(), row * box.height()))))
+            dx, dy = column * box.width() * dbu, row * box.height() * dbu
             for port, rect in cluster.ports.items():
-                net = net_of(port, row, column)
-                first = {"VSS": row == 0 and column == 0}.get(port, (port not in COLUMN_NETS or row == 0)
-                                                              and (port not in ROW_NETS or column == 0))
-                if not first:
-                    continue
-                dx, dy = column * box.width() * dbu, row * box.height() * dbu
-                shifted = Rect(rect.layer, rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
-                top.shapes(layout.layer(*cluster.kit.PINS[rect.layer])).insert(
-                    db.Box(cluster.nm(shifted.x0), cluster.nm(shifted.y0), cluster.nm(shifted.x1), cluster.nm(shifted.y1)))
-                top.shapes(layout.layer(*cluster.kit.LABELS[rect.layer])).insert(
-                    db.Text(net, db.Trans(db.Point(cluster.nm(shifted.cx), cluster.nm(shifted.cy)))))
-    top.shapes(layout.layer(*cluster.kit.LAYERS["boundary"])).insert(
-        db.Box(0, 0, COLUMNS * box.width(), ROWS * box.height()))
+                if labelled_here(port, row, column):
+                    shifted = Rect(rect.layer, rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
+                    cluster.label(top, net_of(port, row, column), shifted)
+    top.shapes(cluster.index("boundary")).insert(db.Box(0, 0, COLUMNS * box.width(), ROWS * box.height()))
     return top

@@ -3,7 +3,7 @@
 from ..primitives import devices as dev
 from ..primitives.canvas import Canvas, DrawingError, Rect
 from ..topology import Device, Topology, mos
-from .floor import BAND_GAP, TRACK, Access, Floor
+from .floor import BAND_GAP, SOURCE_DROP, TRACK, Access, Floor
 
 NAME = "tobpix_cluster4"
 
@@ -102,12 +102,10 @@ MIM_SLOTS = {"CAZ": 0, "CINT": 2}
 def draw(kit, topo=None):
     """Lay out the cluster from its topology; returns the canvas."""
     topo = topo or topology()
-    # the devices sit under the column rails, just right of the tracks that the strip's stubs reach
-    return _draw(kit, topo, right_x=STRIP + 0.15 + len(LEFT_NETS) * TRACK + 0.2)
-
-
-def _draw(kit, topo, right_x):
     c = Canvas(kit, topo.name)
+
+    # the devices sit under the column rails, just right of the tracks that the strip's stubs reach
+    right_x = STRIP + 0.15 + len(LEFT_NETS) * TRACK + 0.2
     floor = Floor(c)
     pd = topo.device("PD1").size
 
@@ -122,7 +120,7 @@ def _draw(kit, topo, right_x):
         if tap_kind:
             y = floor.tap(tap_kind, tap_net, right_x, right_x + width, y)
         for name in names:
-            y = floor.mos(topo.device(name), right_x, y + 0.165 + 0.45)
+            y = floor.mos(topo.device(name), right_x, y + 0.165 + SOURCE_DROP)
         top = y - BAND_GAP + 0.55
         if tap_kind:
             wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
@@ -217,9 +215,6 @@ def _draw(kit, topo, right_x):
         c.port(net, Rect("met3", line.x0, line.y0, line.x0 + 0.6, line.y1))
 
     c.rect("boundary", 0, 0, right, height)
-    c.rails_end = rails_end
-    c.floor = floor
-    c.pitch = pitch
     return c
 
 

@@ -8,7 +8,7 @@ import os
 import pathlib
 import sys
 
-from .. import bench
+from .. import bench, netlist
 from ..blocks import cluster4
 from ..kits import get
 
@@ -57,7 +57,7 @@ def path_lines(kit, topology=None, diffusion=True):
     loose = sorted({net for d in devices for net in d.pins} - inside - set(HELD))
     if loose:
         raise bench.BenchError(f"the auto-zero path reaches nets the bench does not hold: {', '.join(loose)}")
-    return topology.name, [bench.device_line(d, kit, diffusion) for d in devices]
+    return topology.name, [netlist.device_line(d, kit, diffusion) for d in devices]
 
 
 def values(corner, g, kit, topology, diffusion):

@@ -58,6 +58,10 @@ def render(topology, kit, template="subckt.spice.j2"):
         source = environment.get_template(template)
     except jinja2.TemplateNotFound as missing:
         raise NetlistError(f"netlist template {missing.name} is missing from {TEMPLATES}") from None
-    devices = [{"name": d.name, "pins": d.pins, "model": kit.DEVICES[d.kind], "parameters": parameters(d, kit)}
-               for d in topology.devices]
-    return source.render(name=topology.name, kit=kit.NAME, ports=topology.ports, devices=devices)
+    lines = [device_line(d, kit) for d in topology.devices]
+    return source.render(name=topology.name, kit=kit.NAME, ports=topology.ports, devices=lines)
+
+
+def device_line(device, kit, diffusion=True):
+    """A device as the schematic netlist writes it; without diffusion, W and L alone."""
+    return f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit if diffusion else None)}"

@@ -85,14 +85,17 @@ class Canvas:
     # ports
 
     def port(self, name, rect):
-        """Label a port on the metal of rect, text and pin purposes both."""
-        if rect.layer not in self.kit.LABELS:
-            raise DrawingError(f"{self.name}: port {name} must sit on metal, not {rect.layer}")
-        self.cell.shapes(self.index(self.kit.PINS[rect.layer])).insert(
-            db.Box(self.nm(rect.x0), self.nm(rect.y0), self.nm(rect.x1), self.nm(rect.y1)))
-        self.cell.shapes(self.index(self.kit.LABELS[rect.layer])).insert(
-            db.Text(name, db.Trans(db.Point(self.nm(rect.cx), self.nm(rect.cy)))))
+        self.label(self.cell, name, rect)
         self.ports[name] = rect
+
+    def label(self, cell, name, rect):
+        """Label a port of cell on the metal of rect, text and pin purposes both."""
+        if rect.layer not in self.kit.LABELS:
+            raise DrawingError(f"{cell.name}: port {name} must sit on metal, not {rect.layer}")
+        cell.shapes(self.index(self.kit.PINS[rect.layer])).insert(
+            db.Box(self.nm(rect.x0), self.nm(rect.y0), self.nm(rect.x1), self.nm(rect.y1)))
+        cell.shapes(self.index(self.kit.LABELS[rect.layer])).insert(
+            db.Text(name, db.Trans(db.Point(self.nm(rect.cx), self.nm(rect.cy)))))
 
     # whole cell
 

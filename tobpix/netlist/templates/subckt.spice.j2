@@ -1,6 +1,6 @@
 * {{ name }}: schematic netlist written by tobpix.netlist from the block topology ({{ kit }})
 .subckt {{ name }} {{ ports | join(' ') }}
-{% for device in devices -%}
-X{{ device.name }} {{ device.pins | join(' ') }} {{ device.model }} {{ device.parameters }}
+{% for line in devices -%}
+{{ line }}
 {% endfor -%}
 .ends {{ name }}
