@@ -84,15 +84,22 @@ DEVICES = {
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
-# Transistor widths and lengths are passed in um because the kit's models carry
-# scale=1e-6. The diode takes area in um2 and perimeter in um for the same reason.
+# Instance parameters by the kit subcircuits' own names. ngspice keeps a parameter's default
+# silently where a name is wrong (pj for perim was one). Transistor widths and lengths are in um
+# because the kit's models carry scale=1e-6; the diode takes area in um2 and perimeter in um.
+PARAMETERS = {
+    "nmos": {"w": "W", "l": "L"},
+    "pmos": {"w": "W", "l": "L"},
+    "photodiode": {"area": "area", "perimeter": "perim"},
+    "mim": {"width": "W", "length": "L"},
+}
 MODEL_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 LEVELS = {
     "vdd": 1.8,
     "vdd_range": (1.62, 1.98),
     "vnw": 1.2,
-    "vcom": 1.2,
+    "vcom": 0.85,
     "vrst": 0.25,
     "int_swing": 0.2,
     "vref": 0.45,

@@ -35,20 +35,20 @@ def junctions(device, kit):
     }
 
 
-def parameters(device, kit=None):
+def parameters(device, kit):
+    """Instance parameters under the kit subcircuit's own names; diffusion=False leaves out ad, as, pd and ps."""
     size = device.size
+    names = kit.PARAMETERS.get(device.kind)
+    if names is None:
+        raise NetlistError(f"{device.name}: the kit has no parameters for a {device.kind}")
     if device.kind in ("nmos", "pmos"):
-        text = f"W={number(size['w'])} L={number(size['l'])}"
-        if kit is not None:
-            text += "".join(f" {key}={number(value)}" for key, value in junctions(device, kit).items())
-        return text
-    if device.kind == "photodiode":
-        area = photodiode_area(size["side"], size["clip"], size["step"])
-        perimeter = photodiode_perimeter(size["side"], size["clip"], size["step"])
-        return f"area={number(area)} pj={number(perimeter)}"
-    if device.kind == "mim":
-        return f"W={number(size['width'])} L={number(size['length'])}"
-    raise NetlistError(f"{device.name}: no parameters for a {device.kind}")
+        values = {"w": size["w"], "l": size["l"]}
+    elif device.kind == "photodiode":
+        values = {"area": photodiode_area(size["side"], size["clip"], size["step"]),
+                  "perimeter": photodiode_perimeter(size["side"], size["clip"], size["step"])}
+    else:
+        values = {"width": size["width"], "length": size["length"]}
+    return " ".join(f"{names[key]}={number(value)}" for key, value in values.items())
 
 
 def render(topology, kit, template="subckt.spice.j2"):
@@ -63,5 +63,8 @@ def render(topology, kit, template="subckt.spice.j2"):
 
 
 def device_line(device, kit, diffusion=True):
-    """A device as the schematic netlist writes it; without diffusion, W and L alone."""
-    return f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit if diffusion else None)}"
+    """A device as the schematic netlist writes it; without diffusion, a transistor has W and L alone."""
+    text = f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit)}"
+    if diffusion and device.kind in ("nmos", "pmos"):
+        text += "".join(f" {key}={number(value)}" for key, value in junctions(device, kit).items())
+    return text
