@@ -13,6 +13,7 @@ Vvddpix VDDPIX 0 {{ vdd }}
 Vg G 0 {{ g }}
 Vbus BUS 0 {{ bus }}
 Vvnw VNW 0 {{ bus }}
+Vvcom VCOM 0 {{ vcom }}
 Vtail TAIL 0 {{ tail }}
 Vn1 N1 0 {{ n1 }}
 Vaz AZ 0 0

@@ -9,14 +9,14 @@ from tobpix.checks import az_hold
 LIMIT = az_hold.DRIFT_LIMIT_MV
 CORNERS = bench.corners(az_hold.LIMITS)
 
-# Known misses. AZG relaxes towards VNW through the p+/N-well junctions of S_AZ and its dummy,
-# which at 85 C have a time constant near that of the hold. G = 1.2 V is a pair without offset,
-# G = 1.1975 V a pair whose offset is 2.5 mV.
-RUNS = {("ss_hot", 1.2), ("sf_hot", 1.2), ("ss_hot", 1.1975), ("sf_hot", 1.1975)}
+# Known misses. AZG relaxes towards VCOM through the p+/N-well junctions of S_AZ and its dummy,
+# which at 85 C have a time constant near that of the hold. G = 0.85 V is a pair without offset,
+# G = 0.8475 V a pair whose offset is 2.5 mV.
+RUNS = {("ss_hot", 0.85), ("sf_hot", 0.85), ("ss_hot", 0.8475), ("sf_hot", 0.8475)}
 MISSES = {
-    ("ss_hot", 1.2): "az_drift_mv = +0.509 mV at ss_hot against 0.5 mV (kick -0.58 mV relaxing through the switch junctions)",
-    ("ss_hot", 1.1975): "az_drift_mv = +2.64 mV at ss_hot with a 2.5 mV pair offset, against 0.5 mV",
-    ("sf_hot", 1.1975): "az_drift_mv = +2.16 mV at sf_hot with a 2.5 mV pair offset, against 0.5 mV",
+    ("ss_hot", 0.85): "az_drift_mv = -0.532 mV at ss_hot against 0.5 mV (kick +0.71 mV relaxing through the switch junctions)",
+    ("ss_hot", 0.8475): "az_drift_mv = +1.30 mV at ss_hot with a 2.5 mV pair offset, against 0.5 mV",
+    ("sf_hot", 0.8475): "az_drift_mv = +1.36 mV at sf_hot with a 2.5 mV pair offset, against 0.5 mV",
 }
 
 
@@ -156,7 +156,7 @@ def test_deck_holds_the_cluster_devices_as_drawn(sky130):
         (held,) = [line for line in deck if line.startswith(f"X{name} ")]
         assert held.startswith(written)
     # drawn diffusion of S_AZ: 0.84 um by 0.06 + 0.17 + 0.055 um, outline included
-    assert "XSAZ AZG AZB G VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25" in deck
+    assert "XSAZ AZG AZB AZX VCOM sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 ad=0.2394 as=0.2394 pd=2.25 ps=2.25" in deck
 
 
 @pytest.fixture(scope="module")
@@ -179,9 +179,9 @@ def test_hold_at_the_hot_corners(hot, run):
 
 
 def test_drift_matches_the_junction_leak_by_hand(hot, tmp_path):
-    # The node relaxes towards VNW (and G, both at 1.2 V here) through junctions that are linear at a
-    # millivolt, so the drift is bias (1 - exp(-t / tau)) with tau = C bias / I.
-    figures = hot[("ss_hot", 1.2)].figures
+    # The node relaxes towards VCOM (and G, both at 0.85 V here) through junctions that are linear at
+    # a millivolt, so the drift is bias (1 - exp(-t / tau)) with tau = C bias / I.
+    figures = hot[("ss_hot", 0.85)].figures
     leak = az_hold.measure_leak(CORNERS["ss_hot"], figures["az_bias_mv"], tmp_path).figures
     expected = az_hold.relaxed_drift_mv(figures["az_bias_mv"], leak["az_leak_fa"], leak["az_cap_ff"])
     assert figures["az_drift_mv"] == pytest.approx(expected, rel=0.1)

@@ -95,6 +95,13 @@ def test_pixels_stack_along_the_column(cell):
     assert by1 - by0 == pytest.approx(4 * steps.pop())
 
 
+def test_block_keeps_within_its_size(cell):
+    # the block's size while it still held the precharge inverter; it may shrink, not grow
+    (bx0, by0), (bx1, by1) = polygons(cell, 235, 4)[0].bounding_box()
+    assert bx1 - bx0 <= 16.14 + 1e-6
+    assert by1 - by0 <= 45.36 + 1e-6
+
+
 LINE = re.compile(r"^X(\S+) (.*) (sky130_fd_pr__\S+) (.*)$")
 
 
@@ -130,12 +137,18 @@ def test_netlist_sizes_of_the_plan(built):
     assert devices["MRI1"][2] == {"W": "0.42", "L": "1", "ad": "0.1197", "as": "0.1197", "pd": "1.41", "ps": "1.41"}
     assert devices["MP1"][2] == {"W": "4", "L": "0.5", "ad": "0.56", "as": "1.14", "pd": "4.56", "ps": "9.14"}
     assert devices["MIN"][0] == ["INT", "G", "BUS", "VNW"]
-    assert devices["SAZ"][0][3] == "VNW" and devices["SAZD"][0][3] == "VNW"
+    # the row line drives the precharge gate itself
+    assert devices["MPRE"][0] == ["BUS", "PREB", "VNW", "VNW"]
+    # the T-switch: the halves on AZG in the VCOM well, the half on G in the VNW well
+    assert devices["SAZ"][0] == ["AZG", "AZB", "AZX", "VCOM"]
+    assert devices["SAZX"][0] == ["AZX", "AZD", "VCOM", "VCOM"]
+    assert devices["SAZD"][0] == ["AZG", "AZD", "AZG", "VCOM"]
+    assert devices["SAZG"][0] == ["AZX", "AZB", "G", "VNW"]
     assert devices["MP1"][0][2:] == ["SF", "SF"]
     assert float(devices["PD1"][2]["area"]) == pytest.approx(28.81)
     # MiM capacitance at the kit's nominal 2 fF/um2
-    assert 2 * 5.6 * 4.5 == pytest.approx(50.4)
-    assert devices["CAZ"][2] == {"W": "5.6", "L": "4.5"}
+    assert 2 * 9.0 * 5.6 == pytest.approx(100.8)
+    assert devices["CAZ"][2] == {"W": "9", "L": "5.6"}
 
 
 def test_gates_in_layout_match_transistors(cell):
@@ -143,6 +156,15 @@ def test_gates_in_layout_match_transistors(cell):
     gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
     fingers = sum(d.size.get("fingers", 1) for d in topo.devices if d.kind in ("nmos", "pmos"))
     assert len(gates) == fingers
+
+
+def test_switch_halves_share_their_heights(cell):
+    # SAZ in the column and SAZG in the strip, the only gates of 0.3 by 0.84 um
+    gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
+    boxes = [g.bounding_box() for g in gates]
+    halves = [b for b in boxes if b[1][0] - b[0][0] == pytest.approx(0.3) and b[1][1] - b[0][1] == pytest.approx(0.84)]
+    assert len(halves) == 2
+    assert halves[0][0][1] == pytest.approx(halves[1][0][1])
 
 
 def test_fill_factor_against_the_gds(cell, sky130):

@@ -28,11 +28,11 @@ FAULTS = {
             dev.via(c, gate.x, gate.y, "met1", "met3")
 '''),
  "well_spacing": ("Deliberate test bug: stretches the follower (MP1) well to 1.0 um from the VNW well,\nunder the kit's N-well spacing. Signoff plants it in a copy of the project; DRC must fail on it.\n",
-   '''            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
-''', '''            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
+   '''            wells.append(c.rect("nwell", x0 - 0.3, start - 0.3, x1 + 0.3, top + 0.3))
+''', '''            wells.append(c.rect("nwell", x0 - 0.3, start - 0.3, x1 + 0.3, top + 0.3))
             if tap_net == "SF":
                 # the follower's well reaches 1.0 um from the VNW well, under the 1.27 um of nwell.2a
-                c.rect("nwell", STRIP + 1.0, start - 0.3, right_x, top + 0.1)
+                c.rect("nwell", STRIP + 1.0, start - 0.3, x0 - 0.3, top + 0.3)
 '''),
 }
 

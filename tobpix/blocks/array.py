@@ -9,8 +9,8 @@ NAME = "tobpix_cluster4_array2x2"
 ROWS, COLUMNS = 2, 2
 
 # nets shared along a column, along a row of clusters, and owned by one cluster
-COLUMN_NETS = ["VDDPIX", "VNW", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
-ROW_NETS = ["SEL1", "SEL2", "SEL3", "SEL4", "PRE", "AZ", "RST", "RSEL"]
+COLUMN_NETS = ["VDDPIX", "VNW", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
+ROW_NETS = ["SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL"]
 OWN_NETS = ["PD1", "PD2", "PD3", "PD4", "BUS", "INT"]
 
 

@@ -1,35 +1,38 @@
 """tobpix_cluster4: four pixels on one bus, the cluster half of the zero-biased buffer, the reset and the follower."""
 
+import math
+
 from ..primitives import devices as dev
 from ..primitives.canvas import Canvas, DrawingError, Rect
 from ..topology import Device, Topology, mos
-from .floor import BAND_GAP, SOURCE_DROP, TRACK, Access, Floor
+from .floor import SOURCE_DROP, TRACK, Access, Floor
 
 NAME = "tobpix_cluster4"
 
-PORTS = ["VDDPIX", "VSS", "VNW", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL",
-         "SEL1", "SEL2", "SEL3", "SEL4", "PRE", "AZ", "RST", "RSEL",
+PORTS = ["VDDPIX", "VSS", "VNW", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL",
+         "SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL",
          "COL", "PD1", "PD2", "PD3", "PD4", "BUS", "INT"]
 
-# first sizing, um; the photodiode is a square with staircase corner cuts
+# sizes in um, set with the pixel bench; the photodiode is a square with staircase corner cuts
 SIZES = {
     "photodiode": {"side": 5.5, "clip": 0.8, "step": 0.1},
     "MRI": (0.42, 1.0),
     "MPRE": (0.42, 0.5),
-    "MIN": (1.0, 2.0),
+    "MIN": (0.42, 1.0),
     "M1": (2.0, 2.0),
     "M1C": (2.0, 1.0),
     "ML": (2.0, 4.0),
     "MLC": (2.0, 2.0),
     "SAZ": (0.84, 0.3),
-    "SAZD": (0.42, 0.15),
+    "SAZG": (0.84, 0.3),
+    "SAZX": (0.42, 0.15),
+    "SAZD": (0.42, 0.4),
     "MRST": (0.42, 1.0),
-    "MRSTD": (0.42, 0.5),
     "MP1": (4.0, 0.5, 2),
     "MRSEL": (1.0, 0.15),
     "INVN": (0.42, 0.15),
     "INVP": (0.42, 0.15),
-    "CAZ": (5.6, 4.5),
+    "CAZ": (9.0, 5.6),
     "CINT": (4.0, 4.0),
 }
 
@@ -57,24 +60,33 @@ def _topology(s):
     devices.append(mos("ML", "pmos", "N2", "PBIAS", "VDDPIX", "VDDPIX", *s["ML"]))
     devices.append(mos("MLC", "pmos", "G", "PCAS", "N2", "VDDPIX", *s["MLC"]))
 
-    # auto-zero: C_AZ from the bus to M1's gate, switch and dummy in the VNW well, where M1's gate sits
+    # Auto-zero: C_AZ from the bus to M1's gate, and a T-switch from there to G. The half on AZG
+    # and the dummy sit in a well at VCOM, where M1's gate sits; the half on G sits in the VNW well,
+    # which G never rises above. While the switch is open its middle node AZX is held at VCOM.
     devices.append(Device("CAZ", "mim", {"top": "AZG", "bottom": "BUS"}, {"width": s["CAZ"][0], "length": s["CAZ"][1]}))
-    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "G", "VNW", *s["SAZ"]))
-    devices.append(mos("SAZD", "pmos", "AZG", "AZ", "AZG", "VNW", *s["SAZD"]))
+    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "AZX", "VCOM", *s["SAZ"]))
+    devices.append(mos("SAZG", "pmos", "AZX", "AZB", "G", "VNW", *s["SAZG"]))
+    devices.append(mos("SAZX", "pmos", "AZX", "AZD", "VCOM", "VCOM", *s["SAZX"]))
+    devices.append(mos("SAZD", "pmos", "AZG", "AZD", "AZG", "VCOM", *s["SAZD"]))
 
-    # reset to VRST with its dummy, integration capacitor
+    # Reset to VRST, with no dummy: the drain junctions of MRST and MIN, both of minimum width,
+    # then leak about equally into and out of INT at 85 C.
     devices.append(mos("MRST", "nmos", "INT", "RST", "VRST", "VSS", *s["MRST"]))
-    devices.append(mos("MRSTD", "nmos", "INT", "RSTB", "INT", "VSS", *s["MRSTD"]))
     devices.append(Device("CINT", "mim", {"top": "INT", "bottom": "VSS"}, {"width": s["CINT"][0], "length": s["CINT"][1]}))
 
     # follower in its own well, row select
     devices.append(mos("MP1", "pmos", "VSS", "INT", "SF", "SF", *s["MP1"]))
     devices.append(mos("MRSEL", "pmos", "COL", "RSEL", "SF", "SF", *s["MRSEL"]))
 
-    # complements of the logic inputs
-    for signal in ("AZ", "PRE", "RST"):
-        devices.append(mos(f"MI{signal}N", "nmos", f"{signal}B", signal, "VSS", "VSS", *s["INVN"]))
-        devices.append(mos(f"MI{signal}P", "pmos", f"{signal}B", signal, "VDDPIX", "VDDPIX", *s["INVP"]))
+    # auto-zero complement
+    devices.append(mos("MIAZN", "nmos", "AZB", "AZ", "VSS", "VSS", *s["INVN"]))
+    devices.append(mos("MIAZP", "pmos", "AZB", "AZ", "VDDPIX", "VDDPIX", *s["INVP"]))
+
+    # The dummy's gate is AZB inverted once more, so the dummy turns on after the switch has begun
+    # to open. The charge left on AZG still depends on the AZ edge (review case TS-1), so the
+    # frame gives AZ a 1 us fall.
+    devices.append(mos("MIAZDN", "nmos", "AZD", "AZB", "VSS", "VSS", *s["INVN"]))
+    devices.append(mos("MIAZDP", "pmos", "AZD", "AZB", "VDDPIX", "VDDPIX", *s["INVP"]))
 
     return Topology(NAME, list(PORTS), devices)
 
@@ -84,54 +96,112 @@ STRIP = 6.4  # width of the VNW well that holds the photodiodes
 PHOTODIODE_X = 0.5
 MRI_Y = 6.5  # select switch diffusion above its photodiode, within the slot
 ROW_PITCH = 0.9
-LEFT_NETS = ["BUS", "VNW", "INT", "G", "PREB", "AZG", "VSS"]
-COLUMN_NETS = ["VDDPIX", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
-SECOND_ROW = {0: "PRE", 1: "AZ", 2: "RST", 3: "RSEL"}
-GAP_DEVICES = {0: "MPRE", 1: "MIN"}
-# bands of the right-hand column, bottom up: a well with its tap, or bare substrate
-GROUPS = [
-    ("ntap", "VDDPIX", ["MIAZP", "MIPREP", "MIRSTP", "ML", "MLC"]),
-    (None, "VSS", ["M1C", "M1", "MIAZN", "MIPREN", "MIRSTN"]),
-    ("ntap", "VNW", ["SAZ", "SAZD"]),
-    (None, "VSS", ["MRST", "MRSTD"]),
+SECOND_ROW = {0: "PREB", 1: "RST", 2: "AZ", 3: "RSEL"}
+# devices in the spare room of a slot: diffusion bottom within the slot
+GAP_DEVICES = {0: ("MPRE", 8.3), 1: ("SAZG", 9.2), 2: ("MIN", 9.0)}
+# gates brought up to met3 and across to their rail, clear of the drain stub below them
+RAISED_GATES = {"SAZG"}
+# gap devices with a VSS wire across the channel above their gate stub
+GUARDED_GATES = {"MPRE"}
+# MPRE is drawn with its BUS end as the source, so that the stub of its VNW end runs between the
+# BUS and PREB stubs.
+SWAPPED = {"MPRE"}
+
+# Met2 tracks from the strip rightwards; nets of one track part along it. Every rail of the
+# femtoampere nodes (BUS, G, AZG, INT, AZX) has DC rails on both sides, and the logic rails sit
+# right of the devices, so no stub of a logic net crosses a quiet node. VNW comes first, since
+# across the strip, which has no met2, the next rail is the column line of the block alongside.
+# PREB is the exception: its rail only joins MPRE's gate to the row line, so it takes the AZX and
+# INT track, far below both, and MPRE's gate stub stops before G's rail and the column.
+TRACKS = [
+    ["VNW"], ["BUS"], ["VSS"], ["G"], ["PBIAS"], ["PREB", "AZX", "INT"], ["VCOM"], ["AZG"], ["VRST"],
+    ["PCAS"], ["NCAS"], ["TAIL"],
+    ["N2", "N1", "SF"], ["AZB"], ["AZD"], ["AZ", "RSEL"], ["RST"],
+]
+# The column line runs along the right edge, as far from C_AZ's bottom plate as the block allows,
+# with the supply between them.
+EDGE_TRACKS = [["VDDPIX"], ["COL"]]
+COLUMN_NETS = ["VDDPIX", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
+
+# Right-hand column, bottom up: a well with its tap, or bare substrate, and its bands. A number
+# is extra room in um before the next band. The start and the room are set by hand against the
+# strip: they keep the stubs of MLC and M1 clear of MPRE's gate stub, the guard wire and C_AZ's
+# top landing, and line SAZ up with SAZG, whose stubs share its heights. The room under the
+# column is spare.
+COLUMN_X = 10.0
+COLUMN_Y = 4.415
+COLUMN = [
+    ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
+    (None, "VSS", [0.15, "M1", "M1C"]),
+    ("ntap", "VCOM", [0.83, "SAZ", "SAZX", 0.3, "SAZD"]),
+    (None, "VSS", ["MIAZN", "MIAZDN"]),
+    ("ntap", "VDDPIX", ["MIAZP", "MIAZDP"]),
+    (None, "VSS", ["MRST"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
 ]
+# Drain on the left where the drain is a quiet node and the gate a logic net, so that their
+# stubs leave in opposite directions; SAZD moves left of the gate stub of SAZX below it.
+MIRRORED = {"SAZ", "SAZX", "MRST"}
+SHIFTED = {"SAZD": -0.3}
+# The dummy's source bar, which joins both its strips, sits further under it, away from its gate.
+SOURCE_DROPS = {"SAZD": 0.9}
+
 MIM_SLOTS = {"CAZ": 0, "CINT": 2}
+# A bottom plate that moves gets VSS lines between it and the row lines on either side, and its
+# top plate lands beside the strip, under the next photodiode, rather than between plate and shield.
+SHIELDED = {"CAZ"}
+SHIELD = "VSS"
+LINE = 0.3  # met3 row lines and shields
+LINE_GAP = 0.4  # between met3 lines, whose via pads stand 0.1 proud
+PAD = 0.5  # via landing pads
+MIM_SPACE = 1.34  # capm.11: capm to unrelated met3
+PLATE_SPACE = 1.2  # capm.2b: the bottom plate's met3 to unrelated met3
+LANDING = 0.5  # bottom plate's via2 with its pad, below the capm: Magic draws the cut 0.28 wide (capm.8)
+MIN_PITCH = 10.8  # a photodiode, its switch, a gap device and a tap
 
 
 def draw(kit, topo=None):
     """Lay out the cluster from its topology; returns the canvas."""
     topo = topo or topology()
     c = Canvas(kit, topo.name)
-
-    # the devices sit under the column rails, just right of the tracks that the strip's stubs reach
-    right_x = STRIP + 0.15 + len(LEFT_NETS) * TRACK + 0.2
     floor = Floor(c)
     pd = topo.device("PD1").size
+    tracks_x = STRIP + 0.15
 
-    # right-hand column of bands, bottom up; the substrate is tapped along the rail channel.
+    # Right-hand column of bands, bottom up; the substrate is tapped along the rail channel.
     # Wells keep half the N-well spacing from the block's edges, so clusters abut on every side.
     edge = kit.RULES["nwell.space"] / 2
     wells = []
-    y = edge + 0.3
-    for tap_kind, tap_net, names in GROUPS:
+    y = max(COLUMN_Y, edge + 0.3)
+    for tap_kind, tap_net, bands in COLUMN:
         start = y
-        width = max(max(dev_width(kit, topo.device(n)) for n in names), 1.0)
+        names = [band for band in bands if isinstance(band, str)]
         if tap_kind:
-            y = floor.tap(tap_kind, tap_net, right_x, right_x + width, y)
-        for name in names:
-            y = floor.mos(topo.device(name), right_x, y + 0.165 + SOURCE_DROP)
-        top = y - BAND_GAP + 0.55
+            width = max(max(dev_width(kit, topo.device(n)) for n in names), 1.0)
+            y = floor.tap(tap_kind, tap_net, COLUMN_X, COLUMN_X + width, y)
+        for band in bands:
+            if not isinstance(band, str):
+                y += band
+                continue
+            device = topo.device(band)
+            drop = SOURCE_DROPS.get(band, SOURCE_DROP)
+            y = floor.mos(device, COLUMN_X + SHIFTED.get(band, 0.0), y + 0.165 + drop, source_drop=drop, mirror=band in MIRRORED)
         if tap_kind:
-            wells.append(c.rect("nwell", right_x - 0.4, start - 0.3, right_x + width + 0.4, top + 0.1))
-            y = top + 0.15
-        else:
-            y = top + 0.3
-    height_right = max(y, wells[-1].y1 + edge)
+            drawn = [floor.drawn[n].diffusion for n in names]
+            top = max(d.y1 for d in drawn)
+            x0 = min([COLUMN_X] + [d.x0 for d in drawn])
+            x1 = max(max(d.x1 for d in drawn), COLUMN_X + width)
+            wells.append(c.rect("nwell", x0 - 0.3, start - 0.3, x1 + 0.3, top + 0.3))
+    column_top = max(y, wells[-1].y1 + edge)
 
-    # slots of the photodiode strip; 10.8 um holds a photodiode, its switch, a gap device and a tap
-    pitch = max(10.8, round(height_right / 4 + 0.05, 1))
+    # Slots of the photodiode strip. A slot that holds a MiM holds its plate, and the shields of
+    # a shielded plate, between its second row line and the next slot's select line.
+    needs = [MIN_PITCH, column_top / 4]
+    for name in MIM_SLOTS:
+        needs.append(ROW_PITCH + mim_stack(kit, topo.device(name), name in SHIELDED)["next"])
+    pitch = math.ceil(max(needs) * 100 - 1e-6) / 100
     height = 4 * pitch
+
     rows = {}
     for k in range(4):
         y0 = k * pitch
@@ -154,7 +224,10 @@ def draw(kit, topo=None):
         rows[SECOND_ROW[k]] = gate.y + ROW_PITCH
 
         if k in GAP_DEVICES:
-            floor.mos(topo.device(GAP_DEVICES[k]), PHOTODIODE_X + 0.2, y0 + 8.3)
+            name, gap_y = GAP_DEVICES[k]
+            device = topo.device(name)
+            # right-aligned for short stubs, its implant 0.38 um from the channel's tap (psdm.1)
+            floor.mos(device, STRIP - 0.4 - dev_width(kit, device), y0 + gap_y, swap=name in SWAPPED)
         floor.tap("ntap", "VNW", PHOTODIODE_X + 0.1, PHOTODIODE_X + pd["side"] - 0.1, y0 + pitch - 0.6)
     c.rect("nwell", 0, 0, STRIP, height)
 
@@ -167,43 +240,76 @@ def draw(kit, topo=None):
         if not net.startswith("SEL"):
             floor.access[net].append(Access(net, 0, y_row, "met3"))
 
-    # MiM capacitors between row-line pairs; the bottom plate keeps 1.2 um from other met3
-    plates = {}
+    # raised gates land on their rail from a met3 strap
+    raised = {}
+    for name in RAISED_GATES:
+        net = topo.device(name).nets["g"]
+        pad = next(a for a in floor.access[net] if abs(a.x - floor.drawn[name].gate.cx) < 1e-6)
+        floor.access[net].remove(pad)
+        dev.via(c, pad.x, pad.y, "met1", "met3")
+        floor.access[net].append(Access(net, 0, pad.y, "met3"))
+        raised[name] = pad
+    guards = [floor.drawn[name].gate.cy + 0.46 for name in GUARDED_GATES]
+
+    # MiM plates and their shields, stacked up from the slot's second row line
+    stacks, shields, landings = {}, [], {}
     for name, k in MIM_SLOTS.items():
         cap = topo.device(name)
-        bottom_y = rows[SECOND_ROW[k]] + 0.15 + 1.2 + 0.64 + 0.05
-        plates[name] = bottom_y
-        floor.access[cap.nets["bottom"]].append(Access(cap.nets["bottom"], 0, bottom_y - 0.39, "met3"))
-        top_y = bottom_y + cap.size["length"] + 1.65
-        floor.access[cap.nets["top"]].append(Access(cap.nets["top"], 0, top_y, "met3"))
+        stack = {key: rows[SECOND_ROW[k]] + y for key, y in mim_stack(kit, cap, name in SHIELDED).items()}
+        stacks[name] = stack
+        floor.access[cap.nets["bottom"]].append(Access(cap.nets["bottom"], 0, stack["bottom"] - LANDING + PAD / 2, "met3"))
+        if name in SHIELDED:
+            shields += [stack["low"], stack["high"]]
+            landings[name] = Access(cap.nets["top"], 0, (k + 1) * pitch + 0.5 - PAD / 2 - 0.05)
+            floor.access[cap.nets["top"]].append(landings[name])
+        else:
+            floor.access[cap.nets["top"]].append(Access(cap.nets["top"], 0, stack["top"], "met3"))
+    for y in shields:
+        floor.access[SHIELD].append(Access(SHIELD, 0, y, "met3"))
 
     spans = {net: (0.0, height) for net in COLUMN_NETS + ["VNW", "VSS"]}
-    # nets of the right-hand column alone keep off the tracks that the photodiode strip's stubs cross
-    others = sorted(n for n in floor.access if n not in LEFT_NETS + COLUMN_NETS)
-    rails_end = floor.assign(LEFT_NETS + COLUMN_NETS + others, STRIP + 0.15, spans, {n: len(LEFT_NETS) for n in others})
-    right = max(right_x + max(dev_width(kit, d) for d in topo.devices if d.kind in ("nmos", "pmos")) + 0.6, rails_end + 0.2,
-                max(well.x1 for well in wells) + kit.RULES["nwell.space"])
+    rails_end = floor.assign(TRACKS, tracks_x, spans)
+    right = max(rails_end + TRACK / 2, max(well.x1 for well in wells) + kit.RULES["nwell.space"])
+    # the next block's strip has no met2 near its edge, so the edge tracks come within 0.2 um of it
+    floor.assign(EDGE_TRACKS, right - 0.2 - (len(EDGE_TRACKS) - 1) * TRACK, spans)
 
     # VSS strap along the bottom edge, so that abutted clusters share their ground in metal
     floor.access["VSS"] += [Access("VSS", 0.0, 0.2), Access("VSS", right, 0.2)]
 
-    # row lines across the block
+    # guard wires across the channel
+    for y in guards:
+        floor.access["VSS"] += [Access("VSS", tracks_x, y), Access("VSS", right - 0.2, y)]
+
+    # row lines and shields across the block
     for net, y_row in rows.items():
         rows[net] = c.rect("met3", 0, y_row - 0.15, right, y_row + 0.15)
+    for y in shields:
+        c.rect("met3", 0, y - LINE / 2, right, y + LINE / 2)
+    for name, pad in raised.items():
+        rail = floor.rails[topo.device(name).nets["g"]]
+        c.rect("met3", pad.x - PAD / 2, pad.y - LINE / 2, rail.x + PAD / 2, pad.y + LINE / 2)
 
-    for name, bottom_y in plates.items():
+    for name, stack in stacks.items():
         cap = topo.device(name)
         low = floor.rails[cap.nets["bottom"]].x
         high = floor.rails[cap.nets["top"]].x
-        # clear of the photodiodes, whose slots the plate overlaps in y
-        x0 = max(min(low, high) - 0.45, PHOTODIODE_X + topo.device("PD1").size["side"] + 0.6)
-        mim = dev.mim(c, x0, bottom_y, cap.size["width"], cap.size["length"])
-        if max(low, high) > x0 + cap.size["width"] - 0.45:
-            raise DrawingError(f"{name} does not reach the rails of {cap.nets['bottom']} and {cap.nets['top']}")
-        c.rect("met3", mim["bottom"].x0, bottom_y - 0.64, mim["bottom"].x1, mim["bottom"].y0 + 0.01)
-        top_y = bottom_y + cap.size["length"] + 1.65
-        c.rect("met4", high - 0.25, mim["top"].y1 - 0.1, high + 0.25, top_y)
-        dev.via(c, high, top_y, "met3", "met4")
+        # against the strip, clear of the photodiodes, whose slots the plate overlaps in y
+        x0 = PHOTODIODE_X + pd["side"] + 0.2
+        mim = dev.mim(c, x0, stack["bottom"], cap.size["width"], cap.size["length"])
+        # plates land on rails under them, but a shielded top plate lands beside the strip
+        nets = [cap.nets["bottom"]] if name in landings else [cap.nets["bottom"], cap.nets["top"]]
+        if max(floor.rails[net].x for net in nets) > x0 + cap.size["width"] - 0.45:
+            raise DrawingError(f"{name} does not reach the rails of {' and '.join(nets)}")
+        if name in landings:
+            landing = landings[name]
+            if not mim["top"].y0 + PAD / 2 <= landing.y <= mim["top"].y1 - PAD / 2:
+                raise DrawingError(f"the top plate of {name} does not reach its landing under the next photodiode")
+            landing.x = mim["bottom"].x0 - PLATE_SPACE - PAD / 2
+            dev.via(c, landing.x, landing.y, "met1", "met4")
+            c.rect("met4", landing.x - PAD / 2, landing.y - PAD / 2, mim["top"].x0 + PAD, landing.y + PAD / 2)
+        else:
+            c.rect("met4", high - PAD / 2, mim["top"].y1 - 0.1, high + PAD / 2, stack["top"])
+            dev.via(c, high, stack["top"], "met3", "met4")
 
     floor.route()
 
@@ -216,6 +322,25 @@ def draw(kit, topo=None):
 
     c.rect("boundary", 0, 0, right, height)
     return c
+
+
+def mim_stack(kit, cap, shielded):
+    """Heights above a slot's second row line: the shields, the capm, the top plate's landing, and the next select line."""
+    enclosure = kit.RULES["capm.met3_enclosure"]
+    stack = {}
+    below = LINE / 2
+    if shielded:
+        stack["low"] = LINE + LINE_GAP
+        below = stack["low"] + LINE / 2
+    stack["bottom"] = below + PLATE_SPACE + LANDING
+    top = stack["bottom"] + cap.size["length"]
+    if shielded:
+        stack["high"] = top + enclosure + PLATE_SPACE + PAD / 2
+        stack["next"] = stack["high"] + LINE + LINE_GAP
+    else:
+        stack["top"] = top + MIM_SPACE + PAD / 2
+        stack["next"] = stack["top"] + PAD / 2 + LINE_GAP + LINE / 2
+    return stack
 
 
 def dev_width(kit, device):

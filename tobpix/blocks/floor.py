@@ -1,9 +1,10 @@
 """Band placement and rail routing shared by the blocks.
 
 Devices sit in horizontal bands, one device a band. Every terminal is brought to a met1 pad of
-its own height in the band, and a met1 stub runs from it to the net's vertical met2 rail. Row
-lines run across the block on met3. route() refuses to draw stubs of two nets that come within
-the met1 spacing of each other."""
+its own height in the band, and a met1 stub runs from it to the net's vertical met2 rail. The
+rails sit on fixed tracks, and nets share a track only where their spans part. Row lines run
+across the block on met3. route() refuses to draw stubs of two nets that come within the met1
+spacing of each other."""
 
 import collections
 import dataclasses
@@ -14,7 +15,9 @@ from ..primitives.canvas import DrawingError
 
 TRACK = 0.46  # met2 rail pitch: a via pad (0.32) and a space (0.14)
 SOURCE_DROP = 0.45  # source pads sit this far under the diffusion
-BAND_GAP = 1.35  # from a band's diffusion top to the next band's diffusion bottom, less its width
+BAND_GAP = 0.705  # from a band's diffusion top to where the next band starts: gate pad and li spacing
+TAP_HEIGHT = 0.41
+TAP_GAP = 0.175  # from a tap's top to where the next band starts
 
 
 @dataclasses.dataclass
@@ -22,7 +25,7 @@ class Access:
     net: str
     x: float
     y: float
-    layer: str = "met1"  # met1: a stub to the rail; met3: a via2 on the rail from a plate or a row line
+    layer: str = "met1"  # met1: a stub to the rail; met3: a via2 on the rail from a plate, a line or a strap
 
 
 @dataclasses.dataclass
@@ -42,17 +45,29 @@ class Floor:
 
     # devices
 
-    def mos(self, device, x, y, source_drop=SOURCE_DROP):
-        """Draw a transistor with its diffusion's lower left at (x, y); returns the y where the next band may start."""
+    def mos(self, device, x, y, source_drop=SOURCE_DROP, mirror=False, swap=False):
+        """Draw a transistor with its diffusion's lower left at (x, y); returns the y where the next band may start.
+
+        mirror puts a one-finger device's drain on the left, and swap draws its drain as the source.
+        Strips on the source's net are all dropped under the diffusion, so a dummy with its drain on
+        its source has no drain pad."""
         c = self.canvas
         size, nets = device.size, device.nets
+        if swap:
+            nets = dict(nets, s=nets["d"], d=nets["s"])
         fingers = size.get("fingers", 1)
         width = size["w"] / fingers
         drawn = dev.mos(c, device.kind, width, size["l"], x, y, fingers)
+        if mirror:
+            if fingers > 1:
+                raise DrawingError(f"{device.name}: only a one-finger device can be mirrored")
+            drawn.terminals = {"s": drawn.terminals["d"], "d": drawn.terminals["s"]}
         self.drawn[device.name] = drawn
 
         # sources: strips dropped under the diffusion and joined by an li bar there
-        sources = drawn.terminals["s"]
+        sources, drains = drawn.terminals["s"], drawn.terminals["d"]
+        if nets["d"] == nets["s"]:
+            sources, drains = sorted(sources + drains, key=lambda strip: strip.x0), []
         ys = y - source_drop
         for strip in sources:
             c.rect("li", strip.x0, ys - 0.165, strip.x1, strip.y0 + 0.01)
@@ -61,13 +76,13 @@ class Floor:
         self.pad(nets["s"], sources[0].cx, ys)
 
         # drains: joined on met1 at mid width
-        drains = drawn.terminals["d"]
         yd = y + width / 2
         for strip in drains:
             dev.via(c, strip.cx, yd, "li", "met1")
         if len(drains) > 1:
             c.rect("met1", drains[0].cx - 0.15, yd - 0.15, drains[-1].cx + 0.15, yd + 0.15)
-        self.access[nets["d"]].append(Access(nets["d"], drains[0].cx, yd))
+        if drains:
+            self.access[nets["d"]].append(Access(nets["d"], drains[0].cx, yd))
 
         # gate
         self.pad(nets["g"], drawn.gate.cx, drawn.gate.cy)
@@ -79,36 +94,35 @@ class Floor:
 
     def tap(self, kind, net, x0, x1, y):
         """A tap strip with its lower edge at y; returns the y where the next band may start."""
-        strip = dev.tap(self.canvas, kind, x0, y, x1, y + 0.41)
+        strip = dev.tap(self.canvas, kind, x0, y, x1, y + TAP_HEIGHT)
         self.pad(net, strip.x0 + 0.165, strip.cy)
-        return y + 0.41 + 0.9
+        return y + TAP_HEIGHT + TAP_GAP
 
     # rails
 
-    def assign(self, order, x0, spans=None, first=None):
-        """Give each net in order a met2 track from x0 rightwards, sharing a track where spans do not meet.
+    def assign(self, tracks, x0, spans=None):
+        """Give the nets of each track a met2 rail, tracks at TRACK pitch from x0 rightwards; returns the x past the last.
 
-        first gives a net its leftmost allowed track."""
-        tracks = []
+        A rail runs over its net's terminals, or over the span given for it. Nets of one track
+        must keep 0.6 um apart along it."""
         spans = spans or {}
-        first = first or {}
-        for net in order:
-            ys = [a.y for a in self.access[net]]
-            if net in spans:
-                ys += list(spans[net])
-            if not ys:
-                raise DrawingError(f"net {net} has no terminal to route")
-            low, high = min(ys) - 0.3, max(ys) + 0.3
-            if net in spans:
-                low, high = max(low, spans[net][0]), min(high, spans[net][1])
-            for index, taken in enumerate(tracks):
-                if index >= first.get(net, 0) and all(high + 0.6 < a or low - 0.6 > b for a, b in taken):
-                    taken.append((low, high))
-                    break
-            else:
-                index = len(tracks)
-                tracks.append([(low, high)])
-            self.rails[net] = Rail(net, x0 + index * TRACK, low, high)
+        for index, nets in enumerate(tracks):
+            taken = []
+            for net in nets:
+                ys = [a.y for a in self.access[net]]
+                if net in spans:
+                    ys += list(spans[net])
+                if not ys:
+                    raise DrawingError(f"net {net} has no terminal to route")
+                low, high = min(ys) - 0.3, max(ys) + 0.3
+                if net in spans:
+                    low, high = max(low, spans[net][0]), min(high, spans[net][1])
+                for other, a, b in taken:
+                    if not (high + 0.6 < a or low - 0.6 > b):
+                        raise DrawingError(f"rails of {other} and {net} meet on track {index} "
+                                           f"between y = {max(a, low):g} and {min(b, high):g} um")
+                taken.append((net, low, high))
+                self.rails[net] = Rail(net, x0 + index * TRACK, low, high)
         return x0 + len(tracks) * TRACK
 
     def route(self):
@@ -152,7 +166,7 @@ class Floor:
             c.rect("met2", rail.x - 0.07, rail.y0, rail.x + 0.07, rail.y1)
 
             # pads close along a rail are joined, to leave no notch between them
-            centres = sorted(landed["met1"] + landed["met3"])
+            centres = sorted(set(landed["met1"] + landed["met3"]))
             for low, high in zip(centres, centres[1:]):
                 if high - low < 0.8:
                     c.rect("met2", rail.x - 0.14, low, rail.x + 0.14, high)

@@ -12,20 +12,20 @@ from .. import bench, netlist
 from ..blocks import cluster4
 from ..kits import get
 
-DEVICES = ("SAZ", "SAZD", "CAZ", "M1", "MIAZN", "MIAZP")
-HELD = ("VSS", "VDDPIX", "VNW", "G", "BUS", "TAIL", "N1", "AZ")
+DEVICES = ("SAZ", "SAZG", "SAZX", "SAZD", "CAZ", "M1", "MIAZN", "MIAZP", "MIAZDN", "MIAZDP")
+HELD = ("VSS", "VDDPIX", "VNW", "VCOM", "G", "BUS", "TAIL", "N1", "AZ")
 FIGURES = ("az_kick_mv", "az_drift_mv", "az_bias_mv")
 LEAK_FIGURES = ("az_leak_fa", "az_cap_ff")
 LIMITS = bench.ROOT / "signoff" / "tobpix_sky130.limits.toml"
 
-# 3 fA on 50 fF for the 8 ms of settle and integration
+# 6 fA on 100 fF for the 8 ms of settle and integration
 DRIFT_LIMIT_MV = 0.5
 
-# held levels, V
-G = 1.2
-G_LEVELS = (1.1975, 1.2, 1.2025)
+# held levels, V; G sits at VCOM plus the pair's offset
+G = 0.85
+G_LEVELS = (0.8475, 0.85, 0.8525)
 TAIL = 0.3
-N1 = 0.6
+N1 = 0.5
 
 # release and hold window, s
 RELEASE = 50e-6
@@ -53,7 +53,7 @@ class Verdict:
 def path_lines(kit, topology=None, diffusion=True):
     topology = topology or cluster4.topology()
     devices = [topology.device(name) for name in DEVICES]
-    inside = {"AZG", "AZB"}
+    inside = {"AZG", "AZB", "AZD", "AZX"}
     loose = sorted({net for d in devices for net in d.pins} - inside - set(HELD))
     if loose:
         raise bench.BenchError(f"the auto-zero path reaches nets the bench does not hold: {', '.join(loose)}")
@@ -64,7 +64,7 @@ def values(corner, g, kit, topology, diffusion):
     cell, lines = path_lines(kit, topology, diffusion)
     return dict(corner=corner["name"], process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
                 library=bench.model_library(kit, corner["process"]), cell=cell, devices=lines, g=g,
-                bus=kit.LEVELS["vnw"], tail=TAIL, n1=N1)
+                bus=kit.LEVELS["vnw"], vcom=kit.LEVELS["vcom"], tail=TAIL, n1=N1)
 
 
 def deck(corner, g=G, kit=None, topology=None, diffusion=True):
