@@ -11,8 +11,26 @@ switch MRSEL joins it to the column line COL.
 The gain stage is half a differential pair with cascodes: M1 and its cascode M1C, and the
 cascoded load ML and MLC from VDDPIX. The other half (M2, the PBIAS diode and the tail device)
 sits in the column, so the cluster's ports TAIL, PBIAS, PCAS and NCAS run the length of the
-column. M1's gate (AZG) is coupled to BUS through C_AZ and joined to G by the auto-zero switch
-SAZ while AZ is asserted. MPRE holds BUS at VNW in the same phase.
+column. M1's gate (AZG) is coupled to BUS through C_AZ and joined to G by the auto-zero
+T-switch while AZ is asserted, and MPRE holds BUS at VNW in the same phase. C_AZ then stores
+VNW - VCOM less the pair's offset, and once both open the loop holds BUS at VNW.
+
+Levels
+------
+
+VCOM sits 0.35 V below VNW. With both half-pair gates at one level, M1 and its cascode would
+have only Vgs(M2) - Vsg(MIN) between G and TAIL, which went negative at ff_cold (review case
+B2-4). With VCOM at 0.85 V, TAIL sits 0.20 to 0.35 V over the corners, and M1 keeps 155 mV or
+more of Vds at every corner (below).
+
+=========  ======  ====================================================================
+level      value   why
+=========  ======  ====================================================================
+VNW        1.2 V   pixel well and photodiode cathodes, the level BUS is held at
+VCOM       0.85 V  gate of the column's M2 and well of the switch half on AZG
+VRST       0.25 V  reset level of INT, bottom of the INT range
+INT range  0.25 V  to 0.55 V in the loop bench
+=========  ======  ====================================================================
 
 Ports
 -----
@@ -22,77 +40,107 @@ port                       kind            meaning
 =========================  ==============  =====================================================
 VDDPIX, VSS                supply          cluster supply, ground and substrate
 VNW                        reference       pixel N-well and photodiode cathodes
+VCOM                       reference       gain-stage reference, well of the AZG-side switches
 VRST                       reference       reset level of INT
 TAIL                       bias            common source node of M1 and the column's M2
 PBIAS, PCAS, NCAS          bias            load gate, load cascode gate and M1 cascode gate, from the column
 SEL1 to SEL4               logic, low      pixel select
-PRE, AZ, RST               logic, high     bus precharge, auto-zero, reset of INT
+PREB                       logic, low      bus precharge; its rising edge must be slow (20 us)
+AZ                         logic, high     auto-zero
+RST                        logic, high     reset of INT
 RSEL                       logic, low      row select
 COL                        analog out      column line, biased by the column's current source
 PD1 to PD4, BUS, INT       test access     photodiode anodes, bus, integration node
 =========================  ==============  =====================================================
 
-Logic levels swing from VSS to VDDPIX. The complements AZB, PREB and RSTB are made by three
-minimum inverters in the cluster, so one line per row signal is enough when clusters tile.
+Logic levels swing from VSS to VDDPIX. AZB and AZD, the complements of AZ for the switch and its
+dummy, are made by two minimum inverters in the cluster. PREB drives MPRE's gate with no
+inverter between, because the edge at MPRE's gate must stay slow: an inverter squared the edge
+up, MPRE then let go of BUS within a microsecond, and the release kicked BUS by tens of
+millivolts, which the loop overshot into the state with MIN off. Below 85 C nothing lifts BUS
+out of that state in the dark.
 
 Devices
 -------
 
-The sizes are the plan's first sizing. They are written once, in ``SIZES`` of
-``tobpix/blocks/cluster4.py``, and both the netlist and the layout are drawn from them.
+The sizes are written once, in ``SIZES`` of ``tobpix/blocks/cluster4.py``, and both the
+netlist and the layout are drawn from them.
 
-=============  =========================  =============  =========================================
-device         kind                       W / L (um)     nets (d g s b, or anode cathode, top bottom)
-=============  =========================  =============  =========================================
-PD1 to PD4     diode_pd2nw_05v5           28.81 um2      PDk VNW
-MRI1 to MRI4   pfet_01v8                  0.42 / 1       BUS SELk PDk VNW
-MPRE           pfet_01v8                  0.42 / 0.5     BUS PREB VNW VNW
-MIN            pfet_01v8                  1 / 2          INT G BUS VNW
-M1             nfet_01v8                  2 / 2          N1 AZG TAIL VSS
-M1C            nfet_01v8                  2 / 1          G NCAS N1 VSS
-ML             pfet_01v8                  2 / 4          N2 PBIAS VDDPIX VDDPIX
-MLC            pfet_01v8                  2 / 2          G PCAS N2 VDDPIX
-CAZ            cap_mim_m3_1               5.6 x 4.5      AZG BUS (50 fF at 2 fF/um2)
-SAZ            pfet_01v8                  0.84 / 0.3     AZG AZB G VNW
-SAZD           pfet_01v8                  0.42 / 0.15    AZG AZ AZG VNW
-MRST           nfet_01v8                  0.42 / 1       INT RST VRST VSS
-MRSTD          nfet_01v8                  0.42 / 0.5     INT RSTB INT VSS
-CINT           cap_mim_m3_1               4 x 4          INT VSS (32 fF)
-MP1            pfet_01v8                  4 / 0.5        VSS INT SF SF (two fingers)
-MRSEL          pfet_01v8                  1 / 0.15       COL RSEL SF SF
-inverters      nfet_01v8, pfet_01v8       0.42 / 0.15    AZ, PRE and RST to AZB, PREB and RSTB
-=============  =========================  =============  =========================================
+==============  =========================  =============  =========================================
+device          kind                       W / L (um)     nets (d g s b, or anode cathode, top bottom)
+==============  =========================  =============  =========================================
+PD1 to PD4      diode_pd2nw_05v5           28.81 um2      PDk VNW
+MRI1 to MRI4    pfet_01v8                  0.42 / 1       BUS SELk PDk VNW
+MPRE            pfet_01v8                  0.42 / 0.5     BUS PREB VNW VNW
+MIN             pfet_01v8                  0.42 / 1       INT G BUS VNW
+M1              nfet_01v8                  2 / 2          N1 AZG TAIL VSS
+M1C             nfet_01v8                  2 / 1          G NCAS N1 VSS
+ML              pfet_01v8                  2 / 4          N2 PBIAS VDDPIX VDDPIX
+MLC             pfet_01v8                  2 / 2          G PCAS N2 VDDPIX
+CAZ             cap_mim_m3_1               9 x 5.6        AZG BUS (about 100 fF)
+SAZ             pfet_01v8                  0.84 / 0.3     AZG AZB AZX VCOM
+SAZG            pfet_01v8                  0.84 / 0.3     AZX AZB G VNW
+SAZX            pfet_01v8                  0.42 / 0.15    AZX AZD VCOM VCOM
+SAZD            pfet_01v8                  0.42 / 0.4     AZG AZD AZG VCOM
+MRST            nfet_01v8                  0.42 / 1       INT RST VRST VSS
+CINT            cap_mim_m3_1               4 x 4          INT VSS (32 fF)
+MP1             pfet_01v8                  4 / 0.5        VSS INT SF SF (two fingers)
+MRSEL           pfet_01v8                  1 / 0.15       COL RSEL SF SF
+MIAZN, MIAZP    nfet_01v8, pfet_01v8       0.42 / 0.15    AZ to AZB
+MIAZDN, MIAZDP  nfet_01v8, pfet_01v8       0.42 / 0.15    AZB to AZD
+==============  =========================  =============  =========================================
 
-SAZ and its half-size dummy SAZD sit in an N-well at VNW. During auto-zero M1 is
-diode-connected through its cascode, so AZG settles at VCOM plus the pair's offset, and with
-VCOM equal to VNW the junctions on AZG see only that offset and the release kick. An nfet switch
-would leak through a junction reverse biased by a volt. ``doc/az_hold.rst`` gives the hold
-figures of the auto-zero path and the choices that were run, and the hold misses its 0.5 mV at
-85 C.
+The auto-zero switch is a T. SAZ, the half on AZG, sits in an N-well at VCOM, so the junctions
+on AZG see only the pair's offset and the release kick. SAZG, the half on G, sits in a VNW well:
+in a VCOM well its G-side diffusion was forward biased by 0.09 to 0.13 V at the hot corners
+(about 150 pS on G), which cut the loop gain (review case RV-3). While the switch is open SAZX
+holds the middle node AZX at VCOM, so SAZ has nothing across it. The dummy SAZD takes back part
+of SAZ's charge, and its length sets where the loop balances at 85 C. At 0.42/0.4 the balance
+sits 1.5 to 3 mV below VNW at the hot corners: a balance above VNW forward biases the selected
+photodiode and lost the photocurrent in our runs, and the price is dark current (review cases
+TS-1, TS-2, P3-1). ``doc/az_hold.rst`` gives the hold figures of the auto-zero path.
+
+INT carries two junctions besides C_INT and MP1's gate: MIN's drain (p+ in the VNW well,
+current into INT) and MRST's drain (n+ in the substrate, current out of INT). Both are of
+minimum width, so they nearly cancel. A DC run of those devices, INT held and MIN off, gives a
+net current into INT of -8.5 fA (ss_hot), -11.9 fA (sf_hot) and -5.9 fA (ff, 85 C, 1.62 V) at
+0.25 V, and -10 to -16 fA at 0.55 V; with the half-size reset dummy of the first sizing it was
+-416 fA (review case INT-1). Without the dummy the reset release kicks INT by -7 to -7.8 mV over
+the corners (RST falling in 1 us, schematic), within the 10 mV the plan allows (review case
+DR-4).
 
 The photodiode is a 5.5 um square with its corners cut at 135 degrees, 0.8 um along each edge.
 The kit's Magic rules allow only right angles on diffusion (x.2), so each cut is drawn as a
 staircase of 0.1 um steps along the 45-degree line. The drawn area is
 5.5 x 5.5 - 2 (0.8 x 0.8 + 0.8 x 0.1) = 28.81 um2. A staircase is Manhattan, so the extracted
-junction edge stays 22 um, the same as the square's.
+junction edge stays 22 um, the same as the square's. ``tests/test_photodiode.py`` holds the
+schematic's diode to a hand calculation of its current at -30 mV (6.69 fA at 27 C, 10.34 pA at
+85 C) and of its capacitance (23.2 fF and 24.7 fF at -30 mV), and shows that a wrong parameter
+name (``pj`` for ``perim``) moves the current by 12 to 20 times (review cases DR-1, NL-1).
 
 Floorplan
 ---------
 
 The photodiodes sit on the left in one N-well strip (VNW), one every pixel pitch along the
 column. No metal is drawn over them, and only the local interconnect of the anode contact
-reaches in. Each select switch sits just above its photodiode. MPRE and MIN use the
-spare room of the first two slots, and every slot has its own N-well tap.
+reaches in. Each select switch sits just above its photodiode. MPRE, SAZG and MIN use the spare
+room of the first three slots, and every slot has its own N-well tap.
 
-Right of the strip runs a channel of vertical met2 rails, one per net, which carries the column
-lines through the full height so that clusters abut along the column. The other transistors sit
-under the right half of the channel, one device per horizontal band, in wells alternating with
-bare substrate: the VDDPIX well (load and inverter pfets), the input pair's nfets, a VNW well
-for SAZ and SAZD, the reset nfets and the SF well (MP1, MRSEL). Every terminal has a met1 pad at a
-height of its own within its band and a met1 stub to its rail, so two nets can only meet on
-stubs of one height, which the generator refuses to draw. A substrate tap runs along the
-channel beside the strip, which keeps every diffusion within the kit's latch-up distance of a
-tap.
+Right of the strip runs a channel of vertical met2 rails, which carries the column lines through
+the full height so that clusters abut along the column. The other transistors sit under the
+right half of the channel in bands, in wells alternating with bare substrate. Every terminal has
+a met1 pad and a met1 stub to its rail, and the generator refuses to draw two stubs of different
+nets that come within the met1 spacing.
+
+The cluster's femtoampere nodes are BUS, AZG, G, INT and AZX, and the floorplan keeps the logic
+lines off them. Every rail of those nodes has DC rails on both sides, the logic rails sit right
+of the devices so no logic stub crosses a quiet rail, and C_AZ has a VSS met3 line between its
+plate and the row lines on each side. The first layout of this sizing had 1.14 fF between the
+PREB and AZG rails, which put 20 mV on BUS, and about 0.8 fF each from PRE and PREB into BUS,
+which kicked the loop into the state with MIN off. In ``signoff extract`` of the present layout
+every wire capacitance from a logic net (PREB, AZ, AZB, AZD, RST, RSEL, SEL1 to SEL4, COL) to one
+of those nodes is 0.13 fF or less, AZG's sum over them is 0.23 fF, and AZG-G and INT-G are
+0.16 fF and 0.21 fF. Lines at DC (PBIAS, VCOM, VRST, TAIL) couple more, up to 1.9 fF.
 
 The row signals run across the block on met3, two lines in each gap between photodiodes, so
 they tile across columns. C_AZ and C_INT sit over the channel between row-line pairs, because
@@ -102,34 +150,74 @@ Clusters abut on all four sides. The column rails run from edge to edge, the row
 VSS strap along the bottom edge run from side to side, and every well keeps half the N-well
 spacing from the edges of the boundary. ``tobpix_cluster4_array2x2`` places four clusters at
 that pitch, two along the column and two across, and goes through DRC, LVS and extraction in
-signoff beside the cluster. Its ports are the column lines of each column (``VDDPIX_C0``), the
-row lines of each row (``SEL1_R0``), the test ports of each cluster (``BUS_R0C1``) and one
-``VSS``, because every cluster taps the same substrate.
+signoff beside the cluster.
 
 Figures
 -------
 
-The figures below come from ``make`` (``python -m tobpix.build --kit sky130``) and from
-``signoff run signoff/tobpix_sky130.toml`` on the commit that last changed this file.
+The layout figures come from ``make`` and from ``signoff run signoff/tobpix_sky130.toml`` on
+the commit that last changed this file (DRC, LVS, extraction and the three layout faults pass).
 
 ===================================  ==========================================
 figure                               value
 ===================================  ==========================================
-X
-pixel pitch                          16.21 um across the column, 12.4 um along it
+block                                16.14 um x 45.36 um
+pixel pitch                          16.14 um across the column, 11.34 um along it
 photodiode area                      4 x 28.81 um2
-fill factor                          14.3 % (photodiode area over the cluster's boundary)
-stretch rows pitch_x and pitch_y     missed: 16.21 um against 10 um, 49.6 um against 40 um
+fill factor                          15.7 % (photodiode area over the cluster's boundary)
+stretch rows pitch_x and pitch_y     missed: 16.14 um against 10 um, 45.36 um against 40 um
 ===================================  ==========================================
 
-The pitch misses the stretch rows. Across the column the rail channel costs about 9 um, and
-along it the one-device-per-band column of the buffer sets 49.6 um. Closing the pitch needs the
-buffer's devices spread over all four slots with shorter rails, which goes with the resizing
-by simulation.
+Across the column C_AZ alone takes 9.3 um of met3 beside the strip, so the pitch cannot come
+near 10 um with this capacitor in one piece.
 
-What is not done yet
---------------------
+Loop figures
+------------
 
-The sizes are not yet set by simulation. The DC loop bench, the corner figures (bias, injection
-efficiency, loop gain, M1's Vds margin, the dark current into INT) and the review's cluster
-tests belong to the sizing work that follows, and ``doc/design_review.rst`` names each of them.
+The loop part of the pixel bench (``doc/readout_bench.rst``) was run on the extracted cluster
+with the photodiode's series resistance set to zero at run time, because the kit model as
+supplied does not converge (review case DR-2). The five corners are those of
+``make standin``; the next three are crossings that the corners leave out, run once outside CI
+with the same deck and netlist. BUS - VNW is read at the end of the window for dark (d0),
+200 fA (l0) and 800 fA (h0) with INT at 0.25 V; the points at 0.55 V differ by under 0.02 mV.
+The loop's input conductance is 600 fA over the BUS shift from 200 fA to 800 fA, and the loop
+gain is that over MIN's transconductance at 500 fA, I / (1.35 kT/q).
+
+=================  =====================  =======  =======  ======  ======  ====  ===========  ======
+condition          BUS - VNW (mV)         inj_eff  settle   charge  M1 Vds  loop  dark         supply
+                   d0 / l0 / h0                    reading  ratio   (mV)    gain  I(INT) (fA)  (nA)
+=================  =====================  =======  =======  ======  ======  ====  ===========  ======
+tt                 -1.47 / -1.25 / -1.18  0.979    0.874    0.956   191     550   4.6          60.2
+ss_hot             -2.02 / -2.00 / -1.98  0.969    0.972    0.971   227     1900  1025         64.3
+ff_cold            -0.68 / -0.47 / -0.39  0.982    0.898    0.964   155     430   3.5          54.8
+sf_hot             -1.83 / -1.81 / -1.78  0.962    0.966    0.964   210     1500  930          57.9
+fs_cold            -0.75 / -0.56 / -0.50  0.983    0.898    0.964   167     490   3.5          62.6
+tt, 1.62 V         -1.43 / -1.22 / -1.14  0.979    0.874    0.956   189     540   4.6          61.1
+ss, -40 C, 1.62 V  -0.21 / -0.01 / +0.06  0.982    0.896    0.963   162     470   3.5          64.5
+ff, 85 C, 1.62 V   -2.95 / -2.94 / -2.92  0.977    0.979    0.978   208     2000  1489         60.4
+=================  =====================  =======  =======  ======  ======  ====  ===========  ======
+
+Four more crossings: ss, 85 C, 1.62 V with low capacitance gives -2.52 mV and 0.968; ff, -40 C,
+1.98 V with high capacitance -0.53 mV and 0.983; sf, -40 C, 1.62 V +0.21 mV, 0.982 and M1 Vds
+149 mV, 1 mV under the 150 mV target; fs, 85 C, 1.62 V -3.45 mV and 0.980. Three deselected
+pixels lit at 800 fA move the current into INT by 0.17 % of 200 fA or less at every condition
+(review case DR-3).
+
+The settle before the window is 1.5 ms. At 85 C the loop is settled by then (I(INT) moves by
+under 1.2 % of 200 fA over the last 0.4 ms). Below 85 C a dark point is not: G creeps up towards
+the rail through the whole frame, and its charge reaches INT through MIN's gate capacitance and
+the BUS-G wiring as a tail of about 28 fA at 1.58 ms and 5 fA at 8 ms at tt. That is why the
+settle reading of the efficiency sits near 0.87 to 0.90 at 27 C and below, and why the charge
+ratio over the window, 0.956 to 0.978, misses the 0.99 that review case DR-9 asks. A lit point
+settles within the settle.
+
+The dark current at the hot corners is almost all the selected photodiode's, reverse biased by
+the balance: 0.93 to 1.5 pA, three to five times the 280 fA that the plan's INT budget allows
+(review cases TS-2, P3-1). The readout frame will have to carry it or the balance must move
+closer to VNW without losing the photocurrent. The design target of 0.5 mV of bias at the hot
+corners (row pd_bias_hot, stretch) is missed at -2.0 mV (ss_hot) and -1.8 mV (sf_hot).
+
+The mismatch figures come from ``make standin``: over 40 samples at tt the bias is -1.47 mV in
+the mean with a sigma of 0.20 mV, and the least efficiency is 0.976; at 1.62 V the bias is
+-1.44 mV with a sigma of 0.21 mV. At 85 C the pair's offset (sigma about 2.75 mV) sits across
+AZG's junctions and is not held (review cases RV-1, TS-2); no locked row runs mismatch at 85 C.

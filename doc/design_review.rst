@@ -5,12 +5,14 @@ Before design work the plan went to reviews that had no part in writing it, each
 requirements and the plan and asked to break it with worked cases (DR-1 to DR-11). A second
 reading of the plan sent cases R2-1 and R2-2. The first drawing of the auto-zero switch, in a
 well tied to G, went to a review of the same kind with short ngspice runs, and the G well was
-dropped (AZ-1 to AZ-5). Each row gives the failing case as found, the fix or the reason for
-none, what covers it, and where it stands.
+dropped (AZ-1 to AZ-5). The sizing of the cluster with the loop part of the pixel bench
+changed the plan in three steps, and each step went to a fresh review of the same kind (RV-1 to
+RV-4, TS-1 to TS-4, P3-1 and P3-2, below). Cases that the steering repository's later reviews
+sent (INT-1, B2-1 to B2-4, NL-1) are listed with the work that answers them. Each row gives the
+failing case as found, the fix or the reason for none, what covers it, and where it stands.
 
-The status names the work that brings a missing test: *sizing* is the cluster's sizing by
-simulation with its DC loop bench, *column* the column and slice schematic, *bench* the pixel
-readout bench, *SG13G2* the second kit.
+The status names the work that brings a missing test: *column* is the column and its own bench,
+*slice* the slice and the readout transient, *SG13G2* the second kit.
 
 Findings on the plan
 --------------------
@@ -32,33 +34,33 @@ Findings on the plan
        ss_hot gave -5 mV, 2.8 pA of dark current and an injection efficiency of 0.94.
      - Cascoded, auto-zeroed gain stage (M1C, MLC, CAZ, SAZ). Photodiode of at least 28 um2,
        drawn for least perimeter: 28.81 um2 and 22 um.
-     - ``test_four_photodiodes_of_the_hand_area``; the diode's capacitance and -30 mV current
-       against hand values (sizing)
-     - topology and drawing done; unit test open (sizing)
+     - ``tests/test_photodiode.py``: current at -30 mV and capacitance against hand values at
+       27 C and 85 C; ``test_four_photodiodes_of_the_hand_area``
+     - done: 6.69 fA and 10.34 pA, 23.2 fF and 24.7 fF, within 5 ppm of the hand values
    * - DR-2
      - serious
      - The kit photodiode's series resistance makes the matrix ill-conditioned at femtoamperes,
        and a current-driven diode alone failed every operating-point method.
      - Every bench must converge with the kit model as signoff supplies it, or a 'tool:' row
        stands.
-     - convergence test of the cluster at every corner (sizing)
-     - open (sizing)
+     - the pixel bench's anode check on every run; ``doc/readout_bench.rst``
+     - holds with the kit model as supplied: every operating point puts the anodes 1.2 to 1.5 V
+       off VNW. Rows stand as 'tool:' rows; ``make standin`` reports beside them
    * - DR-3
      - serious
      - Lit, deselected pixels leaked 797 fA into BUS through 0.42/0.15 select switches at tt and
        1.62 V.
      - MRI1 to MRI4 are 0.42/1.
-     - ``test_netlist_sizes_of_the_plan``; DC point with three lit deselected pixels, at most
-       2 fA (sizing)
-     - size done; leak test open (sizing)
+     - point k0 of the pixel bench (leak_pct) at every corner and at the crossings
+     - done: 0.17 % of 200 fA or less, ``doc/cluster.rst``
    * - DR-4
      - serious
      - Two large reset nfets kicked INT to -0.2 V and then pulled it up by 334 fA in the dark.
-     - One nfet 0.42/1 to the rail VRST with a half-size dummy on INT, C_INT a MiM of 32 fF.
-     - ``test_netlist_follows_the_topology``; reset-release transient and the reset leak over the
-       INT range (sizing)
-     - topology done; transient open (sizing). See AZ-5: the plan's leak figures lack junction
-       areas.
+     - One nfet 0.42/1 to the rail VRST, C_INT a MiM of 32 fF. The half-size dummy of the first
+       sizing was removed again (INT-1).
+     - reset-release transient of MRST at every corner (schematic run); the readout frame
+       (slice)
+     - dummy removed (INT-1): kick -7 to -7.8 mV; the frame's own check open (slice)
    * - DR-5
      - serious
      - The DDS stage multiplied the OTA offset by 1 + G, giving about 12 mV of dark spread.
@@ -83,22 +85,26 @@ Findings on the plan
      - In the dark the loop has a second equilibrium with BUS far below VNW.
      - MPRE (pfet 0.42/0.5 from VNW) precharges BUS every frame, and the bench fails a run with
        G at a rail.
-     - power-up transient at ff_cold and tt (sizing)
-     - device drawn; transient open (sizing)
+     - the post script fails a run whose G is within 50 mV of a rail; power-up transient
+       (slice)
+     - G check done; power-up open (slice). With an inverter on PRE the loop did fall into
+       this state after extraction (EX-1)
    * - DR-9
      - serious
      - After a dark frame, G's charge comes out of BUS through the Miller capacitance and frame 1
        received 0.877 of its charge.
      - M1 is cascoded (M1C), and a measured settle of 1.5 ms or more precedes RST.
-     - dark-to-200 fA step, at least 0.99 of the charge (sizing)
-     - cascode drawn; transient open (sizing)
+     - charge_ratio of the pixel bench (window charge at 200 fA less dark, over the ideal)
+     - missed: 0.956 to 0.978 on the extracted cluster against 0.99, from the dark point's
+       tail below 85 C and the bias at 85 C
    * - DR-10
      - serious
      - A tail cut to a tenth passed every bias row, and the nominal design had only 55 mV of Vds
        on M1 at ff_cold.
      - The starved_tail fault cuts the tail to 1/1000 or less, and M1 keeps 150 mV of Vds.
-     - Vds margin at every corner (sizing); starved_tail fault (column)
-     - open (sizing, column)
+     - row m1_vds (150 mV) of signoff/tobpix_sky130.toml; starved_tail fault (column)
+     - 155 mV at worst over the corners (ff_cold), 149 mV at the sf, -40 C, 1.62 V crossing; the
+       row is a 'tool:' row (DR-2); starved_tail open (column)
    * - DR-11
      - serious
      - On SG13G2 the thin-oxide gate current on BUS exceeds the signal.
@@ -127,8 +133,8 @@ Second review of the plan
      - The readout bench takes these figures from a transient: auto-zero, release, INT held at
        each level, the loop settled, then BUS and the INT current read, and read again after a
        full 6.5 ms window. No bench element is placed across C_AZ.
-     - the pixel bench (bench), under the pending row ``tobpix_sky130:spec:*``
-     - not built yet (bench)
+     - the pixel bench, ``doc/readout_bench.rst``
+     - done: figures from a transient after auto-zero, read after the settle and after the window
    * - R2-2
      - serious
      - M1's gate floats on C_AZ for 8 ms. An nfet S_AZ at 85 C leaks far more than the 3 fA that
@@ -136,19 +142,9 @@ Second review of the plan
      - S_AZ and its dummy are pfets in the VNW well, resized to 0.84/0.3 and 0.42/0.15. With no
        pair offset the hold bench gives 0.509 mV at ss_hot and 0.029 mV at sf_hot; with a 2.5 mV
        offset 2.64 mV and 2.16 mV.
-     - ``tests/test_az_hold.py`` (listed misses at ss_hot and sf_hot), ``doc/az_hold.rst``
-     - still open (sizing)
-
-Review of the auto-zero switch well
------------------------------------
-
-The first drawing put S_AZ and its dummy in an N-well tied to G. The review ran device-level
-decks and a loop deck with a stand-in gain stage on the kit models.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 8 30 28 18 10
-
+     - ``tests/test_az_hold.py`` (listed misses), ``doc/az_hold.rst``
+     - open at 85 C: T-switch in a VCOM well, 0.53 mV without offset at ss_hot, 1.3 to 2.4 mV with
+       a 2.5 mV offset; see RV-1
    * - id
      - severity
      - failing case
@@ -177,16 +173,16 @@ decks and a loop deck with a stand-in gain stage on the kit models.
        sf_hot the loop delivered 0.013 to 0.019 of the charge, with G at the rail.
      - None found yet. Larger C_AZ and a smaller pair offset are the sizing's levers, and the hold
        needs a mismatch run at 85 C.
-     - ``tests/test_az_hold.py`` (2.5 mV offset, listed misses); mismatch at 85 C (sizing)
-     - open (sizing)
+     - ``tests/test_az_hold.py`` (2.5 mV offset, listed misses); review runs of RV-1 and TS-2
+     - open; see RV-1
    * - AZ-4
      - serious
      - A 0.42/0.25 dummy on a 0.42/0.5 switch over-cancels by about two times, giving +1.3 to
        +3.2 mV referred to BUS.
      - SAZ 0.84/0.3 with SAZD 0.42/0.15: the hold bench's kick is -1.02 to +0.04 mV over the
        corners. No sizing cancels it at every corner.
-     - kick column of ``doc/az_hold.rst``; a residue row in the loop bench (sizing)
-     - reduced; open (sizing)
+     - kick column of ``doc/az_hold.rst``; bias of the pixel bench at every corner
+     - superseded: the dummy length is now set by the loop's balance at 85 C (TS-1, P3-1)
    * - AZ-5
      - serious
      - With drawn diffusion an nfet switch and dummy leak 854 fA from AZG at ss_hot, and an nfet
@@ -194,5 +190,196 @@ decks and a loop deck with a stand-in gain stage on the kit models.
        ``pd`` and ``ps`` the kit model reads a flat 10 fA at every temperature.
      - The schematic netlist writes the drawn diffusion of every transistor. The reset device's
        leak (DR-4) must be judged with it.
-     - ``test_netlist_sizes_of_the_plan`` (hand values of ``ad`` to ``ps``); reset leak (sizing)
-     - netlist fixed; reset leak open (sizing)
+     - ``test_netlist_sizes_of_the_plan`` (hand values of ``ad`` to ``ps``); the INT junction
+       run of ``doc/cluster.rst``
+     - done
+
+Later findings on the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - INT-1
+     - serious
+     - Every minimum junction on INT leaks a few hundred fA at 85 C, and with the reset
+       dummy the net was about -0.4 pA at both hot corners, more than the 200 fA signal.
+     - The dummy is removed and MIN is of minimum width, so MIN's drain (into INT) and MRST's drain
+       (out of INT) nearly cancel.
+     - DC run of the INT devices at every corner, ``doc/cluster.rst``
+     - done: -6 to -16 fA at the hot corners
+   * - B2-1
+     - serious
+     - The follower's select step on the floating INT stays in V_s - V_r.
+     - The follower in one state at the integration start and both samples.
+     - dark_spread rows (slice)
+     - open (column, slice)
+   * - B2-2
+     - serious
+     - The dark output sits below VREF at the hot corners and 800 fA at ff_cold clips the OUT range.
+     - OUT range from simulated extremes.
+     - dds rows (column, slice)
+     - open (column); the dark current grew (P3-1)
+   * - B2-3
+     - serious
+     - The INT budget left out the reset-release kick and the select step.
+     - Kicks removed first, then the COL ceiling lowered.
+     - crossing runs (column, slice)
+     - reset kick now -7 to -7.8 mV; open (column)
+   * - B2-4
+     - serious
+     - With both half-pair gates at VNW = VCOM, M1 and its cascode had 59 to 186 mV between G
+       and TAIL, so they sat in triode.
+     - VCOM moves to 0.85 V, 0.35 V below VNW, with the AZG-side switch in a VCOM well.
+     - rows m1_vds and m1c_vds, figures of the pixel bench
+     - done: M1 155 mV, M1C 273 mV at worst (ff_cold); 'tool:' rows (DR-2)
+   * - NL-1
+     - serious
+     - The schematic netlist passed ``pj=22`` to the photodiode, which takes ``perim``.
+     - The kit module names each device's parameters (``PARAMETERS``), and the writer uses them.
+     - ``tests/test_photodiode.py`` (a ``pj`` copy is 12 to 20 times off the hand value)
+     - done
+
+Sizing of the cluster, first step
+---------------------------------
+
+VCOM moved to 0.85 V, S_AZ into a VCOM well with a dummy switched by a second inverter, C_AZ to
+100 fF, MIN to 0.42/2 and the reset dummy removed. The review ran the schematic netlist with the
+photodiode's series resistance set to zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - RV-1
+     - serious
+     - At 85 C the pair's offset (sigma 2.75 mV over tt_mm samples) sits across AZG's junctions
+       to the VCOM well, so BUS ramps: 0.6 mV/ms with -3 mV at ss_hot; 12 of 12 sf_mm samples at sf_hot
+       lost the photocurrent or carried 0.5 to 2.3 pA of dark current.
+     - None yet. A T-switch whose middle node and well follow a buffer auto-zeroed with the loop, or
+       the offset stored on a larger capacitor in the column, are the candidates.
+     - review runs; ``tests/test_az_hold.py`` listed misses
+     - open; no locked row runs mismatch at 85 C
+   * - RV-2
+     - serious
+     - The charge left on AZG depends on the AZ pin's edge rate.
+     - See TS-1.
+     - TS-1
+     - open
+   * - RV-3
+     - serious
+     - S_AZ's G-side diffusion in the 0.85 V well was forward biased by G at the hot corners
+       (about 150 pS on G), which lowered the loop gain: inj_eff 0.947 at ss_hot.
+     - T-switch: the G-side half SAZG in a VNW well, AZX held at VCOM by SAZX.
+     - pixel bench at ss_hot and sf_hot
+     - done: inj_eff 0.962 to 0.983 after extraction
+   * - RV-4
+     - minor
+     - MIN conducts during auto-zero and charges a floating INT.
+     - Hold RST through auto-zero and settle.
+     - readout frame (slice)
+     - open (slice); the loop bench holds INT
+
+Sizing of the cluster, second step
+----------------------------------
+
+S_AZ became a T-switch (SAZ, SAZG, SAZX) and the dummy 0.42/0.75.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - TS-1
+     - serious
+     - The charge left on AZG still depends on the AZ pin's edge: at ss_hot a 10 ns or 20 us fall
+       gave inj_eff near 0 (the balance above VNW); 300 ns to 3 us passed. A three-inverter chain did
+       not remove the dependence in our runs.
+     - None found yet. The frame gives AZ a 1 us fall, and the dummy is sized for a balance below VNW
+       at 85 C.
+     - review runs; the pixel bench (1 us fall)
+     - open
+   * - TS-2
+     - serious
+     - At 85 C the bias window is about -0.6 to +0.4 mV, and mismatch at 85 C (ss_mm seeds)
+       pushed the balance out of it both ways.
+     - As RV-1.
+     - review runs
+     - open
+   * - TS-3
+     - serious (bench)
+     - With RSEL high the follower's source floats and drifts 0.12 to 0.16 V over the window at
+       the cold crossings, and Mp1's gate puts tens of fA into the held INT: inj_eff 0.64 at
+       sf, -40 C, 1.62 V.
+     - The loop bench holds RSEL low.
+     - the pixel bench
+     - done: 0.982 at that crossing
+   * - TS-4
+     - minor
+     - G rises above VNW for about 100 us after a fast precharge release, into SAZG's well.
+     - SAZG's well should not be the pixel well.
+     - review runs
+     - open: SAZG sits in the strip's VNW well
+
+Sizing of the cluster, third step
+---------------------------------
+
+The precharge inverter was removed (the port PRE became PREB with a slow rising edge), MIN became
+0.42/1, the dummy 0.42/0.4, and the layout was redrawn against wire coupling. EX-1 came from our
+own extraction before this step; the review ran the extracted cluster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - EX-1
+     - serious
+     - After the first extraction of this sizing, 1.14 fF from PREB to AZG put 20 mV on BUS,
+       and 0.8 fF each from PRE and PREB into BUS kicked the loop at the precharge release into the
+       state with MIN off: inj_eff below 0 at tt and the cold corners. A slow PRE edge did not help,
+       because the inverter squared it up again.
+     - Layout redrawn with DC rails beside every quiet node and VSS shields on C_AZ (0.13 fF or less
+       from any logic net); the precharge inverter removed, so the column's slow PREB edge reaches
+       MPRE's gate.
+     - ``signoff extract`` coupling table in ``doc/cluster.rst``; the pixel bench
+     - done
+   * - P3-1
+     - serious
+     - The balance of -1.5 to -3 mV at 85 C costs 0.93 to 1.5 pA of dark current, three to five
+       times the 280 fA of the plan's INT budget; at ff, 85 C, 1.62 V the 800 fA frame would need OUT
+       above the supply for 0.5 V of swing.
+     - None yet. A balance nearer VNW lost the photocurrent at sf_hot in our runs (0.943 with a
+       0.42/0.6 dummy); the review found the diode's conductance nearly equal on both sides of zero.
+     - dark I(INT) column of ``doc/cluster.rst``; the readout frame (slice)
+     - open
+   * - P3-2
+     - medium
+     - If PREB is released before AZ opens, the balance moves to -5.2 mV at ss_hot (2.6 pA of
+       dark current).
+     - Order AZ before PREB in the column's timing, or gate PREB with AZB in the cluster.
+     - a bench point with the order reversed (column)
+     - open (column)

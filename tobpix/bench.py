@@ -83,6 +83,17 @@ def render(template, **values):
     return deck
 
 
+def number(text, name):
+    """A printed value as a finite float, or an error that names it."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {text} is not finite")
+    return value
+
+
 def figures(output, names):
     """The last `name = number` line of each figure, or an error naming every figure missing or unreadable."""
     found, problems = {}, []
@@ -91,16 +102,10 @@ def figures(output, names):
         if not lines:
             problems.append(f"{name} is missing")
             continue
-        text = lines[-1].strip()
         try:
-            value = float(text)
-        except ValueError:
-            problems.append(f"{name} = {text!r} is not a number")
-            continue
-        if not math.isfinite(value):
-            problems.append(f"{name} = {text} is not finite")
-            continue
-        found[name] = value
+            found[name] = number(lines[-1].strip(), name)
+        except BenchError as problem:
+            problems.append(str(problem))
     if problems:
         raise BenchError("; ".join(problems))
     return found

@@ -1,4 +1,4 @@
-"""Build every layout and netlist of a kit: python -m tobpix.build --kit sky130 --out build."""
+"""Build every layout, netlist and bench symbol of a kit: python -m tobpix.build --kit sky130 --out build."""
 
 import argparse
 import pathlib
@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import kits, netlist
 from .blocks import array, cluster4
+from .netlist import symbol
 from .primitives.canvas import DrawingError
 
 
@@ -21,15 +22,19 @@ def build(kit_name, out):
         cluster4.NAME: (canvas.cell, netlist.render(topo, kit)),
         array.NAME: (tiles, array.netlist()),
     }
+    symbols = {topo.name: symbol.render(topo)}
 
     root = pathlib.Path(out) / kit_name
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "netlist").mkdir(parents=True, exist_ok=True)
+    (root / "xschem").mkdir(parents=True, exist_ok=True)
     for name, (cell, text) in cells.items():
         options = db.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         canvas.layout.write(str(root / "gds" / f"{name}.gds"), options)
         (root / "netlist" / f"{name}.spice").write_text(text)
+    for name, text in symbols.items():
+        (root / "xschem" / f"{name}.sym").write_text(text)
     return {"canvas": canvas, "topology": topo, "cells": cells}
 
 

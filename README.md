@@ -12,14 +12,15 @@ The first kit is SKY130 (sky130A). SG13G2 is planned and not started.
 ## Set-up
 
 The flow needs Python 3.11 with venv, and the tools that come with the design machine: ngspice,
-Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The Python packages (klayout,
+xschem, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The Python packages (klayout,
 gdstk, numpy, scipy, jinja2, pytest) are installed into `.venv` by `make`.
 
 | command | does |
 |---|---|
-| `make` | installs the Python packages into `.venv` and builds every layout and netlist into `build/` |
+| `make` | installs the Python packages into `.venv`, builds every layout and netlist into `build/`, and netlists the xschem benches |
 | `make test` | runs pytest |
-| `make signoff` | runs `signoff run signoff/tobpix_sky130.toml` |
+| `make signoff` | runs `signoff run signoff/tobpix_sky130.toml`, then `make standin` |
+| `make standin` | runs the pixel bench on the extracted cluster with a stand-in photodiode (see below) |
 
 `.ci/run` runs the three in order and prints `signoff/pending`.
 
@@ -31,13 +32,20 @@ on what `make` built, and holds each figure against the locked limits in
 `signoff/tobpix_sky130.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. While a
 row of `signoff/pending` stands, the verdict is `SIGNOFF OPEN` at best, and no release is cut.
 
+The kit's photodiode model carries a 600 pOhm series resistance that ngspice cannot resolve at
+femtoamperes, so signoff's runs of the pixel bench stop at their first operating point, and the
+rows that the bench feeds stand in `signoff/pending` with reasons that start with `tool:`.
+`make standin` runs the same bench on the same extracted netlist with the diode's series
+resistance set to zero in a copy written at run time, and prints its figures beside those rows.
+They are our own check and sign nothing off (`doc/readout_bench.rst`).
+
 ## Blocks
 
 | cell | contents | status |
 |---|---|---|
-| tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its switch, Min, the reset, C_INT, the follower and row select | first sizing, clean in DRC, LVS and extraction; the auto-zero hold misses 0.5 mV at 85 C |
+| tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its T-switch, Min, the reset, C_INT, the follower and row select | sized with the loop part of the pixel bench, clean in DRC, LVS and extraction; bias at 85 C and the hold with mismatch at 85 C open |
 | tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction |
 
-The design notes are in `doc/`: `doc/cluster.rst` for the cluster, `doc/az_hold.rst` for the
-hold of the auto-zero node, and `doc/design_review.rst` for the review of the plan and of later
-changes.
+The design notes are in `doc/`: `doc/cluster.rst` for the cluster and its loop figures,
+`doc/readout_bench.rst` for the pixel bench, `doc/az_hold.rst` for the hold of the auto-zero
+node, and `doc/design_review.rst` for the review of the plan and of later changes.
