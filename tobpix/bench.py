@@ -63,6 +63,16 @@ def corners(limits):
     return {corner["name"]: corner for corner in found}
 
 
+def floor_options(deck, name):
+    """The deck's .option text, refused unless it sets gmin and abstol at or below FLOOR."""
+    options = " ".join(re.findall(r"^\s*\.options?\s+(.*)$", deck, re.IGNORECASE | re.MULTILINE))
+    for option in ("gmin", "abstol"):
+        setting = re.search(rf"\b{option}\s*=\s*(\S+)", options, re.IGNORECASE)
+        if setting is None or float(setting.group(1)) > FLOOR:
+            raise BenchError(f"{name} must set {option} at or below {FLOOR:g}")
+    return options
+
+
 def render(template, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
@@ -73,11 +83,7 @@ def render(template, **values):
         raise BenchError(f"bench template {missing.name} is missing from {BENCHES}") from None
     if not deck.strip() or deck.lstrip().startswith("."):
         raise BenchError(f"{template} must begin with a title line")
-    options = " ".join(re.findall(r"^\.options?\s+(.*)$", deck, re.IGNORECASE | re.MULTILINE))
-    for option in ("gmin", "abstol"):
-        setting = re.search(rf"\b{option}\s*=\s*(\S+)", options, re.IGNORECASE)
-        if setting is None or float(setting.group(1)) > FLOOR:
-            raise BenchError(f"{template} must set {option} at or below {FLOOR:g}")
+    options = floor_options(deck, template)
     if not re.search(r"\bseed\s*=\s*\d+", options, re.IGNORECASE):
         raise BenchError(f"{template} must fix the seed of the kit's random functions")
     return deck

@@ -17,6 +17,7 @@ import time
 import tomllib
 
 from tobpix import pixel
+from tobpix.bench import SPICEINIT, BenchError, floor_options
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "tobpix_sky130.limits.toml"
@@ -28,13 +29,9 @@ LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 PHOTODIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 OVERRIDE = "rs_int=0"
 TYPICAL = "tt"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
-# a crash guard; one run takes 8 to 11 s
+# a crash guard; one run takes 7 to 18 s on one core
 TIMEOUT = 300
-
-# gmin and abstol ceiling that the bench must keep
-FLOOR = 1e-18
 
 # the measured VDDPIX must show the supply that the last .param asked for
 SUPPLY_TOLERANCE = 1e-3
@@ -243,11 +240,10 @@ def bench_body(text, name="deck"):
         if re.match(r"\s*\.(lib|include|inc|temp)\b", line, re.IGNORECASE):
             raise StandinError(f"{name} has its own '{line.strip()}'; models, netlist and temperature come per run")
         body.append(line)
-    options = " ".join(re.findall(r"^\s*\.options?\s+(.*)$", "\n".join(body), re.IGNORECASE | re.MULTILINE))
-    for option in ("gmin", "abstol"):
-        setting = re.search(rf"\b{option}\s*=\s*(\S+)", options, re.IGNORECASE)
-        if setting is None or float(setting.group(1)) > FLOOR:
-            raise StandinError(f"{name} must set {option} at or below {FLOOR:g}")
+    try:
+        floor_options("\n".join(body), name)
+    except BenchError as problem:
+        raise StandinError(str(problem)) from None
     return "\n".join(body)
 
 
