@@ -220,4 +220,17 @@ corners (row pd_bias_hot, stretch) is missed at -2.0 mV (ss_hot) and -1.8 mV (sf
 The mismatch figures come from ``make standin``: over 40 samples at tt the bias is -1.47 mV in
 the mean with a sigma of 0.20 mV, and the least efficiency is 0.976; at 1.62 V the bias is
 -1.44 mV with a sigma of 0.21 mV. At 85 C the pair's offset (sigma about 2.75 mV) sits across
-AZG's junctions and is not held (review cases RV-1, TS-2); no locked row runs mismatch at 85 C.
+AZG's junctions and is not held (review cases RV-1, TS-2). Forty mismatch samples (ss_mm and
+sf_mm, seeds 1 to 40) of the same deck and netlist, run once outside CI, show it:
+
+==========  ====================  ===================  ==========================
+corner      BUS - VNW (mV)        inj_eff              samples under 0.95
+==========  ====================  ===================  ==========================
+ss_hot      mean -4.4, sigma 6.4  0.000 to 0.998       17 of 40
+sf_hot      mean -4.8, sigma 7.0  0.000 to 0.997       19 of 40
+==========  ====================  ===================  ==========================
+
+The bias stays within 30 mV (mean and 3 sigma -23.6 to +14.7 mV at ss_hot), but samples whose
+offset leaves the balance above VNW lose the photocurrent, and those far below it carry
+picoamperes of dark current. No locked row runs mismatch at 85 C, so this stays an open case of
+the design, not a row.

@@ -271,8 +271,10 @@ photodiode's series resistance set to zero.
        lost the photocurrent or carried 0.5 to 2.3 pA of dark current.
      - None yet. A T-switch whose middle node and well follow a buffer auto-zeroed with the loop, or
        the offset stored on a larger capacitor in the column, are the candidates.
-     - review runs; ``tests/test_az_hold.py`` listed misses
-     - open; no locked row runs mismatch at 85 C
+     - review runs; ``tests/test_az_hold.py`` listed misses; 40 ss_mm and sf_mm samples of the
+       pixel bench on the extracted cluster (``doc/cluster.rst``)
+     - open: 17 and 19 of 40 samples under 0.95 at ss_hot and sf_hot; no locked row runs
+       mismatch at 85 C
    * - RV-2
      - serious
      - The charge left on AZG depends on the AZ pin's edge rate.

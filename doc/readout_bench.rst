@@ -125,5 +125,8 @@ runs the same deck on the same extracted netlist, at the same corners and sample
 Run time
 --------
 
-One run of the seven points takes 8 to 11 s on one core here, about 5 s of which is model
-loading. signoff's own runs stop at the first operating point, so its spec check takes seconds.
+One run of the seven points took 7.1 to 7.6 s on one core at tt, ss_hot and sf_hot, 13.9 s at
+fs_cold and 17.4 s at ff_cold, where ngspice finds several operating points only through its
+transient fallback; about 5 s of each is model loading. signoff's own runs stop at the first
+operating point, so its spec check takes under half a minute. On a clean clone restricted to two
+cores, ``.ci/run`` took 11.5 minutes, of which the stand-in's 85 runs took 10.
