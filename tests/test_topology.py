@@ -3,7 +3,7 @@ import pytest
 from tobpix.blocks import cluster4
 from tobpix.primitives import devices
 from tobpix.primitives.canvas import Canvas, DrawingError
-from tobpix.topology import Device, Topology, TopologyError, mos
+from tobpix.topology import Device, Instance, Topology, TopologyError, mos
 
 
 def test_unknown_device_kind_is_refused():
@@ -47,3 +47,19 @@ def test_cluster_topology_has_every_port_once():
     assert topo.ports == cluster4.PORTS
     for port in topo.ports:
         assert topo.terminals(port)
+
+
+def test_instance_must_connect_every_port_of_its_cell():
+    cell = Topology("inner", ["A", "B"], [mos("M1", "nmos", "A", "B", "A", "A", 1, 1)])
+    with pytest.raises(TopologyError, match="a inner has ports A, B"):
+        Instance("X1", cell, {"A": "N1"})
+    with pytest.raises(TopologyError, match="a inner has ports A, B"):
+        Instance("X1", cell, {"A": "N1", "B": "N2", "C": "N3"})
+
+
+def test_cells_lists_each_placed_block_once_innermost_first():
+    inner = Topology("inner", ["A"], [mos("M1", "nmos", "A", "A", "A", "A", 1, 1)])
+    middle = Topology("middle", ["A"], [Instance("X1", inner, {"A": "A"}), Instance("X2", inner, {"A": "A"})])
+    outer = Topology("outer", ["A"], [Instance("X1", middle, {"A": "A"}), Instance("X2", inner, {"A": "A"})])
+    assert [c.name for c in outer.cells()] == ["inner", "middle"]
+    assert outer.terminals("A")[0][1] == "A"

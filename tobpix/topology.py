@@ -33,6 +33,24 @@ class Device:
 
 
 @dataclasses.dataclass
+class Instance:
+    """A block placed whole inside another, written as a subcircuit call."""
+
+    name: str
+    cell: "Topology"
+    nets: dict
+    kind: str = "instance"
+
+    def __post_init__(self):
+        if set(self.nets) != set(self.cell.ports):
+            raise TopologyError(f"{self.name}: a {self.cell.name} has ports {', '.join(self.cell.ports)}")
+
+    @property
+    def pins(self):
+        return [self.nets[p] for p in self.cell.ports]
+
+
+@dataclasses.dataclass
 class Topology:
     name: str
     ports: list
@@ -63,9 +81,35 @@ class Topology:
                     found.append(net)
         return found
 
+    def cells(self):
+        """Blocks placed whole, innermost first, each once."""
+        found = []
+        for d in self.devices:
+            if isinstance(d, Instance):
+                for cell in d.cell.cells() + [d.cell]:
+                    if cell.name not in [c.name for c in found]:
+                        found.append(cell)
+        return found
+
     def terminals(self, net):
         return [(d, t) for d in self.devices for t, n in d.nets.items() if n == net]
 
 
 def mos(name, kind, d, g, s, b, w, l, fingers=1):
     return Device(name, kind, {"d": d, "g": g, "s": s, "b": b}, {"w": w, "l": l, "fingers": fingers})
+
+
+def embed(sub, prefix, connections):
+    """Copies of sub's devices for use inside another topology, prefixed, with its ports on connections."""
+    missing = [port for port in sub.ports if port not in connections]
+    if missing:
+        raise TopologyError(f"{sub.name}: no connection for ports {', '.join(missing)}")
+    unknown = [net for net in connections if net not in sub.ports]
+    if unknown:
+        raise TopologyError(f"{sub.name} has no port named {', '.join(unknown)}")
+
+    def outer(net):
+        return connections[net] if net in sub.ports else f"{prefix}{net}"
+
+    return [Device(f"{prefix}{d.name}", d.kind, {t: outer(n) for t, n in d.nets.items()}, dict(d.size))
+            for d in sub.devices]

@@ -49,6 +49,7 @@ PINS = {
 RULES = {
     "grid": 0.005,
     "poly.width": 0.15,
+    "mos.width": 0.42,
     "poly.endcap": 0.13,
     "licon.size": 0.17,
     "licon.space": 0.17,
@@ -64,6 +65,13 @@ RULES = {
     "capm.via3_enclosure": 0.14,
     "nwell.space": 1.27,
     "implant.enclosure": 0.125,
+}
+
+# the deck's names for the rules that primitive sizes are checked against
+RULE_NAMES = {
+    "poly.width": "poly.1a",
+    "mos.width": "difftap.2",
+    "capm.width": "capm.1",
 }
 
 # metal stack, and for each step up the cut, its size and the landing pads (x, y) below and

@@ -58,12 +58,17 @@ def render(topology, kit, template="subckt.spice.j2"):
         source = environment.get_template(template)
     except jinja2.TemplateNotFound as missing:
         raise NetlistError(f"netlist template {missing.name} is missing from {TEMPLATES}") from None
-    lines = [device_line(d, kit) for d in topology.devices]
-    return source.render(name=topology.name, kit=kit.NAME, ports=topology.ports, devices=lines)
+    texts = []
+    for cell in topology.cells() + [topology]:
+        lines = [device_line(d, kit) for d in cell.devices]
+        texts.append(source.render(name=cell.name, kit=kit.NAME, ports=cell.ports, devices=lines))
+    return "".join(texts)
 
 
 def device_line(device, kit, diffusion=True):
     """A device as the schematic netlist writes it; without diffusion, a transistor has W and L alone."""
+    if device.kind == "instance":
+        return f"X{device.name} {' '.join(device.pins)} {device.cell.name}"
     text = f"X{device.name} {' '.join(device.pins)} {kit.DEVICES[device.kind]} {parameters(device, kit)}"
     if diffusion and device.kind in ("nmos", "pmos"):
         text += "".join(f" {key}={number(value)}" for key, value in junctions(device, kit).items())
