@@ -7,9 +7,10 @@ import sys
 import klayout.db as db
 
 from . import kits, netlist
-from .blocks import array, cluster4
+from .blocks import array, cluster4, column
 from .netlist import symbol
 from .primitives.canvas import DrawingError
+from .primitives.cells import PrimitiveError
 
 
 def build(kit_name, out):
@@ -24,6 +25,16 @@ def build(kit_name, out):
     }
     symbols = {topo.name: symbol.render(topo)}
 
+    # Blocks and primitives that have no layout yet: schematic netlists and symbols only. The
+    # column's netlist holds the OTA's subcircuit too, so a bench can place the OTA alone.
+    schematics = {}
+    dds = column.topology(kit)
+    for block in [dds] + column.primitives(kit):
+        schematics[block.name] = netlist.render(block, kit)
+        symbols[block.name] = symbol.render(block)
+    for cell in dds.cells():
+        symbols[cell.name] = symbol.render(cell)
+
     root = pathlib.Path(out) / kit_name
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "netlist").mkdir(parents=True, exist_ok=True)
@@ -32,6 +43,8 @@ def build(kit_name, out):
         options = db.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         canvas.layout.write(str(root / "gds" / f"{name}.gds"), options)
+        (root / "netlist" / f"{name}.spice").write_text(text)
+    for name, text in schematics.items():
         (root / "netlist" / f"{name}.spice").write_text(text)
     for name, text in symbols.items():
         (root / "xschem" / f"{name}.sym").write_text(text)
@@ -45,7 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         made = build(args.kit, args.out)
-    except (kits.UnknownKit, DrawingError, netlist.NetlistError) as error:
+    except (kits.UnknownKit, DrawingError, netlist.NetlistError, PrimitiveError) as error:
         print(f"tobpix.build: {error}", file=sys.stderr)
         return 2
     for name, (cell, _) in made["cells"].items():
