@@ -1,7 +1,4 @@
-import os
-import pathlib
 import re
-import subprocess
 
 import pytest
 
@@ -9,7 +6,6 @@ from tobpix.blocks import cluster4
 from tobpix.netlist import symbol
 from tobpix.topology import Topology, mos
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 ELEMENTS = """Xdut Vvdd Vvddpix Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivcol Rvcol Iref
 XMTB XMT XM2 XM2C XMLC2 XML2 XMNB XMPB XMPN XMNCD XMNC2 XMPCD Iph1 Iph2 Iph3 Iph4 Vint Ioff
 Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4 Irsel Rrsel Irst Rrst Iaz Raz Ipreb Rpreb""".split()
@@ -20,20 +16,8 @@ def pins(text):
 
 
 @pytest.fixture(scope="module")
-def deck(built, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bench")
-    (folder / ".xschem").mkdir()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "sky130A")
-    environment = dict(os.environ, HOME=str(folder), PDK_ROOT=pdk_root, PDK=pdk,
-                       XSCHEM_USER_LIBRARY_PATH=str(built / "xschem"))
-    run = subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--pipe", "--rcfile", f"{pdk_root}/{pdk}/libs.tech/xschem/xschemrc",
-         "--tcl", "set undo_type memory", "-o", str(folder), "-N", "pixel.spice", str(ROOT / "benches" / "pixel.sch")],
-        env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert not re.search(r"\berror\b", run.stdout + run.stderr, re.IGNORECASE), run.stdout + run.stderr
-    return (folder / "pixel.spice").read_text().splitlines()
+def deck(bench_netlist):
+    return bench_netlist("pixel").splitlines()
 
 
 def test_dut_follows_cluster_ports(deck):
