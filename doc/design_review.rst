@@ -7,7 +7,8 @@ reading of the plan sent cases R2-1 and R2-2. The first drawing of the auto-zero
 well tied to G, went to a review of the same kind with short ngspice runs, and the G well was
 dropped (AZ-1 to AZ-5). The sizing of the cluster with the loop part of the pixel bench
 changed the plan in three steps, and each step went to a fresh review of the same kind (RV-1 to
-RV-4, TS-1 to TS-4, P3-1 and P3-2, below). Cases that the steering repository's later reviews
+RV-4, TS-1 to TS-4, P3-1 and P3-2, below), and the column's design went to one more (CR-1 to
+CR-5, with our own CL-1 to CL-5). Cases that the steering repository's later reviews
 sent (INT-1, B2-1 to B2-4, NL-1) are listed with the work that answers them. Each row gives the
 failing case as found, the fix or the reason for none, what covers it, and where it stands.
 
@@ -65,21 +66,26 @@ Findings on the plan
      - serious
      - The DDS stage multiplied the OTA offset by 1 + G, giving about 12 mV of dark spread.
      - Both samples taken with bottom plates on the OTA input while it sits at unity gain.
-     - dark_spread and the 10 mV offset test (column)
-     - not built yet (column)
+     - row col_dds_offset (10 mV in series with the OTA input); dark_spread (slice)
+     - done on the schematic: OUT moves 0.04 to 0.08 mV at the corners; C_F stores the offset
+       (CL-1)
    * - DR-6
      - serious
      - The follower needs 0.8 to 1.1 V between INT and COL, and at ss_hot and 1.62 V the INT
        ceiling was 0.30 V against 0.37 V needed.
      - Levels rebuilt from simulated Vsg, MP1 wide (4/0.5) in a well tied to its source.
-     - COL against INT sweep and SHS settling (column)
-     - follower drawn; sweep open (column)
+     - rows col_linearity and col_shs_settle of the column bench
+     - done on the schematic: 0.44 % and 0.70 mV at worst (sf_hot); the column source keeps
+       234 mV or more at the INT top
    * - DR-7
      - serious
      - Capacitor corners spread the swing by about 20 %, to 0.47 V at tt.
-     - Larger C_INT and a DDS gain near 5.
-     - dds_swing at ss_hot and ff_cold (bench)
-     - not built yet (bench)
+     - Larger C_INT and a DDS gain near 5; the gain is 5.5 from 11 units against 2 x 1 unit, so the
+       capacitor corners leave the DDS gain alone and move only C_INT.
+     - dds_swing at ss_hot and ff_cold (slice); the INT rise of the extracted cluster times the
+       column bench's gain (``doc/column.rst``, Levels)
+     - estimated 0.59 V at ss_hot and 0.77 V at ff_cold with the OUT range holding both;
+       dds_swing itself open (slice)
    * - DR-8
      - serious
      - In the dark the loop has a second equilibrium with BUS far below VNW.
@@ -219,20 +225,27 @@ Later findings on the plan
      - serious
      - The follower's select step on the floating INT stays in V_s - V_r.
      - The follower in one state at the integration start and both samples.
-     - dark_spread rows (slice)
-     - open (column, slice)
+     - the column bench's dark frame over 40 samples; dark_spread rows (slice)
+     - column: RSEL held low from before the reset release until after SHR; dark output over
+       40 samples at tt mean 11.9 mV, sigma 0.36 mV at 1.8 V and 12.2 mV, 0.40 mV at 1.62 V,
+       follower, switch and OTA mismatch in; the rows open (slice)
    * - B2-2
      - serious
      - The dark output sits below VREF at the hot corners and 800 fA at ff_cold clips the OUT range.
      - OUT range from simulated extremes.
-     - dds rows (column, slice)
-     - open (column); the dark current grew (P3-1)
+     - OUT range of the column bench; dds rows (slice)
+     - The dark current of the cluster now flows into INT (P3-1), so the dark output sits 0.56 to
+       0.59 V above VREF at the hot corners. VREF moved to 0.15 V and the OUT range is 0.15 V to
+       1.55 V, which holds the 800 fA frame at every corner (1.37 V at sf_hot) but not the
+       ff, 85 C, 1.62 V crossing (1.88 V needed); open (slice, CR-1)
    * - B2-3
      - serious
      - The INT budget left out the reset-release kick and the select step.
      - Kicks removed first, then the COL ceiling lowered.
-     - crossing runs (column, slice)
-     - reset kick now -7 to -7.8 mV; open (column)
+     - the column bench at ss, -40 C, 1.62 V (``doc/column.rst``); crossing runs (slice)
+     - Reset kick -7.5 to -8.4 mV and the same at both resets, select step kept out of both samples
+       because RSEL stays low (B2-1). At ss, -40 C, 1.62 V INT reaches VRST + 0.12 V for 800 fA and COL leaves
+       115 mV or more on the column source; the slice's own crossing open
    * - B2-4
      - serious
      - With both half-pair gates at VNW = VCOM, M1 and its cascode had 59 to 186 mV between G
@@ -385,3 +398,125 @@ own extraction before this step; the review ran the extracted cluster.
      - Order AZ before PREB in the column's timing, or gate PREB with AZB in the cluster.
      - a bench point with the order reversed (column)
      - open (column)
+
+The column
+----------
+
+The column's design (``doc/column.rst``) changed the plan in three places: C_F stores the OTA
+offset with its far plate on VREF and C_R stays referred to VREF, VREF moved to 0.15 V, and a
+park follower holds COL while no row is selected. The design went to a fresh review of the same
+kind (CR rows below, filled from its report). The CL rows are our own, found while the column
+bench was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 30 22 14
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - CL-1
+     - serious
+     - The plan's transfer (C_R's bottom plate moved from X to VREF, C_F reset with both plates on
+       X) leaves OUT = VREF + Vos + G (V_s - V_r + Vos): the offset times 1 + G, as DR-5 found.
+     - C_F's far plate sits on VREF during the sample phase, so C_F stores Vos, and C_R's bottom
+       plate stays on VREF.
+     - row col_dds_offset (10 mV in series with the OTA input)
+     - done
+   * - CL-2
+     - serious
+     - The park switch drawn like MRSEL, in the park follower's own well, puts its COL-side
+       junction forward when COL sits above the idle follower: COL against INT bent by 0.80 % at
+       ss_hot (0.31 % with row B's switch removed as well).
+     - MPKS sits in a well on COL, so its junctions face COL at zero bias or reverse bias.
+     - row col_linearity
+     - done: 0.44 % at worst (sf_hot), 0.11 % without row B
+   * - CL-3
+     - medium
+     - A deselected row on COL (row B of the bench, INT at VRST) has its MRSEL drain junction
+       forward biased when the selected row's COL is high, at 85 C. Its floating well charges
+       through it, and C_S sampled COL 0.73 mV low at ss_hot; in DC it bends COL by 0.3 %.
+     - None in the column. The slice has one row; an array needs it solved in the cluster (MRSEL
+       in a well of its own on COL, or a clamp on the idle follower's source).
+     - rows col_shs_settle and col_linearity, with row B on COL
+     - open (array)
+   * - CL-4
+     - medium
+     - X floats through the transfer, so the transient's charge error reaches OUT about seven
+       times over. At reltol 1e-4 the two runs of the DR-5 case differed by 0.52 mV at tt with
+       nothing but 10 mV of offset between them, and by 0 with none.
+     - The column bench runs its transients at reltol 1e-5 (0.04 mV); the slice bench must do the
+       same for dds figures.
+     - the column bench's control block
+     - done (column); open (slice)
+   * - CL-5
+     - medium
+     - With the first reset of the dark frame held for 2 ms and the second an 11 us pulse, the
+       two reset kicks differed by 2.5 mV at tt and OUT read 13.6 mV high.
+     - The readout frame gives both resets of a frame the same pulse and fall.
+     - the column bench's dark frame
+     - done (column); the frame's own check open (slice)
+
+The review was given the request, the plan, the locked limits, the cluster's notes and the
+column's netlist with a scratch bench, and ran its own frame decks with INT floating on the
+cluster's INT devices and an ideal current for the cluster's dark current. The netlist changed
+from 10 to 11 sample units while it ran. Its decks were run outside the repository and are not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 30 22 14
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - CR-1
+     - serious
+     - With the held-INT dark current of ``doc/cluster.rst`` (930 fA at sf_hot) on a 35.7 fF INT
+       and a gain of 5, the 800 fA frame at sf_hot needs 1.71 V and clips at 1.62 V
+       (dds_nonlin 7.6 %). At ff, 85 C, 1.62 V every lit frame sits at the rail (swing 0.149 V).
+       The review proposed a gain near 4.25, with a window of 4.12 to 4.40.
+     - Gain kept at 5.5. The extracted cluster with INT floating (``doc/column.rst``, Levels) rises
+       101.6 mV in the dark and 123.7 mV more for 800 fA at sf_hot, about 0.63 pA of dark current on
+       40 fF, which puts the 800 fA frame at 1.37 V, 0.18 V under the bend; from those runs the
+       window is 4.7 to 6.3. If the slice's frame finds the review's dark current, the gain falls
+       to about 4.3 (17 units against 2). The hot dark current itself is P3-1.
+     - dds_swing and dds_nonlin in the readout transient (slice)
+     - open (slice); the ff, 85 C, 1.62 V crossing misses either way
+   * - CR-2
+     - serious
+     - The netlist built during the review had 11 units (gain 5.5), with which the review's model
+       clips at ss_hot too (dds_nonlin 9.5 %).
+     - As CR-1. The figures in ``doc/column.rst`` come from the netlist that is built.
+     - as CR-1
+     - open (slice)
+   * - CR-3
+     - minor
+     - Over 40 samples with a 0.5 us time step the dark output's sigma was 3.2 mV (1.8 V) and
+       4.0 mV (1.62 V), all from the reset kick, which repeated only to about 1 mV; with 20 ns steps
+       the two kicks agreed within 0.02 mV and the column's own share was 0.2 to 0.3 mV.
+     - The column bench writes each 1 us reset fall as 50 steps, so the time step is 20 ns there.
+       The slice's frame must do the same.
+     - dark-frame mismatch runs of the column bench (B2-1 above)
+     - done (column); open (slice)
+   * - CR-4
+     - minor
+     - COL against INT from 0.25 V to 0.55 V bends by 4.6 % (ss), 9.2 % (sf) and 1.8 % (ff) at
+       -40 C and 1.62 V, above INT of about 0.45 V. At -40 C INT stays below 0.42 V, where it holds.
+     - The bench prints the linearity to 0.45 V as well (col_nonlin_cold_pct) and the crossings
+       are run at -40 C.
+     - crossing runs in ``doc/column.rst``
+     - done
+   * - CR-5
+     - minor
+     - The sample and crowbar pfets (0.42/0.15) are held off only by VDD - V(TS); at ff, 85 C,
+       1.62 V one leaked 9.1 pA with TS at 1.437 V, and TS fell 9.9 mV over the hold.
+     - SS, SR and SC drawn 0.42/0.5. Inside the output range TS stays below 1.34 V.
+     - dds_gain rows (the longer switches add 0.4 % of gain through their charge)
+     - done

@@ -45,7 +45,10 @@ They are our own check and sign nothing off (`doc/readout_bench.rst`).
 |---|---|---|
 | tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its T-switch, Min, the reset, C_INT, the follower and row select | sized with the loop part of the pixel bench, clean in DRC, LVS and extraction; bias at 85 C and the hold with mismatch at 85 C open |
 | tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction |
+| tobpix_column | reference half and tail, bias mirrors, column source and park follower, sample pair, crowbar and the DDS stage (OTA tobpix_ota) | schematic with its own bench in signoff (`benches/column.sch`); no layout yet |
+| tobpix_pair, tobpix_mirror, tobpix_switch_row, tobpix_mim_pair | the primitives the column is built from | topologies and schematic netlists; no layout yet |
 
 The design notes are in `doc/`: `doc/cluster.rst` for the cluster and its loop figures,
+`doc/column.rst` for the column, its switch sequence, levels and bench figures,
 `doc/readout_bench.rst` for the pixel bench, `doc/az_hold.rst` for the hold of the auto-zero
 node, and `doc/design_review.rst` for the review of the plan and of later changes.
