@@ -48,7 +48,7 @@ error                          how it leaves OUT
 follower Vsg and its spread    in V_s and V_r alike
 SHS and SHR charge and clock   equal switches at equal levels, so equal charge on C_S and C_R
 OTA offset                     stored on C_F, leaves a residue of Vos / A
-RSTF opening                   a fixed charge on X, OUT about 9 mV above VREF in the dark
+RSTF opening                   a fixed charge on X, OUT 10 to 15 mV above VREF in the dark
 =============================  =============================================================
 
 The plan's sequence put C_R's bottom plate on X during sampling and moved it to VREF for the
@@ -63,13 +63,15 @@ follower is then in the same state at that release and at both samples, so its s
 reaches V_s - V_r (review case B2-1). The frame of the slice follows this rule. While no row is
 selected, the park follower (MPK, gate on VRST, in a well of its own) is joined to COL by MPKS on
 RSEL's complement, so COL sits where a dark pixel puts it and the column source stays out of
-triode. COL never goes to the rail, the column settles from a dark pixel's level at each select,
-and no node of the column floats.
+triode. COL never goes to the rail, and the column settles from a dark pixel's level at each
+select. MPKS sits in a well on COL: in the park follower's well its COL-side junction was
+forward biased whenever a selected row held COL high, which bent COL against INT at 85 C
+(review case CL-2).
 
 The two resets of a frame must be equal pulses. In the column bench a reset held for 2 ms
 before the integration start kicked INT 2.5 mV less than the 11 us pulse before SHR (tt), and
 the difference reached OUT as 13.6 mV. With both pulses 11 us long and a 1 us fall the dark
-output is VREF + 8 mV at tt.
+output is VREF + 12 mV at tt, the pedestal of RSTF alone (review case CL-5).
 
 Ports
 -----
@@ -107,7 +109,7 @@ MNCD, MPCD             nfet, pfet    0.42 / 16     NCAS diode above TAIL, PCAS d
 M2, M2C                nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
 MLC2, ML2              pfet_01v8     2 / 2, 2 / 4  cascoded PBIAS diode
 MPK, MPKS              pfet_01v8     4 / 0.5, 1 / 0.15  park follower and its switch
-SS, SR, SC             pfet_01v8     0.42 / 0.15   SHS, SHR and crowbar switches
+SS, SR, SC             pfet_01v8     0.42 / 0.5    SHS, SHR and crowbar switches (long, review case CR-5)
 SF                     nfet_01v8     0.42 / 0.15   RSTF switch, X to OUT
 SX                     nfet + pfet   0.42 / 0.15   XFER switch, F to OUT
 SV                     nfet_01v8     0.42 / 0.15   F to VREF while XFER is low
@@ -132,12 +134,12 @@ INT read at 1.6 ms and 8.08 ms (6.48 ms of integration) for dark, 200 fA and 800
 ==================  ======================  ==========================================================
 level               value                   why
 ==================  ======================  ==========================================================
-VRST                0.25 V                  unchanged; INT starts 7.5 to 8.4 mV below it after the reset kick
+VRST                0.25 V                  unchanged; INT starts about 7.5 mV below it after the reset kick
 INT range           0.24 V to 0.51 V        800 fA plus the dark current at the hot corners reaches
-                                            VRST + 0.225 V (sf_hot); the bench steps INT to VRST + 0.26 V
+                                            VRST + 0.22 V (sf_hot); the bench steps INT to VRST + 0.26 V
 VREF                0.15 V                  the dark output at the hot corners sits 0.55 to 0.6 V above it
 DDS gain            5.5                     11 units against 2 x 1 unit (5.51 to 5.53 simulated); 0.59 V of swing at ss_hot
-OUT range           0.15 V to 1.55 V        linear to VRST + 0.26 V at 1.62 V (gain 5.50 there)
+OUT range           0.15 V to 1.55 V        linear to VRST + 0.26 V at 1.62 V (gain 5.51 there)
 C_INT               4 x 4 um MiM            unchanged; 46 fF at ss_hot from the 800 fA swing
 column source       500 nA                  COL at the INT top leaves 234 mV or more on it at the corners
 ==================  ======================  ==========================================================
@@ -161,8 +163,7 @@ fs_cold      0.0 / 26.7 / 123.1     0.67             0.01              0.84     
 The swing and output columns are the INT rises times the column's gain from INT to OUT at that
 corner (5.37 to 5.47, column bench, below), plus the column's own dark pedestal. The last column
 is OUT with INT stepped to VRST + 0.26 V in the column bench, where the gain is still within
-0.1 % of its value lower down. Two
-crossings break this. At ff, 85 C, 1.62 V the dark rise is 194 mV and 800 fA takes INT to
+0.1 % of its value lower down. Two crossings break this. At ff, 85 C, 1.62 V the dark rise is 194 mV and 800 fA takes INT to
 VRST + 0.32 V, so OUT would need 1.88 V. At ss, -40 C, 1.62 V the dark current is a few fA and
 INT stays below VRST + 0.12 V, where COL leaves 115 mV or more on the column source.
 
@@ -272,4 +273,4 @@ At -40 C and 1.62 V COL runs into the column source above INT of about 0.45 V, s
 1 % over the full sweep is missed at both cold crossings (review case CR-4). INT stays below
 0.42 V at -40 C (Levels), where COL is linear within 0.6 %. OUT with INT at VRST + 0.26 V reads
 1.489 V at the sf crossing because COL, not the DDS stage, has bent there. The offset move stays
-at 0.1 mV or less and the phase margins at 65 degrees or more at every crossing.
+at 0.1 mV or less and the sample-phase margin at 64.9 degrees or more at every crossing.

@@ -109,8 +109,8 @@ LEVELS = {
     "vnw": 1.2,
     "vcom": 0.85,
     "vrst": 0.25,
-    "int_swing": 0.2,
-    "vref": 0.45,
-    "out_swing": 0.85,
+    "int_swing": 0.26,
+    "vref": 0.15,
+    "out_swing": 1.4,
     "temperature_range": (-40, 85),
 }
