@@ -254,7 +254,7 @@ C {gnd.sym} 1520 2300 0 0 {name=l51 lab=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 2300 0 0 {name=CST W=4 L=4 MF=11 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 2270 0 0 {name=p122 sig_type=std_logic lab=TST}
 C {lab_pin.sym} 1760 2330 0 0 {name=p123 sig_type=std_logic lab=XT}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 2300 0 0 {name=SCT W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2300 0 0 {name=SCT W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {gnd.sym} 2000 2300 0 0 {name=l52 lab=0}
 C {lab_pin.sym} 2040 2270 0 1 {name=p124 sig_type=std_logic lab=TRT}
 C {lab_pin.sym} 2040 2330 0 1 {name=p125 sig_type=std_logic lab=TST}

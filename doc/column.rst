@@ -206,18 +206,18 @@ figure                         tt      ss_hot  ff_cold  sf_hot  fs_cold  row (li
 =============================  ======  ======  =======  ======  =======  ================
 dds_gain                       5.522   5.517   5.529    5.519   5.524    5.39 to 5.61
 dds_gain_top                   5.523   5.514   5.530    5.515   5.525    5.39 to 5.61
-dds_offset_mv                  0.042   0.069   0.064    0.082   0.043    0.5 at most
+dds_offset_mv                  0.065   0.074   0.072    0.062   0.043    0.5 at most
 col_nonlin_pct                 0.035   0.43    0.051    0.44    0.051    1 at most
 col_nonlin_cold_pct            0.042   0.11    0.046    0.11    0.046
 col_headroom_mv                344     266     405      234     439
 shs_settle_mv                  0.045   0.69    0.002    0.70    0.002    1 at most
 pm_sample_deg                  67.0    68.5    62.9     67.2    64.8     60 at least
 ugf_sample_mhz                 1.22    0.96    1.74     1.08    1.54
-pm_transfer_deg                87.2    87.4    86.6     87.0    87.0     60 at least
+pm_transfer_deg                87.4    87.5    88.4     87.2    88.2     60 at least
 ugf_transfer_khz               197     159     286      180     251
 out_low_v (dark pedestal)      0.162   0.161   0.165    0.161   0.164
 out_high_v (INT + 260 mV)      1.576   1.552   1.586    1.553   1.584
-dds_dark_mv (row B, floating)  11.9    10.0    14.8     10.7    13.5
+dds_dark_mv (row B, floating)  11.9    10.0    14.8     10.8    13.5
 =============================  ======  ======  =======  ======  =======  ================
 
 OUT above VREF for INT stepped by 0, 50, 100, 150, 200 and 260 mV is 12, 284, 556, 828, 1100
@@ -231,7 +231,11 @@ Mismatch
 The dark frame on row B was run over 40 mismatch samples at tt through
 ``signoff sim signoff/tobpix_sky130.toml column --schematic --corner tt --samples 40``, and again
 with ``--at vdd=1.62``, outside CI. The follower, the reset device, the column and the OTA all
-take their mismatch. The spread is taken over the 40 samples' dds_dark_mv.
+take their mismatch. The spread is taken over the 40 samples' dds_dark_mv. These runs, and the crossings
+below, were made before the crowbar switch in the bench's transfer-phase copy of the OTA's load
+was lengthened to the column's 0.42/0.5. That copy feeds only pm_transfer_deg and
+ugf_transfer_khz; in the corner runs the change moved dds_offset_mv by up to 0.023 mV and
+dds_dark_mv by up to 0.11 mV, which is the spread of the transient's numerics.
 
 ===========  ==============  ================  ======================  ==================
 supply       mean (mV)       sigma (mV)        least, greatest (mV)    dds_offset_mv

@@ -67,7 +67,7 @@ Findings on the plan
      - The DDS stage multiplied the OTA offset by 1 + G, giving about 12 mV of dark spread.
      - Both samples taken with bottom plates on the OTA input while it sits at unity gain.
      - row col_dds_offset (10 mV in series with the OTA input); dark_spread (slice)
-     - done on the schematic: OUT moves 0.04 to 0.08 mV at the corners; C_F stores the offset
+     - done on the schematic: OUT moves 0.04 to 0.07 mV at the corners; C_F stores the offset
        (CL-1)
    * - DR-6
      - serious

@@ -9,10 +9,11 @@ NAME = "tobpix_column"
 PORTS = ["VDD", "VSS", "VCOM", "VRST", "VREF", "IREF", "TAIL", "PBIAS", "PCAS", "NCAS",
          "RSEL", "SHS", "SHR", "CB", "RSTF", "XFER", "COL", "OUT"]
 
-# sizes in um; mirror units carry 100 nA each from IREF = 100 nA
+# Sizes in um; mirror units carry 100 nA each from IREF = 100 nA. The PMOS unit is the OTA's
+# source unit, because the OTA's current sources hang on the same PB diode.
 SIZES = {
     "nmos_unit": (2.0, 4.0),
-    "pmos_unit": (2.0, 2.0),
+    "cascode_unit": (2.0, 4.0),
     "M2": (2.0, 2.0),
     "M2C": (2.0, 1.0),
     "ML2": (2.0, 4.0),
@@ -48,12 +49,12 @@ def topology(kit, sizes=None):
     place(nmos_mirror, "MN", IN=nets[0], S="VSS", B="VSS",
           **{f"OUT{i}": net for i, net in enumerate(nets[1:], 1)})
     nets = list(PMOS_RATIOS)
-    pmos_mirror = cells.mirror(kit, "pmos", *s["pmos_unit"], [PMOS_RATIOS[n] for n in nets])
+    pmos_mirror = cells.mirror(kit, "pmos", *ota.SIZES["source_unit"], [PMOS_RATIOS[n] for n in nets])
     place(pmos_mirror, "MP", IN=nets[0], S="VDD", B="VDD",
           **{f"OUT{i}": net for i, net in enumerate(nets[1:], 1)})
 
     # cascode gate biases: NCAS one long diode above TAIL, PCAS one long diode below VDD
-    cascode = cells.mirror(kit, "pmos", *s["nmos_unit"], [1, 1])
+    cascode = cells.mirror(kit, "pmos", *s["cascode_unit"], [1, 1])
     place(cascode, "MC", IN="PB2", OUT1="NCAS", S="VDD", B="VDD")
     devices.append(mos("MNCD", "nmos", "NCAS", "NCAS", "TAIL", "VSS", *s["cascode_diode"]))
     devices.append(mos("MPCD", "pmos", "PCAS", "PCAS", "VDD", "VDD", *s["cascode_diode"]))
