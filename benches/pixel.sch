@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {device under test} -140 -220 0 0 0.4 0.4 {}
+T {device under test: the extracted cluster and the column's schematic, joined as tobpix_slice joins them} -140 -220 0 0 0.4 0.4 {}
 C {tobpix_cluster4.sym} 0 0 0 0 {name=Xdut}
 C {lab_pin.sym} -140 -110 0 0 {name=p1 sig_type=std_logic lab=VDDPIX}
 C {gnd.sym} -140 -90 0 0 {name=l1 lab=0}
@@ -30,181 +30,214 @@ C {lab_pin.sym} 140 50 0 1 {name=p20 sig_type=std_logic lab=PD3}
 C {lab_pin.sym} 140 70 0 1 {name=p21 sig_type=std_logic lab=PD4}
 C {lab_pin.sym} 140 90 0 1 {name=p22 sig_type=std_logic lab=BUS}
 C {lab_pin.sym} 140 110 0 1 {name=p23 sig_type=std_logic lab=INT}
-T {supplies (VDDPIX feeds the cluster alone, so its current is the cluster's)} 340 -220 0 0 0.4 0.4 {}
-C {vsource.sym} 400 -100 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
-C {lab_pin.sym} 400 -130 0 0 {name=p24 sig_type=std_logic lab=VDD}
-C {gnd.sym} 400 -70 0 0 {name=l2 lab=0}
-C {vsource.sym} 560 -100 0 0 {name=Vvddpix value=\{vdd\} savecurrent=false}
-C {lab_pin.sym} 560 -130 0 0 {name=p25 sig_type=std_logic lab=VDDPIX}
-C {gnd.sym} 560 -70 0 0 {name=l3 lab=0}
-C {isource.sym} 720 -100 0 0 {name=Iref value=\{iref\}}
-C {lab_pin.sym} 720 -130 0 0 {name=p26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -70 0 0 {name=p27 sig_type=std_logic lab=NBIAS}
-T {references with 1 kOhm of source resistance} 340 80 0 0 0.4 0.4 {}
-C {isource.sym} 400 200 2 0 {name=Ivnw value=\{vnw/1k\}}
-C {lab_pin.sym} 400 170 0 0 {name=p28 sig_type=std_logic lab=VNW}
-C {gnd.sym} 400 230 0 0 {name=l4 lab=0}
+C {tobpix_column.sym} 0 400 0 0 {name=Xcol}
+C {lab_pin.sym} -140 320 0 0 {name=p24 sig_type=std_logic lab=VDD}
+C {gnd.sym} -140 340 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -140 360 0 0 {name=p25 sig_type=std_logic lab=VCOM}
+C {lab_pin.sym} -140 380 0 0 {name=p26 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} -140 400 0 0 {name=p27 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} -140 420 0 0 {name=p28 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -140 440 0 0 {name=p29 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -140 460 0 0 {name=p30 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} -140 480 0 0 {name=p31 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 140 320 0 1 {name=p32 sig_type=std_logic lab=NCAS}
+C {lab_pin.sym} 140 340 0 1 {name=p33 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} 140 360 0 1 {name=p34 sig_type=std_logic lab=SHS}
+C {lab_pin.sym} 140 380 0 1 {name=p35 sig_type=std_logic lab=SHR}
+C {lab_pin.sym} 140 400 0 1 {name=p36 sig_type=std_logic lab=CB}
+C {lab_pin.sym} 140 420 0 1 {name=p37 sig_type=std_logic lab=RSTF}
+C {lab_pin.sym} 140 440 0 1 {name=p38 sig_type=std_logic lab=XFER}
+C {lab_pin.sym} 140 460 0 1 {name=p39 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 140 480 0 1 {name=p40 sig_type=std_logic lab=OUT}
+T {supplies and the bias current; with readout = 1 each rises from 0 V over 10 us (power-up)} 340 -220 0 0 0.4 0.4 {}
+C {vsource.sym} 400 -100 0 0 {name=Vvdd value="pwl(0 \{vdd*(1-readout)\} 10u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 400 -130 0 0 {name=p41 sig_type=std_logic lab=VDD}
+C {gnd.sym} 400 -70 0 0 {name=l3 lab=0}
+C {vsource.sym} 560 -100 0 0 {name=Vvddpix value="pwl(0 \{vdd*(1-readout)\} 10u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 560 -130 0 0 {name=p42 sig_type=std_logic lab=VDDPIX}
+C {gnd.sym} 560 -70 0 0 {name=l4 lab=0}
+C {isource.sym} 720 -100 0 0 {name=Iref value="pwl(0 \{iref*(1-readout)\} 10u \{iref\})"}
+C {lab_pin.sym} 720 -130 0 0 {name=p43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -70 0 0 {name=p44 sig_type=std_logic lab=IREF}
+C {capa.sym} 880 -100 0 0 {name=Cl value=1p}
+C {lab_pin.sym} 880 -130 0 0 {name=p45 sig_type=std_logic lab=OUT}
+C {gnd.sym} 880 -70 0 0 {name=l5 lab=0}
+T {references, each a Norton source with 1 kOhm} 340 80 0 0 0.4 0.4 {}
+C {isource.sym} 400 200 2 0 {name=Ivnw value="pwl(0 \{vnw/1k*(1-readout)\} 10u \{vnw/1k\})"}
+C {lab_pin.sym} 400 170 0 0 {name=p46 sig_type=std_logic lab=VNW}
+C {gnd.sym} 400 230 0 0 {name=l6 lab=0}
 C {res.sym} 560 200 0 0 {name=Rvnw value=1k}
-C {lab_pin.sym} 560 170 0 0 {name=p29 sig_type=std_logic lab=VNW}
-C {gnd.sym} 560 230 0 0 {name=l5 lab=0}
-C {isource.sym} 720 200 2 0 {name=Ivcom value=\{vcom/1k\}}
-C {lab_pin.sym} 720 170 0 0 {name=p30 sig_type=std_logic lab=VCOM}
-C {gnd.sym} 720 230 0 0 {name=l6 lab=0}
+C {lab_pin.sym} 560 170 0 0 {name=p47 sig_type=std_logic lab=VNW}
+C {gnd.sym} 560 230 0 0 {name=l7 lab=0}
+C {isource.sym} 720 200 2 0 {name=Ivcom value="pwl(0 \{vcom/1k*(1-readout)\} 10u \{vcom/1k\})"}
+C {lab_pin.sym} 720 170 0 0 {name=p48 sig_type=std_logic lab=VCOM}
+C {gnd.sym} 720 230 0 0 {name=l8 lab=0}
 C {res.sym} 880 200 0 0 {name=Rvcom value=1k}
-C {lab_pin.sym} 880 170 0 0 {name=p31 sig_type=std_logic lab=VCOM}
-C {gnd.sym} 880 230 0 0 {name=l7 lab=0}
-C {isource.sym} 1040 200 2 0 {name=Ivrst value=\{vrst/1k\}}
-C {lab_pin.sym} 1040 170 0 0 {name=p32 sig_type=std_logic lab=VRST}
-C {gnd.sym} 1040 230 0 0 {name=l8 lab=0}
+C {lab_pin.sym} 880 170 0 0 {name=p49 sig_type=std_logic lab=VCOM}
+C {gnd.sym} 880 230 0 0 {name=l9 lab=0}
+C {isource.sym} 1040 200 2 0 {name=Ivrst value="pwl(0 \{vrst/1k*(1-readout)\} 10u \{vrst/1k\})"}
+C {lab_pin.sym} 1040 170 0 0 {name=p50 sig_type=std_logic lab=VRST}
+C {gnd.sym} 1040 230 0 0 {name=l10 lab=0}
 C {res.sym} 1200 200 0 0 {name=Rvrst value=1k}
-C {lab_pin.sym} 1200 170 0 0 {name=p33 sig_type=std_logic lab=VRST}
-C {gnd.sym} 1200 230 0 0 {name=l9 lab=0}
-C {isource.sym} 1360 200 2 0 {name=Ivcol value=\{vcol/1k\}}
-C {lab_pin.sym} 1360 170 0 0 {name=p34 sig_type=std_logic lab=COL}
-C {gnd.sym} 1360 230 0 0 {name=l10 lab=0}
-C {res.sym} 1520 200 0 0 {name=Rvcol value=1k}
-C {lab_pin.sym} 1520 170 0 0 {name=p35 sig_type=std_logic lab=COL}
-C {gnd.sym} 1520 230 0 0 {name=l11 lab=0}
-T {photocurrents from VNW into the anodes, set by the control block} 340 380 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1200 170 0 0 {name=p51 sig_type=std_logic lab=VRST}
+C {gnd.sym} 1200 230 0 0 {name=l11 lab=0}
+C {isource.sym} 1360 200 2 0 {name=Ivref value="pwl(0 \{vref/1k*(1-readout)\} 10u \{vref/1k\})"}
+C {lab_pin.sym} 1360 170 0 0 {name=p52 sig_type=std_logic lab=VREF}
+C {gnd.sym} 1360 230 0 0 {name=l12 lab=0}
+C {res.sym} 1520 200 0 0 {name=Rvref value=1k}
+C {lab_pin.sym} 1520 170 0 0 {name=p53 sig_type=std_logic lab=VREF}
+C {gnd.sym} 1520 230 0 0 {name=l13 lab=0}
+T {photocurrents from VNW into the anodes: Iph1 to Iph4 for the loop part (set by the control block),} 340 380 0 0 0.4 0.4 {}
+T {Iph1f steps through the five frames on pixel 1 and pixels 2 to 4 stay lit at 800 fA in the readout} 340 405 0 0 0.4 0.4 {}
 C {isource.sym} 400 500 0 0 {name=Iph1 value=0}
-C {lab_pin.sym} 400 470 0 0 {name=p36 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 400 530 0 0 {name=p37 sig_type=std_logic lab=PD1}
-C {isource.sym} 560 500 0 0 {name=Iph2 value=0}
-C {lab_pin.sym} 560 470 0 0 {name=p38 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 560 530 0 0 {name=p39 sig_type=std_logic lab=PD2}
-C {isource.sym} 720 500 0 0 {name=Iph3 value=0}
-C {lab_pin.sym} 720 470 0 0 {name=p40 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 720 530 0 0 {name=p41 sig_type=std_logic lab=PD3}
-C {isource.sym} 880 500 0 0 {name=Iph4 value=0}
-C {lab_pin.sym} 880 470 0 0 {name=p42 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} 880 530 0 0 {name=p43 sig_type=std_logic lab=PD4}
-T {Ioff draws a fixed 1 nA through Vint, so that the branch current converges} 1100 380 0 0 0.3 0.3 {}
-T {against reltol. The current into INT is i(Vint) + 1 nA.} 1100 405 0 0 0.3 0.3 {}
-C {vsource.sym} 1200 500 0 0 {name=Vint value=\{vbot\} savecurrent=false}
-C {lab_pin.sym} 1200 470 0 0 {name=p44 sig_type=std_logic lab=INT}
-C {gnd.sym} 1200 530 0 0 {name=l12 lab=0}
-C {isource.sym} 1360 500 0 0 {name=Ioff value=1n}
-C {lab_pin.sym} 1360 470 0 0 {name=p45 sig_type=std_logic lab=INT}
-C {gnd.sym} 1360 530 0 0 {name=l13 lab=0}
-T {logic drivers with 1 kOhm (pixel 1 selected, row selected so the follower source is driven, reset off)} 340 680 0 0 0.4 0.4 {}
-C {isource.sym} 400 800 2 0 {name=Isel1 value=0}
-C {lab_pin.sym} 400 770 0 0 {name=p46 sig_type=std_logic lab=SEL1}
-C {gnd.sym} 400 830 0 0 {name=l14 lab=0}
+C {lab_pin.sym} 400 470 0 0 {name=p54 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 400 530 0 0 {name=p55 sig_type=std_logic lab=PD1}
+C {isource.sym} 560 500 0 0 {name=Iph2 value=\{800f*readout\}}
+C {lab_pin.sym} 560 470 0 0 {name=p56 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 560 530 0 0 {name=p57 sig_type=std_logic lab=PD2}
+C {isource.sym} 720 500 0 0 {name=Iph3 value=\{800f*readout\}}
+C {lab_pin.sym} 720 470 0 0 {name=p58 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 720 530 0 0 {name=p59 sig_type=std_logic lab=PD3}
+C {isource.sym} 880 500 0 0 {name=Iph4 value=\{800f*readout\}}
+C {lab_pin.sym} 880 470 0 0 {name=p60 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 880 530 0 0 {name=p61 sig_type=std_logic lab=PD4}
+C {isource.sym} 1040 500 0 0 {name=Iph1f value="pwl(0 0 \{tf\} 0 \{tf+10n\} \{200f*readout\} \{2*tf\} \{200f*readout\} \{2*tf+10n\} \{400f*readout\} \{3*tf\} \{400f*readout\} \{3*tf+10n\} \{600f*readout\} \{4*tf\} \{600f*readout\} \{4*tf+10n\} \{800f*readout\})"}
+C {lab_pin.sym} 1040 470 0 0 {name=p62 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 1040 530 0 0 {name=p63 sig_type=std_logic lab=PD1}
+T {Rbl2 to Rbl4 give the deselected anodes a DC path: behind an off select switch at -40 C their junctions carry} 340 580 0 0 0.3 0.3 {}
+T {about 1e-20 A, less than gmin draws, and the operating point then has no answer there. With 1e15 Ohm, a lit deselected anode 0.45 V above VNW loses 0.45 fA of its 800 fA to them.} 340 605 0 0 0.3 0.3 {}
+C {res.sym} 400 660 0 0 {name=Rbl2 value=1e15}
+C {lab_pin.sym} 400 630 0 0 {name=p64 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 400 690 0 0 {name=p65 sig_type=std_logic lab=PD2}
+C {res.sym} 560 660 0 0 {name=Rbl3 value=1e15}
+C {lab_pin.sym} 560 630 0 0 {name=p66 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 560 690 0 0 {name=p67 sig_type=std_logic lab=PD3}
+C {res.sym} 720 660 0 0 {name=Rbl4 value=1e15}
+C {lab_pin.sym} 720 630 0 0 {name=p68 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} 720 690 0 0 {name=p69 sig_type=std_logic lab=PD4}
+T {INT is held through Rhold in the loop part; Ioff draws a fixed 1 nA through Vint so that the branch} 1200 380 0 0 0.3 0.3 {}
+T {current converges against reltol, and the current into INT is i(Vint) + 1 nA. In the readout Rhold} 1200 405 0 0 0.3 0.3 {}
+T {is 1e18 Ohm and Ioff is 0, so INT floats on the cluster's own capacitance.} 1200 430 0 0 0.3 0.3 {}
+C {vsource.sym} 1260 500 0 0 {name=Vint value=\{vbot\} savecurrent=false}
+C {lab_pin.sym} 1260 470 0 0 {name=p70 sig_type=std_logic lab=INTV}
+C {gnd.sym} 1260 530 0 0 {name=l14 lab=0}
+C {res.sym} 1420 500 0 0 {name=Rhold value=\{1+1e18*readout\}}
+C {lab_pin.sym} 1420 470 0 0 {name=p71 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 1420 530 0 0 {name=p72 sig_type=std_logic lab=INTV}
+C {isource.sym} 1580 500 0 0 {name=Ioff value=\{1n*(1-readout)\}}
+C {lab_pin.sym} 1580 470 0 0 {name=p73 sig_type=std_logic lab=INT}
+C {gnd.sym} 1580 530 0 0 {name=l15 lab=0}
+T {logic lines, each a Norton source with 1 kOhm: pixel 1 selected all through, pixels 2 to 4 deselected} 340 680 0 0 0.4 0.4 {}
+C {isource.sym} 400 800 2 0 {name=Isel1 value="0"}
+C {lab_pin.sym} 400 770 0 0 {name=p74 sig_type=std_logic lab=SEL1}
+C {gnd.sym} 400 830 0 0 {name=l16 lab=0}
 C {res.sym} 560 800 0 0 {name=Rsel1 value=1k}
-C {lab_pin.sym} 560 770 0 0 {name=p47 sig_type=std_logic lab=SEL1}
-C {gnd.sym} 560 830 0 0 {name=l15 lab=0}
-C {isource.sym} 720 800 2 0 {name=Isel2 value=\{vdd/1k\}}
-C {lab_pin.sym} 720 770 0 0 {name=p48 sig_type=std_logic lab=SEL2}
-C {gnd.sym} 720 830 0 0 {name=l16 lab=0}
+C {lab_pin.sym} 560 770 0 0 {name=p75 sig_type=std_logic lab=SEL1}
+C {gnd.sym} 560 830 0 0 {name=l17 lab=0}
+C {isource.sym} 720 800 2 0 {name=Isel2 value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
+C {lab_pin.sym} 720 770 0 0 {name=p76 sig_type=std_logic lab=SEL2}
+C {gnd.sym} 720 830 0 0 {name=l18 lab=0}
 C {res.sym} 880 800 0 0 {name=Rsel2 value=1k}
-C {lab_pin.sym} 880 770 0 0 {name=p49 sig_type=std_logic lab=SEL2}
-C {gnd.sym} 880 830 0 0 {name=l17 lab=0}
-C {isource.sym} 1040 800 2 0 {name=Isel3 value=\{vdd/1k\}}
-C {lab_pin.sym} 1040 770 0 0 {name=p50 sig_type=std_logic lab=SEL3}
-C {gnd.sym} 1040 830 0 0 {name=l18 lab=0}
+C {lab_pin.sym} 880 770 0 0 {name=p77 sig_type=std_logic lab=SEL2}
+C {gnd.sym} 880 830 0 0 {name=l19 lab=0}
+C {isource.sym} 1040 800 2 0 {name=Isel3 value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
+C {lab_pin.sym} 1040 770 0 0 {name=p78 sig_type=std_logic lab=SEL3}
+C {gnd.sym} 1040 830 0 0 {name=l20 lab=0}
 C {res.sym} 1200 800 0 0 {name=Rsel3 value=1k}
-C {lab_pin.sym} 1200 770 0 0 {name=p51 sig_type=std_logic lab=SEL3}
-C {gnd.sym} 1200 830 0 0 {name=l19 lab=0}
-C {isource.sym} 1360 800 2 0 {name=Isel4 value=\{vdd/1k\}}
-C {lab_pin.sym} 1360 770 0 0 {name=p52 sig_type=std_logic lab=SEL4}
-C {gnd.sym} 1360 830 0 0 {name=l20 lab=0}
+C {lab_pin.sym} 1200 770 0 0 {name=p79 sig_type=std_logic lab=SEL3}
+C {gnd.sym} 1200 830 0 0 {name=l21 lab=0}
+C {isource.sym} 1360 800 2 0 {name=Isel4 value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
+C {lab_pin.sym} 1360 770 0 0 {name=p80 sig_type=std_logic lab=SEL4}
+C {gnd.sym} 1360 830 0 0 {name=l22 lab=0}
 C {res.sym} 1520 800 0 0 {name=Rsel4 value=1k}
-C {lab_pin.sym} 1520 770 0 0 {name=p53 sig_type=std_logic lab=SEL4}
-C {gnd.sym} 1520 830 0 0 {name=l21 lab=0}
-C {isource.sym} 1680 800 2 0 {name=Irsel value=0}
-C {lab_pin.sym} 1680 770 0 0 {name=p54 sig_type=std_logic lab=RSEL}
-C {gnd.sym} 1680 830 0 0 {name=l22 lab=0}
-C {res.sym} 1840 800 0 0 {name=Rrsel value=1k}
-C {lab_pin.sym} 1840 770 0 0 {name=p55 sig_type=std_logic lab=RSEL}
-C {gnd.sym} 1840 830 0 0 {name=l23 lab=0}
-C {isource.sym} 2000 800 2 0 {name=Irst value=0}
-C {lab_pin.sym} 2000 770 0 0 {name=p56 sig_type=std_logic lab=RST}
-C {gnd.sym} 2000 830 0 0 {name=l24 lab=0}
-C {res.sym} 2160 800 0 0 {name=Rrst value=1k}
-C {lab_pin.sym} 2160 770 0 0 {name=p57 sig_type=std_logic lab=RST}
-C {gnd.sym} 2160 830 0 0 {name=l25 lab=0}
-T {AZ opens at 50 us. PREB rises from 60 us to 80 us, so that MPRE hands BUS to the loop without a kick.} 340 980 0 0 0.4 0.4 {}
-C {isource.sym} 400 1100 2 0 {name=Iaz value="pwl(0 \{vdd/1k\} 50u \{vdd/1k\} 51u 0)"}
-C {lab_pin.sym} 400 1070 0 0 {name=p58 sig_type=std_logic lab=AZ}
-C {gnd.sym} 400 1130 0 0 {name=l26 lab=0}
-C {res.sym} 560 1100 0 0 {name=Raz value=1k}
-C {lab_pin.sym} 560 1070 0 0 {name=p59 sig_type=std_logic lab=AZ}
-C {gnd.sym} 560 1130 0 0 {name=l27 lab=0}
-C {isource.sym} 720 1100 2 0 {name=Ipreb value="pwl(0 0 60u 0 80u \{vdd/1k\})"}
-C {lab_pin.sym} 720 1070 0 0 {name=p60 sig_type=std_logic lab=PREB}
-C {gnd.sym} 720 1130 0 0 {name=l28 lab=0}
-C {res.sym} 880 1100 0 0 {name=Rpreb value=1k}
-C {lab_pin.sym} 880 1070 0 0 {name=p61 sig_type=std_logic lab=PREB}
-C {gnd.sym} 880 1130 0 0 {name=l29 lab=0}
-T {column reference half, tail and cascode biases} -140 1300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 1420 0 0 {name=MTB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 1420 0 0 {name=p62 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} -40 1390 0 1 {name=p63 sig_type=std_logic lab=NBIAS}
-C {gnd.sym} -40 1450 0 0 {name=l30 lab=0}
-C {gnd.sym} -40 1420 0 0 {name=l31 lab=0}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1420 0 0 {name=MT W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 1420 0 0 {name=p64 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 220 1390 0 1 {name=p65 sig_type=std_logic lab=TAIL}
-C {gnd.sym} 220 1450 0 0 {name=l32 lab=0}
-C {gnd.sym} 220 1420 0 0 {name=l33 lab=0}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1420 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1420 0 0 {name=p66 sig_type=std_logic lab=VCOM}
-C {lab_pin.sym} 480 1390 0 1 {name=p67 sig_type=std_logic lab=N1R}
-C {lab_pin.sym} 480 1450 0 1 {name=p68 sig_type=std_logic lab=TAIL}
-C {gnd.sym} 480 1420 0 0 {name=l34 lab=0}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1420 0 0 {name=M2C W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1420 0 0 {name=p69 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 740 1390 0 1 {name=p70 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 740 1450 0 1 {name=p71 sig_type=std_logic lab=N1R}
-C {gnd.sym} 740 1420 0 0 {name=l35 lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1420 0 0 {name=MLC2 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 1420 0 0 {name=p72 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1000 1450 0 1 {name=p73 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1000 1390 0 1 {name=p74 sig_type=std_logic lab=N2R}
-C {lab_pin.sym} 1000 1420 0 1 {name=p75 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1420 0 0 {name=ML2 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1420 0 0 {name=p76 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1260 1450 0 1 {name=p77 sig_type=std_logic lab=N2R}
-C {lab_pin.sym} 1260 1390 0 1 {name=p78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 1420 0 1 {name=p79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -60 1640 0 0 {name=MNB W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 1640 0 0 {name=p80 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} -40 1610 0 1 {name=p81 sig_type=std_logic lab=PB2}
-C {gnd.sym} -40 1670 0 0 {name=l36 lab=0}
-C {gnd.sym} -40 1640 0 0 {name=l37 lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=MPB W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 1640 0 0 {name=p82 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 220 1670 0 1 {name=p83 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 220 1610 0 1 {name=p84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1640 0 1 {name=p85 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1640 0 0 {name=MPN W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1640 0 0 {name=p86 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 480 1670 0 1 {name=p87 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 480 1610 0 1 {name=p88 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1640 0 1 {name=p89 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1640 0 0 {name=MNCD W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 1640 0 0 {name=p90 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 740 1610 0 1 {name=p91 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 740 1670 0 1 {name=p92 sig_type=std_logic lab=TAIL}
-C {gnd.sym} 740 1640 0 0 {name=l38 lab=0}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1640 0 0 {name=MNC2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 1640 0 0 {name=p93 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 1000 1610 0 1 {name=p94 sig_type=std_logic lab=PCAS}
-C {gnd.sym} 1000 1670 0 0 {name=l39 lab=0}
-C {gnd.sym} 1000 1640 0 0 {name=l40 lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1640 0 0 {name=MPCD W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1640 0 0 {name=p95 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1260 1670 0 1 {name=p96 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1260 1610 0 1 {name=p97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 1640 0 1 {name=p98 sig_type=std_logic lab=VDD}
-C {code_shown.sym} -140 1900 0 0 {name=parameters only_toplevel=false place=header
-value="* pixel: loop part of the readout bench on tobpix_cluster4
-.param vdd=1.8 vnw=1.2 vcom=0.85 vrst=0.25 vcol=1.2 iref=100n
-.param vbot=0.25 vtop=0.55"}
-C {code_shown.sym} 500 1900 0 0 {name=control only_toplevel=false
+C {lab_pin.sym} 1520 770 0 0 {name=p81 sig_type=std_logic lab=SEL4}
+C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
+T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
+T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}
+T {RSTF open, XFER at 8223 us and CB at 8232 us, OUT read from 8267 us to 8277 us. Logic edges take 200 ns. The loop part uses the first 8.08 ms} 340 1030 0 0 0.4 0.4 {}
+T {of the same AZ and PREB waveforms with RST low, RSEL low, SHS and SHR high and RSTF closed (readout = 0).} 340 1055 0 0 0.4 0.4 {}
+T {Crst makes each RST fall an exponential of 1 us, the same at both resets, and bounds the time step there.} 340 1080 0 0 0.3 0.3 {}
+C {isource.sym} 400 1200 2 0 {name=Ipreb value="pulse(0 \{vdd/1k\} 60u 20u 200n \{tf-80u-200n\} \{tf\})"}
+C {lab_pin.sym} 400 1170 0 0 {name=p82 sig_type=std_logic lab=PREB}
+C {gnd.sym} 400 1230 0 0 {name=l24 lab=0}
+C {res.sym} 560 1200 0 0 {name=Rpreb value=1k}
+C {lab_pin.sym} 560 1170 0 0 {name=p83 sig_type=std_logic lab=PREB}
+C {gnd.sym} 560 1230 0 0 {name=l25 lab=0}
+C {isource.sym} 720 1200 2 0 {name=Iaz value="pwl(0 \{vdd/1k*(1-readout)\} 50u \{vdd/1k*(1-readout)\} 51u 0)"}
+C {lab_pin.sym} 720 1170 0 0 {name=p84 sig_type=std_logic lab=AZ}
+C {gnd.sym} 720 1230 0 0 {name=l26 lab=0}
+C {res.sym} 880 1200 0 0 {name=Raz value=1k}
+C {lab_pin.sym} 880 1170 0 0 {name=p85 sig_type=std_logic lab=AZ}
+C {gnd.sym} 880 1230 0 0 {name=l27 lab=0}
+C {isource.sym} 1040 1200 2 0 {name=Iazf value="pulse(0 \{vdd/1k*readout\} 0 200n 1u 50u \{tf\})"}
+C {lab_pin.sym} 1040 1170 0 0 {name=p86 sig_type=std_logic lab=AZ}
+C {gnd.sym} 1040 1230 0 0 {name=l28 lab=0}
+C {isource.sym} 1200 1200 2 0 {name=Irst value="pulse(0 \{vdd/1k*readout\} 1580u 200n 200n 11u \{tf\})"}
+C {lab_pin.sym} 1200 1170 0 0 {name=p87 sig_type=std_logic lab=RST}
+C {gnd.sym} 1200 1230 0 0 {name=l29 lab=0}
+C {res.sym} 1360 1200 0 0 {name=Rrst value=1k}
+C {lab_pin.sym} 1360 1170 0 0 {name=p88 sig_type=std_logic lab=RST}
+C {gnd.sym} 1360 1230 0 0 {name=l30 lab=0}
+C {isource.sym} 1520 1200 2 0 {name=Irstr value="pulse(0 \{vdd/1k*readout\} 8100u 200n 200n 11u \{tf\})"}
+C {lab_pin.sym} 1520 1170 0 0 {name=p89 sig_type=std_logic lab=RST}
+C {gnd.sym} 1520 1230 0 0 {name=l31 lab=0}
+C {capa.sym} 1680 1200 0 0 {name=Crst value=1n}
+C {lab_pin.sym} 1680 1170 0 0 {name=p90 sig_type=std_logic lab=RST}
+C {gnd.sym} 1680 1230 0 0 {name=l32 lab=0}
+C {isource.sym} 1840 1200 2 0 {name=Irsel value="pulse(0 \{vdd/1k*readout\} 8222u 200n 200n 78u \{tf\})"}
+C {lab_pin.sym} 1840 1170 0 0 {name=p91 sig_type=std_logic lab=RSEL}
+C {gnd.sym} 1840 1230 0 0 {name=l33 lab=0}
+C {res.sym} 2000 1200 0 0 {name=Rrsel value=1k}
+C {lab_pin.sym} 2000 1170 0 0 {name=p92 sig_type=std_logic lab=RSEL}
+C {gnd.sym} 2000 1230 0 0 {name=l34 lab=0}
+C {isource.sym} 400 1400 2 0 {name=Ishs value="\{vdd/1k*(1-readout)\}"}
+C {lab_pin.sym} 400 1370 0 0 {name=p93 sig_type=std_logic lab=SHS}
+C {gnd.sym} 400 1430 0 0 {name=l35 lab=0}
+C {res.sym} 560 1400 0 0 {name=Rshs value=1k}
+C {lab_pin.sym} 560 1370 0 0 {name=p94 sig_type=std_logic lab=SHS}
+C {gnd.sym} 560 1430 0 0 {name=l36 lab=0}
+C {isource.sym} 720 1400 2 0 {name=Ishsf value="pulse(0 \{vdd/1k*readout\} 7992u 200n 200n 100u \{tf\})"}
+C {lab_pin.sym} 720 1370 0 0 {name=p95 sig_type=std_logic lab=SHS}
+C {gnd.sym} 720 1430 0 0 {name=l37 lab=0}
+C {isource.sym} 880 1400 2 0 {name=Ishr value="\{vdd/1k*(1-readout)\}"}
+C {lab_pin.sym} 880 1370 0 0 {name=p96 sig_type=std_logic lab=SHR}
+C {gnd.sym} 880 1430 0 0 {name=l38 lab=0}
+C {res.sym} 1040 1400 0 0 {name=Rshr value=1k}
+C {lab_pin.sym} 1040 1370 0 0 {name=p97 sig_type=std_logic lab=SHR}
+C {gnd.sym} 1040 1430 0 0 {name=l39 lab=0}
+C {isource.sym} 1200 1400 2 0 {name=Ishrf value="pulse(0 \{vdd/1k*readout\} 8120u 200n 200n 100u \{tf\})"}
+C {lab_pin.sym} 1200 1370 0 0 {name=p98 sig_type=std_logic lab=SHR}
+C {gnd.sym} 1200 1430 0 0 {name=l40 lab=0}
+C {isource.sym} 1360 1400 2 0 {name=Irstf value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
+C {lab_pin.sym} 1360 1370 0 0 {name=p99 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1360 1430 0 0 {name=l41 lab=0}
+C {res.sym} 1520 1400 0 0 {name=Rrstf value=1k}
+C {lab_pin.sym} 1520 1370 0 0 {name=p100 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1520 1430 0 0 {name=l42 lab=0}
+C {isource.sym} 1680 1400 2 0 {name=Irstff value="pulse(0 \{-vdd/1k*readout\} 8222u 200n 200n 66u \{tf\})"}
+C {lab_pin.sym} 1680 1370 0 0 {name=p101 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1680 1430 0 0 {name=l43 lab=0}
+C {isource.sym} 1840 1400 2 0 {name=Ixfer value="pulse(0 \{vdd/1k*readout\} 8223u 200n 200n 63u \{tf\})"}
+C {lab_pin.sym} 1840 1370 0 0 {name=p102 sig_type=std_logic lab=XFER}
+C {gnd.sym} 1840 1430 0 0 {name=l44 lab=0}
+C {res.sym} 2000 1400 0 0 {name=Rxfer value=1k}
+C {lab_pin.sym} 2000 1370 0 0 {name=p103 sig_type=std_logic lab=XFER}
+C {gnd.sym} 2000 1430 0 0 {name=l45 lab=0}
+C {isource.sym} 2160 1400 2 0 {name=Icb value="pulse(0 \{vdd/1k*readout\} 8232u 200n 200n 52u \{tf\})"}
+C {lab_pin.sym} 2160 1370 0 0 {name=p104 sig_type=std_logic lab=CB}
+C {gnd.sym} 2160 1430 0 0 {name=l46 lab=0}
+C {res.sym} 2320 1400 0 0 {name=Rcb value=1k}
+C {lab_pin.sym} 2320 1370 0 0 {name=p105 sig_type=std_logic lab=CB}
+C {gnd.sym} 2320 1430 0 0 {name=l47 lab=0}
+C {code_shown.sym} -140 1700 0 0 {name=parameters only_toplevel=false place=header
+value="* pixel: readout bench on tobpix_cluster4 and tobpix_column, loop part and readout transient
+.param vdd=1.8 vnw=1.2 vcom=0.85 vrst=0.25 vref=0.15 iref=100n
+.param vbot=0.25 vtop=0.55 readout=0 tf=8.3m"}
+C {code_shown.sym} 500 1700 0 0 {name=control only_toplevel=false
 value=".option gmin=1e-18 abstol=1e-18 reltol=1e-4 chgtol=1e-21 method=gear
 
 .control
+* Loop part (readout = 0): INT held, each point from its own operating point.
 * settle from 80 us to 1.58 ms, integration window 1.58 ms to 8.08 ms
 set points = ( d0 d1 l0 l1 h0 h1 k0 )
 set photocurrents = ( 0 0 200f 200f 800f 800f 0 )
@@ -229,7 +262,8 @@ foreach point $points
     quit
   end
 
-  tran 2u 8.08m
+  * A 10 us step ceiling moved inj_eff by 0.0002 and I(INT) by 0.3 fA against a 2 us one at tt.
+  tran 10u 8.08m
   let iint = i(vint) + 1n
   echo pixel_point $point
   meas tran bus_s avg v(BUS) from=1.48m to=1.58m
@@ -248,6 +282,45 @@ foreach point $points
   meas tran tail_e avg v(TAIL) from=7.98m to=8.08m
   meas tran supply avg i(vvddpix) from=1.58m to=8.08m
   print bus_s bus_e vnw vddpix int_p int_s int_e charge g_s g_e n1_s n1_e tail_s tail_e supply
+  let k = k + 1
+end
+
+* Readout transient (readout = 1): INT floats and every source starts from 0 V, so the operating
+* point has every node at 0 V; the supplies, references and IREF rise over 10 us. Five frames of
+* tf each follow, dark, 200, 400, 600 and 800 fA on pixel 1, pixels 2 to 4 lit at 800 fA.
+alterparam readout = 1
+reset
+* A charge tolerance of 1e-19 C in place of 1e-21 C and a 20 us step ceiling: at tt the five
+* frames' OUT stayed within 0.9 mV of a run at reltol 1e-5, 1e-21 C and a 1 us ceiling, which
+* took five times as long.
+option chgtol=1e-19
+tran 20u 41.5m
+* Steps reach 20 us between the frame's events, so the levels are read at one instant each
+* (interpolated) and only BUS, VNW and VDDPIX are averaged over the whole window.
+let k = 0
+while k < 5
+  let f = k * 8.3e-3
+  let t_rst = f + 1.58e-3
+  let t_open = f + 1.592e-3
+  let t_start = f + 1.6e-3
+  let t_shs = f + 8.092e-3
+  let t_shr = f + 8.22e-3
+  let t_read = f + 8.272e-3
+  echo pixel_frame $&k
+  meas tran bus_pre find v(BUS) at=$&t_rst
+  meas tran g_pre find v(xdut.g) at=$&t_rst
+  meas tran bus_w avg v(BUS) from=$&t_open to=$&t_shs
+  meas tran vnw_w avg v(VNW) from=$&t_open to=$&t_shs
+  meas tran vddpix_w avg v(VDDPIX) from=$&t_open to=$&t_shs
+  meas tran int_start find v(INT) at=$&t_start
+  meas tran vrst_w find v(VRST) at=$&t_start
+  meas tran int_end find v(INT) at=$&t_shs
+  meas tran g_end find v(xdut.g) at=$&t_shs
+  meas tran col_s find v(COL) at=$&t_shs
+  meas tran col_r find v(COL) at=$&t_shr
+  meas tran dds_out find v(OUT) at=$&t_read
+  meas tran vref_w find v(VREF) at=$&t_read
+  print bus_pre g_pre bus_w vnw_w vddpix_w int_start vrst_w int_end g_end col_s col_r dds_out vref_w
   let k = k + 1
 end
 .endc"}

@@ -1,12 +1,12 @@
-"""One real run of the pixel bench on the schematic netlist, its figures against hand values."""
+"""One real run of the pixel bench on the schematic netlists of the cluster and the column, its figures against hand values."""
 
 import math
 import pathlib
 
 import pytest
 
-from tobpix import kits, netlist, standin
-from tobpix.blocks import cluster4
+from tobpix import kits, netlist, pixel, standin
+from tobpix.blocks import cluster4, column
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
@@ -17,10 +17,13 @@ def figures(built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pixel_hand")
     cell = folder / "tobpix_cluster4.spice"
     cell.write_text(standin.stand_in(netlist.render(cluster4.topology(), kits.get("sky130"))))
+    readout = folder / "tobpix_column.spice"
+    readout.write_text(netlist.render(column.topology(kits.get("sky130")), kits.get("sky130")))
     deck = ROOT / "build" / "sky130" / "bench" / "pixel.spice"
     body = standin.bench_body(deck.read_text(), str(deck))
     point = standin.Point("tt")
-    outcome = standin.run(point, standin.deck(TT, point, cell, body), folder / "run", 1.8)
+    rows = pixel.per_sample_rows(ROOT / "signoff" / "tobpix_sky130.limits.toml")
+    outcome = standin.run(point, standin.deck(TT, point, cell, body, cells=[readout]), folder / "run", 1.8, rows)
     assert not outcome.error, f"{outcome.error} in {outcome.folder}"
     return outcome.figures
 
@@ -57,3 +60,26 @@ def test_m1_headroom_matches_the_bias_network(figures):
     hand = 1.3 * 25.85 * math.log((100 / (0.42 / 16)) / (50 / 2))
     assert figures["m1_vds_mv"] == pytest.approx(hand, rel=0.3)
     assert figures["m1c_vds_mv"] > 0
+
+
+def test_dds_gain_is_the_capacitor_ratio(figures):
+    # OUT = VREF + (C / 2 C_F)(V_s - V_r) with C = 11 units and C_F = 1 unit of one MiM: 5.5. The
+    # frames' sampled differences are read on COL, so the sample switches' charge counts as signal.
+    ratio = column.SIZES["sample_units"] / 2
+    assert figures["dds_gain"] == pytest.approx(ratio, rel=0.02)
+
+
+def test_int_step_matches_the_integration_capacitance(figures):
+    # 200 fA for 6.5 ms is 1.3 fC. On INT sit the 4 x 4 um MiM (2 fF/um2 in the kit's model card:
+    # 32 fF), Mp1's gate, of which little counts because the follower carries its source with INT,
+    # and the junctions of MIN and the reset device: 36 to 48 fF in all, so each 200 fA adds 27 to
+    # 36 mV.
+    step = figures["int_rise_f4_mv"] - figures["int_rise_f3_mv"]
+    assert 1.3e-15 / 48e-15 * 1e3 < step < 1.3e-15 / 36e-15 * 1e3
+
+
+def test_swing_is_gain_times_the_int_span(figures):
+    # The follower passes INT to COL at a little under one, so the swing is at most 5.5 times the
+    # rise of INT from the dark frame to the 800 fA frame and not far under it.
+    rise = (figures["int_rise_f4_mv"] - figures["int_rise_f0_mv"]) / 1e3
+    assert 0.8 * 5.5 * rise < figures["dds_swing_v"] < 5.5 * rise

@@ -2,13 +2,14 @@ import re
 
 import pytest
 
-from tobpix.blocks import cluster4
+from tobpix.blocks import cluster4, slice as slice_block
 from tobpix.netlist import symbol
 from tobpix.topology import Topology, mos
 
-ELEMENTS = """Xdut Vvdd Vvddpix Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivcol Rvcol Iref
-XMTB XMT XM2 XM2C XMLC2 XML2 XMNB XMPB XMPN XMNCD XMNC2 XMPCD Iph1 Iph2 Iph3 Iph4 Vint Ioff
-Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4 Irsel Rrsel Irst Rrst Iaz Raz Ipreb Rpreb""".split()
+ELEMENTS = """Xdut Xcol Vvdd Vvddpix Iref Cl Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivref Rvref
+Iph1 Iph2 Iph3 Iph4 Iph1f Rbl2 Rbl3 Rbl4 Vint Rhold Ioff Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4
+Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
+Ixfer Rxfer Icb Rcb""".split()
 
 
 def pins(text):
@@ -24,6 +25,20 @@ def test_dut_follows_cluster_ports(deck):
     line = next(line for line in deck if line.startswith("Xdut "))
     nets = ["0" if port == "VSS" else port for port in cluster4.topology().ports]
     assert line.split() == ["Xdut", *nets, cluster4.NAME]
+
+
+def test_bench_joins_the_cluster_and_the_column_as_the_slice_does(deck, sky130):
+    whole = slice_block.topology(sky130)
+    for name, placed in (("Xdut", "CLUSTER"), ("Xcol", "COLUMN")):
+        line = next(line for line in deck if line.startswith(f"{name} "))
+        instance = whole.device(placed)
+        assert line.split() == [name, *["0" if net == "VSS" else net for net in instance.pins], instance.cell.name]
+
+
+def test_nothing_drives_the_column_line_but_the_slice(deck):
+    # COL is the follower's and the column's; the loop part's old Norton source on it is gone
+    driven = [line.split()[0] for line in deck if line[:1] in "IVR" and "COL" in line.split()[1:3]]
+    assert driven == []
 
 
 def test_control_block_and_no_models(deck):

@@ -160,7 +160,8 @@ def test_corner_and_sample_restriction(tmp_path):
 
 
 def test_the_post_gives_the_figures_the_rows_read():
-    assert {"pd_bias_mv", "inj_eff", "leak_pct", "supply_ua"} <= standin.built_figures()
+    assert {"pd_bias_mv", "inj_eff", "leak_pct", "supply_ua", "bus_hold_mv", "dds_nonlin_pct", "dds_swing_v",
+            "dds_dark_mv", "pass"} <= standin.built_figures()
 
 
 # stand-in netlist
@@ -296,6 +297,14 @@ def log(g=0.9, vddpix=1.8):
             values.update(int_s=pixel.PHOTOCURRENT[point], int_e=pixel.PHOTOCURRENT[point],
                           int_p=pixel.PHOTOCURRENT[point])
         lines += [f"{name} = {value:e}" for name, value in values.items()]
+    for frame in pixel.FRAMES:
+        lines.append(f"pixel_frame {frame}")
+        level = 0.1 * int(frame)
+        values = dict.fromkeys(pixel.FRAME_MEASURES, 0.0) | {
+            "bus_pre": 1.2, "bus_w": 1.2, "vnw_w": 1.2, "vddpix_w": vddpix, "g_pre": g, "g_end": g, "int_start": 0.25,
+            "vrst_w": 0.25, "int_end": 0.25 + level / 5, "col_s": 1.2 + level / 5, "col_r": 1.2, "dds_out": 0.15 + level,
+            "vref_w": 0.15}
+        lines += [f"{name} = {value:e}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -313,6 +322,7 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "limits.toml").write_text(SMALL)
     (tmp_path / "pixel.spice").write_text(DECK)
     (tmp_path / "cluster.spice").write_text(NETLIST)
+    (tmp_path / "column.spice").write_text(".subckt tobpix_column A B\n.ends\n")
     tools = tmp_path / "bin"
     tools.mkdir()
     (tools / "ngspice").write_text('#!/bin/sh\ncat "$(dirname "$0")/log.txt"\n')
@@ -324,7 +334,8 @@ def project(tmp_path, monkeypatch):
 
 def arguments(folder, *more):
     return ["--limits", str(folder / "limits.toml"), "--deck", str(folder / "pixel.spice"),
-            "--netlist", str(folder / "cluster.spice"), "--out", str(folder / "out"), "--jobs", "1", *more]
+            "--netlist", str(folder / "cluster.spice"), "--cell", str(folder / "column.spice"),
+            "--out", str(folder / "out"), "--jobs", "1", *more]
 
 
 def test_fake_run_reports_a_stand_in(project, capsys):
@@ -336,7 +347,9 @@ def test_fake_run_reports_a_stand_in(project, capsys):
     assert "Stand-in figures" in (project / "out" / "table.md").read_text()
     run = project / "out" / "runs" / "tt"
     assert "set num_threads=1" in (run / ".spiceinit").read_text()
-    assert (run / "pixel.spice").read_text().endswith(".param vdd=1.8\n.end\n")
+    deck = (run / "pixel.spice").read_text()
+    assert deck.endswith(".param vdd=1.8\n.end\n")
+    assert f".include {(project / 'column.spice').resolve()}" in deck
     assert "rs_int=0" in (project / "out" / "cluster.standin.spice").read_text()
 
 
@@ -351,6 +364,9 @@ def test_figure_outside_its_limits_does_not_fail_the_run(project, capsys):
     (lambda folder: (folder / "limits.toml").write_text("[[corner]\nname = "), "cannot be read"),
     (lambda folder: (folder / "pixel.spice").unlink(), "bench deck .* is missing"),
     (lambda folder: (folder / "cluster.spice").unlink(), "extracted netlist .* is missing"),
+    (lambda folder: (folder / "column.spice").unlink(), "schematic netlist .*column.spice is missing"),
+    (lambda folder: (folder / "bin" / "log.txt").write_text(log()[:log().index("pixel_frame 3")]),
+     "no frame 3, 4 .*sample window"),
     (lambda folder: (folder / "bin" / "ngspice").write_text("#!/bin/sh\necho 'bus_s = 1.2'\nexit 1\n"),
      "ngspice exited with 1"),
     (lambda folder: (folder / "bin" / "ngspice").write_text(
@@ -363,7 +379,7 @@ def test_figure_outside_its_limits_does_not_fail_the_run(project, capsys):
     (lambda folder: (folder / "bin" / "log.txt").write_text(log(g=1.79)), "G sits at a rail"),
     (lambda folder: (folder / "bin" / "log.txt").write_text(log().replace("int_e", "int_x", 1)), "int_e is missing"),
     (lambda folder: (folder / "bin" / "log.txt").write_text(log(vddpix=1.62)), "not the 1.8 V asked for"),
-], ids=["garbled limits", "missing deck", "missing netlist", "exit status", "error line", "failed measure",
+], ids=["garbled limits", "missing deck", "missing netlist", "missing cell", "short readout", "exit status", "error line", "failed measure",
         "G at a rail", "garbled log", "supply not overridden"])
 def test_a_run_that_cannot_run_fails(project, capsys, change, message):
     change(project)

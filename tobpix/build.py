@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 from . import kits, netlist
-from .blocks import array, cluster4, column
+from .blocks import array, cluster4, column, slice as slice_block
 from .netlist import symbol
 from .primitives.canvas import DrawingError
 from .primitives.cells import PrimitiveError
@@ -26,7 +26,8 @@ def build(kit_name, out):
     symbols = {topo.name: symbol.render(topo)}
 
     # Blocks and primitives that have no layout yet: schematic netlists and symbols only. The
-    # column's netlist holds the OTA's subcircuit too, so a bench can place the OTA alone.
+    # column's netlist holds the OTA's subcircuit too, so a bench can place the OTA alone; the
+    # slice's holds the cluster's and the column's.
     schematics = {}
     dds = column.topology(kit)
     for block in [dds] + column.primitives(kit):
@@ -34,6 +35,9 @@ def build(kit_name, out):
         symbols[block.name] = symbol.render(block)
     for cell in dds.cells():
         symbols[cell.name] = symbol.render(cell)
+    whole = slice_block.topology(kit, topo, dds)
+    schematics[whole.name] = netlist.render(whole, kit)
+    symbols[whole.name] = symbol.render(whole)
 
     root = pathlib.Path(out) / kit_name
     (root / "gds").mkdir(parents=True, exist_ok=True)

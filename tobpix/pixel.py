@@ -1,12 +1,16 @@
-"""Figures of the pixel bench from one run's log: python -m tobpix.pixel RUN_LOG."""
+"""Figures of the pixel bench from one run's log: python -m tobpix.pixel [RUN_LOG]."""
 
 import argparse
 import os
 import pathlib
 import re
 import sys
+import tomllib
 
 from .bench import BenchError, number
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "tobpix_sky130.limits.toml"
 
 # operating points of the loop part, as the bench's control block runs them
 POINTS = ("d0", "d1", "l0", "l1", "h0", "h1", "k0")
@@ -16,41 +20,56 @@ MEASURES = ("bus_s", "bus_e", "vnw", "vddpix", "int_p", "int_s", "int_e", "charg
             "n1_s", "n1_e", "tail_s", "tail_e", "supply")
 READINGS = ("s", "e")
 
+# frames of the readout transient: photocurrent on pixel 1, pixels 2 to 4 lit at 800 fA
+FRAMES = ("0", "1", "2", "3", "4")
+FRAME_PHOTOCURRENT = {"0": 0.0, "1": 200e-15, "2": 400e-15, "3": 600e-15, "4": 800e-15}
+FRAME_MEASURES = ("bus_pre", "g_pre", "bus_w", "vnw_w", "vddpix_w", "int_start", "vrst_w", "int_end", "g_end",
+                  "col_s", "col_r", "dds_out", "vref_w")
+
 # integration window of the bench, s
 WINDOW = 6.5e-3
 
 # G within this of a rail means the gain stage has lost the loop
 RAIL_MARGIN = 0.05
 
-MARKER = re.compile(r"^pixel_point\s+(\S+)\s*$", re.MULTILINE)
+# the figure that says whether this run meets every per-sample row
+PASS = "pass"
+
+MARKER = re.compile(r"^pixel_(point|frame)\s+(\S+)\s*$", re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
-def points(text):
-    """{point: {measure: value}} from the lines that follow each pixel_point marker."""
-    found = {}
+def blocks(text):
+    """{kind: {name: {measure: text}}} from the lines that follow each pixel_point and pixel_frame marker."""
+    found = {"point": {}, "frame": {}}
+    known = {"point": (POINTS, MEASURES), "frame": (FRAMES, FRAME_MEASURES)}
     marks = list(MARKER.finditer(text))
     for mark, following in zip(marks, marks[1:] + [None]):
-        name = mark.group(1)
-        if name not in POINTS:
-            raise BenchError(f"unknown point '{name}' in the run log")
-        if name in found:
-            raise BenchError(f"point {name} appears twice in the run log")
+        kind, name = mark.group(1), mark.group(2)
+        names, measures = known[kind]
+        if name not in names:
+            raise BenchError(f"unknown {kind} '{name}' in the run log")
+        if name in found[kind]:
+            raise BenchError(f"{kind} {name} appears twice in the run log")
         body = text[mark.end():following.start() if following else len(text)]
         values = {}
         for line in body.splitlines():
             match = VALUE.match(line)
-            if match and match.group(1) in MEASURES:
+            if match and match.group(1) in measures:
                 values[match.group(1)] = match.group(2)
-        found[name] = values
-    missing = [name for name in POINTS if name not in found]
-    if missing:
-        raise BenchError(f"the run log has no point {', '.join(missing)}")
+        found[kind][name] = values
+    return found
+
+
+def readings(found, names, measures, kind, missing_words):
+    absent = [name for name in names if name not in found]
+    if absent:
+        raise BenchError(f"the run log has no {kind} {', '.join(absent)}{missing_words}")
     problems = []
     for name, values in found.items():
-        for measure in MEASURES:
+        for measure in measures:
             if measure not in values:
-                problems.append(f"{name}.{measure} is missing")
+                problems.append(f"{kind} {name}: {measure} is missing")
                 continue
             try:
                 values[measure] = number(values[measure], f"{name}.{measure}")
@@ -61,23 +80,36 @@ def points(text):
     return found
 
 
+def points(text):
+    """{point: {measure: value}} of the loop part."""
+    return readings(blocks(text)["point"], POINTS, MEASURES, "point", "")
+
+
+def frames(text):
+    """{frame: {measure: value}} of the readout transient; a frame whose window the run never reached is refused."""
+    return readings(blocks(text)["frame"], FRAMES, FRAME_MEASURES, "frame",
+                    " (the readout transient did not reach its sample window)")
+
+
 def worst(values):
     """The value of largest magnitude, sign kept; the first of equals."""
     return max(values, key=abs)
 
 
-def figures(found):
-    """The bench's figures from its points; refuses a run whose G sits at a rail.
+def check_rails(level, vddpix, where):
+    if not RAIL_MARGIN < level < vddpix - RAIL_MARGIN:
+        raise BenchError(f"G sits at a rail at {where}: {level:.3f} V with VDDPIX at {vddpix:.3f} V")
+
+
+def loop_figures(found):
+    """The loop part's figures; refuses a run whose G sits at a rail.
 
     The injection efficiency is read at the end of the window. At the end of the settle a dark
     point below 85 C still carries the tail of G creeping up through MIN's gate capacitance, which
     a lit point does not, so that reading is printed apart."""
     for name, point in found.items():
-        low, high = RAIL_MARGIN, point["vddpix"] - RAIL_MARGIN
         for reading in READINGS:
-            level = point[f"g_{reading}"]
-            if not low < level < high:
-                raise BenchError(f"G sits at a rail at point {name}: {level:.3f} V with VDDPIX at {point['vddpix']:.3f} V")
+            check_rails(point[f"g_{reading}"], point["vddpix"], f"point {name}")
 
     lit = ("l0", "l1", "h0", "h1")
     bias = [1e3 * (found[name][f"bus_{reading}"] - found[name]["vnw"]) for name in POINTS[:6] for reading in READINGS]
@@ -99,13 +131,105 @@ def figures(found):
         "g_high_v": max(point[f"g_{r}"] for point in found.values() for r in READINGS),
         "charge_ratio": min(charge),
         "settle_residue_pct": max(residue),
+        # net dark current into the held INT at the end of the window, bottom and top of the range (review case INT-1)
+        "int_dark_fa": worst([1e15 * found[name]["int_e"] for name in DARK]),
+        # its change from the bottom to the top of the INT range (review case DR-4)
+        "int_leak_change_fa": 1e15 * (found["d1"]["int_e"] - found["d0"]["int_e"]),
     }
+
+
+def readout_figures(found):
+    """The readout transient's figures; refuses a run whose G sits at a rail in any frame."""
+    for name, frame in found.items():
+        for reading in ("g_pre", "g_end"):
+            check_rails(frame[reading], frame["vddpix_w"], f"frame {name}")
+
+    hold = {name: 1e3 * (frame["bus_w"] - frame["vnw_w"]) for name, frame in found.items()}
+    out = {name: frame["dds_out"] - frame["vref_w"] for name, frame in found.items()}
+    rise = {name: frame["int_end"] - frame["int_start"] for name, frame in found.items()}
+    first, last = out["1"], out["4"]
+    span = last - first
+    if span <= 0:
+        raise BenchError(f"OUT does not rise from the 200 fA frame to the 800 fA frame ({1e3 * first:.2f} mV, "
+                         f"{1e3 * last:.2f} mV), so the transfer has no span")
+    deviation = [abs(out[name] - (first + span * (FRAME_PHOTOCURRENT[name] - 200e-15) / 600e-15)) for name in ("2", "3")]
+    step = rise["4"] - rise["3"]
+    if step <= 0:
+        raise BenchError("INT rises no more in the 800 fA frame than in the 600 fA frame")
+    sampled = {name: frame["col_s"] - frame["col_r"] for name, frame in found.items()}
+    if sampled["4"] - sampled["0"] <= 0:
+        raise BenchError("the sampled difference V_s - V_r is no larger in the 800 fA frame than in the dark one")
+    figures = {
+        "bus_hold_mv": worst(hold.values()),
+        "dds_dark_mv": 1e3 * out["0"],
+        "dds_swing_v": out["4"] - out["0"],
+        "dds_nonlin_pct": 100 * max(deviation) / span,
+        # the column's gain on the frames' sampled differences, C / (2 C_F) = 5.5 by design
+        "dds_gain": (out["4"] - out["0"]) / (sampled["4"] - sampled["0"]),
+        # BUS against VNW as the first reset after power-up begins (review case DR-8)
+        "bus_first_rst_mv": 1e3 * (found["0"]["bus_pre"] - found["0"]["vnw_w"]),
+        # INT against VRST 9 us after each integration-start reset is released (review case DR-4)
+        "int_kick_mv": worst([1e3 * (frame["int_start"] - frame["vrst_w"]) for frame in found.values()]),
+        # frame 1's signal over 200 fA's worth, taken between the two brightest frames (review case DR-9)
+        "charge_ratio_f1": (rise["1"] - rise["0"]) / step,
+        "int_top_v": max(frame["int_end"] for frame in found.values()),
+        "out_top_v": max(frame["dds_out"] for frame in found.values()),
+    }
+    for name in FRAMES:
+        figures[f"bus_hold_f{name}_mv"] = hold[name]
+        figures[f"dds_out_f{name}_mv"] = 1e3 * out[name]
+        figures[f"int_rise_f{name}_mv"] = 1e3 * rise[name]
+    return figures
+
+
+def per_sample_rows(path=LIMITS):
+    """(row, figure, min, max) of every row that each run must meet alone: the pixel bench's rows with no
+    statistic over samples, stretch rows and the pass row itself left out."""
+    path = pathlib.Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"limits file {path} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise BenchError(f"limits file {path} cannot be read: {problem}") from None
+    rows = []
+    for entry in table.get("spec", []):
+        figure = str(entry.get("figure", ""))
+        bench, _, name = figure.partition(".")
+        if bench != "pixel" or name == PASS or entry.get("statistic") or entry.get("stretch"):
+            continue
+        low, high = entry.get("min"), entry.get("max")
+        if low is None and high is None:
+            raise BenchError(f"limits file {path}: row {entry.get('name')} has neither min nor max")
+        rows.append((entry.get("name"), name, low, high))
+    if not rows:
+        raise BenchError(f"limits file {path} has no per-sample row of the pixel bench")
+    return rows
+
+
+def passes(figures, rows):
+    """1 when every per-sample row holds, else 0; a row whose figure this script does not give is an error."""
+    unknown = sorted({name for _, name, _, _ in rows if name not in figures})
+    if unknown:
+        raise BenchError(f"the limits name figures that the pixel post does not give: {', '.join(unknown)}")
+    held = all((low is None or figures[name] >= low) and (high is None or figures[name] <= high)
+               for _, name, low, high in rows)
+    return 1 if held else 0
+
+
+def figures(text, rows):
+    """Every figure of one run's log, pass included."""
+    found = loop_figures(points(text)) | readout_figures(frames(text))
+    found[PASS] = passes(found, rows)
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tobpix.pixel", description=__doc__)
     parser.add_argument("log", nargs="?", type=pathlib.Path,
                         help="ngspice output of one run (default: $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--limits", type=pathlib.Path, default=LIMITS,
+                        help="the project's copy of the limits file, for pass (default: %(default)s)")
     arguments = parser.parse_args(argv)
     log = arguments.log
     if log is None:
@@ -113,7 +237,7 @@ def main(argv=None):
             parser.error("give the run log, or run under signoff with SIGNOFF_DIR set")
         log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     try:
-        found = figures(points(log.read_text()))
+        found = figures(log.read_text(), per_sample_rows(arguments.limits))
     except OSError as error:
         print(f"pixel: cannot read {log}: {error.strerror}", file=sys.stderr)
         return 1

@@ -23,6 +23,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "tobpix_sky130.limits.toml"
 DECK = ROOT / "build" / "sky130" / "bench" / "pixel.spice"
 NETLIST = ROOT / "build" / "extracted" / "tobpix_cluster4.spice"
+# cells that have no layout yet, taken from their schematic netlists as signoff takes them
+CELLS = [ROOT / "build" / "sky130" / "netlist" / "tobpix_column.spice"]
 OUT = ROOT / "build" / "standin"
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -30,8 +32,8 @@ PHOTODIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 OVERRIDE = "rs_int=0"
 TYPICAL = "tt"
 
-# a crash guard; one run takes 7 to 18 s on one core
-TIMEOUT = 300
+# a crash guard; one run takes 40 to 60 s on one core
+TIMEOUT = 600
 
 # the measured VDDPIX must show the supply that the last .param asked for
 SUPPLY_TOLERANCE = 1e-3
@@ -43,8 +45,9 @@ FAILURE = re.compile(r"^.*(\berror\b|timestep too small|simulation\(s\) aborted|
 FALLBACK = re.compile(r"^\s*Warning: source stepping failed", re.IGNORECASE | re.MULTILINE)
 FALLBACK_MARK = "[op]"
 
-NOTE = ("Stand-in figures, not signoff's: our own {bench} bench on the extracted netlist, with the kit photodiode's "
-        "series resistance (rs_int) set to zero at run time. They stand beside the open rows and sign nothing off.")
+NOTE = ("Stand-in figures, not signoff's: our own {bench} bench on the extracted netlist (cells with no layout from "
+        "their schematics), with the kit photodiode's series resistance (rs_int) set to zero at run time. They stand "
+        "beside the open rows and sign nothing off.")
 
 STATISTICS = {
     "mean": lambda mean, sigma: [mean],
@@ -136,9 +139,12 @@ def read_limits(path):
 
 
 def built_figures():
-    """The figure names that the pixel post gives, asked of the post itself on one neutral log."""
-    neutral = {point: dict.fromkeys(pixel.MEASURES, 0.5) | {"vddpix": 1.0} for point in pixel.POINTS}
-    return set(pixel.figures(neutral))
+    """The figure names that the pixel post gives, asked of the post itself on neutral readings."""
+    points = {point: dict.fromkeys(pixel.MEASURES, 0.5) | {"vddpix": 1.0} for point in pixel.POINTS}
+    frames = {frame: dict.fromkeys(pixel.FRAME_MEASURES, 0.5) | {
+        "vddpix_w": 1.0, "vref_w": 0.0, "col_r": 0.0, "dds_out": 0.1 * int(frame), "int_end": 0.1 * int(frame),
+        "col_s": 0.1 * int(frame)} for frame in pixel.FRAMES}
+    return set(pixel.loop_figures(points)) | set(pixel.readout_figures(frames)) | {pixel.PASS}
 
 
 def typical(corners):
@@ -303,13 +309,13 @@ def models(corner, mismatch=False):
     return cards
 
 
-def header(corner, point, netlist):
+def header(corner, point, netlist, cells=()):
     settings = dict(point.settings)
     lines = models(corner, mismatch=bool(point.seed))
     lines += [f".option seed={point.seed or 1}", f".temp {settings.get('temp', corner['temp']):g}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     lines += [f".param {key}={value:g}" for key, value in point.settings if key not in ("vdd", "temp")]
-    lines.append(f".include {netlist}")
+    lines += [f".include {path}" for path in [netlist, *cells]]
     return lines
 
 
@@ -317,16 +323,17 @@ def supply(corner, point):
     return dict(point.settings).get("vdd", corner["vdd"])
 
 
-def deck(corner, point, netlist, body, bench="pixel"):
+def deck(corner, point, netlist, body, bench="pixel", cells=()):
     # The last .param wins in ngspice, so the supply line after the body overrides the bench's default.
     title = f"* stand-in {bench} at {point.name} (kit photodiode with rs_int=0)"
-    lines = [title, *header(corner, point, netlist), body, f".param vdd={supply(corner, point):g}", ".end"]
+    lines = [title, *header(corner, point, netlist, cells), body, f".param vdd={supply(corner, point):g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # runs
 
-def run(point, text, folder, expected_vdd, timeout=TIMEOUT, bench="pixel"):
+def run(point, text, folder, expected_vdd, rows, timeout=TIMEOUT, bench="pixel"):
+    """One run; `rows` are the per-sample rows that its pass figure is judged by."""
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{bench}.spice").write_text(text)
@@ -358,14 +365,15 @@ def run(point, text, folder, expected_vdd, timeout=TIMEOUT, bench="pixel"):
         outcome.error = f"ngspice reported '{failure.group(0).strip()}'"
         return outcome
     try:
-        found = pixel.points(output)
-        figures = pixel.figures(found)
+        figures = pixel.figures(output, rows)
+        supplies = [(f"point {name}", values["vddpix"]) for name, values in pixel.points(output).items()]
+        supplies += [(f"frame {name}", values["vddpix_w"]) for name, values in pixel.frames(output).items()]
     except pixel.BenchError as problem:
         outcome.error = str(problem)
         return outcome
-    for name, values in found.items():
-        if abs(values["vddpix"] - expected_vdd) > SUPPLY_TOLERANCE:
-            outcome.error = f"VDDPIX is {values['vddpix']:.4f} V at point {name}, not the {expected_vdd:g} V asked for"
+    for where, level in supplies:
+        if abs(level - expected_vdd) > SUPPLY_TOLERANCE:
+            outcome.error = f"VDDPIX is {level:.4f} V at {where}, not the {expected_vdd:g} V asked for"
             return outcome
     fallbacks = len(FALLBACK.findall(output))
     if fallbacks:
@@ -375,11 +383,12 @@ def run(point, text, folder, expected_vdd, timeout=TIMEOUT, bench="pixel"):
     return outcome
 
 
-def run_all(jobs, count, timeout, bench="pixel", report=print):
+def run_all(jobs, count, timeout, rows, bench="pixel", report=print):
     """Runs (point, deck, folder, vdd) jobs, `count` at once, and reports each as it ends."""
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run, point, text, folder, vdd, timeout, bench) for point, text, folder, vdd in jobs]
+        futures = [pool.submit(run, point, text, folder, vdd, rows, timeout, bench)
+                   for point, text, folder, vdd in jobs]
         for future in concurrent.futures.as_completed(futures):
             outcome = future.result()
             outcomes[outcome.point] = outcome
@@ -509,8 +518,11 @@ def arguments(argv):
     parser.add_argument("--bench", default="pixel", help="bench whose rows are run (default: %(default)s)")
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST,
                         help="netlist from 'signoff extract' (default: %(default)s)")
+    parser.add_argument("--cell", type=pathlib.Path, action="append", dest="cells",
+                        help="schematic netlist of a cell with no layout yet; may be repeated (default: the column's)")
     parser.add_argument("--out", type=pathlib.Path, default=OUT, help="run folder (default: %(default)s)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs at once (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="runs at once (default: the cores this process may use, %(default)s)")
     parser.add_argument("--corner", action="append", help="run this corner only; may be repeated")
     parser.add_argument("--samples", type=int, help="cap on the mismatch samples of a row")
     parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds for one run (default: %(default)s)")
@@ -542,11 +554,16 @@ def main(argv=None):
         body = bench_body(options.deck.read_text(), shown(options.deck))
         if not options.netlist.is_file():
             raise StandinError(f"extracted netlist {options.netlist} is missing; run 'signoff extract' first")
+        cells = [path.resolve() for path in (options.cells if options.cells is not None else CELLS)]
+        absent = [shown(path) for path in cells if not path.is_file()]
+        if absent:
+            raise StandinError(f"schematic netlist {', '.join(absent)} is missing; run 'make build' first")
+        pass_rows = pixel.per_sample_rows(options.limits)
         netlist = out / f"{options.netlist.stem}.standin.spice"
         netlist.write_text(stand_in(options.netlist.read_text()))
-        jobs = [(point, deck(corners[point.corner], point, netlist.resolve(), body, options.bench),
+        jobs = [(point, deck(corners[point.corner], point, netlist.resolve(), body, options.bench, cells),
                  out / "runs" / point.name, supply(corners[point.corner], point)) for point in points]
-    except StandinError as problem:
+    except (StandinError, pixel.BenchError) as problem:
         print(f"standin: {problem} (run folder {shown(out)})", file=sys.stderr)
         return 1
 
@@ -554,7 +571,7 @@ def main(argv=None):
     print(note)
     print(f"Run folder: {shown(out)}; {len(points)} runs, {min(options.jobs, len(points))} at once")
     start = time.monotonic()
-    outcomes = run_all(jobs, options.jobs, options.timeout, options.bench)
+    outcomes = run_all(jobs, options.jobs, options.timeout, pass_rows, options.bench)
     total = time.monotonic() - start
     print(f"Total: {total:.1f} s for {len(points)} runs")
 
@@ -573,7 +590,8 @@ def main(argv=None):
                                   + (f"\n{footnote}\n" if footnote else ""))
     record = {
         "note": note, "folder": str(out.resolve()), "limits": str(options.limits), "deck": str(options.deck),
-        "netlist": str(options.netlist), "standin_netlist": str(netlist), "total_seconds": round(total, 2),
+        "netlist": str(options.netlist), "standin_netlist": str(netlist), "cells": [str(path) for path in cells],
+        "total_seconds": round(total, 2),
         "rows": entries,
         "runs": [{"point": outcome.point.name, "corner": outcome.point.corner, "seed": outcome.point.seed,
                   "settings": dict(outcome.point.settings), "folder": str(outcome.folder),
