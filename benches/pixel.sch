@@ -152,6 +152,7 @@ C {gnd.sym} 1360 830 0 0 {name=l22 lab=0}
 C {res.sym} 1520 800 0 0 {name=Rsel4 value=1k}
 C {lab_pin.sym} 1520 770 0 0 {name=p81 sig_type=std_logic lab=SEL4}
 C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
+T {RST is held from the start of each frame through auto-zero and the settle (to 1560 us), so that MIN charges no floating INT (review case RV-4).} 340 955 0 0 0.3 0.3 {}
 T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
 T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}
 T {RSTF open, XFER at 8223 us and CB at 8232 us, OUT read from 8267 us to 8277 us. Logic edges take 200 ns. The loop part uses the first 8.08 ms} 340 1030 0 0 0.4 0.4 {}
@@ -181,54 +182,57 @@ C {gnd.sym} 1360 1230 0 0 {name=l30 lab=0}
 C {isource.sym} 1520 1200 2 0 {name=Irstr value="pulse(0 \{vdd/1k*readout\} 8100u 200n 200n 11u \{tf\})"}
 C {lab_pin.sym} 1520 1170 0 0 {name=p89 sig_type=std_logic lab=RST}
 C {gnd.sym} 1520 1230 0 0 {name=l31 lab=0}
+C {isource.sym} 1360 1300 2 0 {name=Irsth value="pulse(0 \{vdd/1k*readout\} 0 200n 200n 1560u \{tf\})"}
+C {lab_pin.sym} 1360 1270 0 0 {name=p90 sig_type=std_logic lab=RST}
+C {gnd.sym} 1360 1330 0 0 {name=l32 lab=0}
 C {capa.sym} 1680 1200 0 0 {name=Crst value=1n}
-C {lab_pin.sym} 1680 1170 0 0 {name=p90 sig_type=std_logic lab=RST}
-C {gnd.sym} 1680 1230 0 0 {name=l32 lab=0}
+C {lab_pin.sym} 1680 1170 0 0 {name=p91 sig_type=std_logic lab=RST}
+C {gnd.sym} 1680 1230 0 0 {name=l33 lab=0}
 C {isource.sym} 1840 1200 2 0 {name=Irsel value="pulse(0 \{vdd/1k*readout\} 8222u 200n 200n 78u \{tf\})"}
-C {lab_pin.sym} 1840 1170 0 0 {name=p91 sig_type=std_logic lab=RSEL}
-C {gnd.sym} 1840 1230 0 0 {name=l33 lab=0}
+C {lab_pin.sym} 1840 1170 0 0 {name=p92 sig_type=std_logic lab=RSEL}
+C {gnd.sym} 1840 1230 0 0 {name=l34 lab=0}
 C {res.sym} 2000 1200 0 0 {name=Rrsel value=1k}
-C {lab_pin.sym} 2000 1170 0 0 {name=p92 sig_type=std_logic lab=RSEL}
-C {gnd.sym} 2000 1230 0 0 {name=l34 lab=0}
+C {lab_pin.sym} 2000 1170 0 0 {name=p93 sig_type=std_logic lab=RSEL}
+C {gnd.sym} 2000 1230 0 0 {name=l35 lab=0}
 C {isource.sym} 400 1400 2 0 {name=Ishs value="\{vdd/1k*(1-readout)\}"}
-C {lab_pin.sym} 400 1370 0 0 {name=p93 sig_type=std_logic lab=SHS}
-C {gnd.sym} 400 1430 0 0 {name=l35 lab=0}
+C {lab_pin.sym} 400 1370 0 0 {name=p94 sig_type=std_logic lab=SHS}
+C {gnd.sym} 400 1430 0 0 {name=l36 lab=0}
 C {res.sym} 560 1400 0 0 {name=Rshs value=1k}
-C {lab_pin.sym} 560 1370 0 0 {name=p94 sig_type=std_logic lab=SHS}
-C {gnd.sym} 560 1430 0 0 {name=l36 lab=0}
+C {lab_pin.sym} 560 1370 0 0 {name=p95 sig_type=std_logic lab=SHS}
+C {gnd.sym} 560 1430 0 0 {name=l37 lab=0}
 C {isource.sym} 720 1400 2 0 {name=Ishsf value="pulse(0 \{vdd/1k*readout\} 7992u 200n 200n 100u \{tf\})"}
-C {lab_pin.sym} 720 1370 0 0 {name=p95 sig_type=std_logic lab=SHS}
-C {gnd.sym} 720 1430 0 0 {name=l37 lab=0}
+C {lab_pin.sym} 720 1370 0 0 {name=p96 sig_type=std_logic lab=SHS}
+C {gnd.sym} 720 1430 0 0 {name=l38 lab=0}
 C {isource.sym} 880 1400 2 0 {name=Ishr value="\{vdd/1k*(1-readout)\}"}
-C {lab_pin.sym} 880 1370 0 0 {name=p96 sig_type=std_logic lab=SHR}
-C {gnd.sym} 880 1430 0 0 {name=l38 lab=0}
+C {lab_pin.sym} 880 1370 0 0 {name=p97 sig_type=std_logic lab=SHR}
+C {gnd.sym} 880 1430 0 0 {name=l39 lab=0}
 C {res.sym} 1040 1400 0 0 {name=Rshr value=1k}
-C {lab_pin.sym} 1040 1370 0 0 {name=p97 sig_type=std_logic lab=SHR}
-C {gnd.sym} 1040 1430 0 0 {name=l39 lab=0}
+C {lab_pin.sym} 1040 1370 0 0 {name=p98 sig_type=std_logic lab=SHR}
+C {gnd.sym} 1040 1430 0 0 {name=l40 lab=0}
 C {isource.sym} 1200 1400 2 0 {name=Ishrf value="pulse(0 \{vdd/1k*readout\} 8120u 200n 200n 100u \{tf\})"}
-C {lab_pin.sym} 1200 1370 0 0 {name=p98 sig_type=std_logic lab=SHR}
-C {gnd.sym} 1200 1430 0 0 {name=l40 lab=0}
+C {lab_pin.sym} 1200 1370 0 0 {name=p99 sig_type=std_logic lab=SHR}
+C {gnd.sym} 1200 1430 0 0 {name=l41 lab=0}
 C {isource.sym} 1360 1400 2 0 {name=Irstf value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
-C {lab_pin.sym} 1360 1370 0 0 {name=p99 sig_type=std_logic lab=RSTF}
-C {gnd.sym} 1360 1430 0 0 {name=l41 lab=0}
+C {lab_pin.sym} 1360 1370 0 0 {name=p100 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1360 1430 0 0 {name=l42 lab=0}
 C {res.sym} 1520 1400 0 0 {name=Rrstf value=1k}
-C {lab_pin.sym} 1520 1370 0 0 {name=p100 sig_type=std_logic lab=RSTF}
-C {gnd.sym} 1520 1430 0 0 {name=l42 lab=0}
+C {lab_pin.sym} 1520 1370 0 0 {name=p101 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1520 1430 0 0 {name=l43 lab=0}
 C {isource.sym} 1680 1400 2 0 {name=Irstff value="pulse(0 \{-vdd/1k*readout\} 8222u 200n 200n 66u \{tf\})"}
-C {lab_pin.sym} 1680 1370 0 0 {name=p101 sig_type=std_logic lab=RSTF}
-C {gnd.sym} 1680 1430 0 0 {name=l43 lab=0}
+C {lab_pin.sym} 1680 1370 0 0 {name=p102 sig_type=std_logic lab=RSTF}
+C {gnd.sym} 1680 1430 0 0 {name=l44 lab=0}
 C {isource.sym} 1840 1400 2 0 {name=Ixfer value="pulse(0 \{vdd/1k*readout\} 8223u 200n 200n 63u \{tf\})"}
-C {lab_pin.sym} 1840 1370 0 0 {name=p102 sig_type=std_logic lab=XFER}
-C {gnd.sym} 1840 1430 0 0 {name=l44 lab=0}
+C {lab_pin.sym} 1840 1370 0 0 {name=p103 sig_type=std_logic lab=XFER}
+C {gnd.sym} 1840 1430 0 0 {name=l45 lab=0}
 C {res.sym} 2000 1400 0 0 {name=Rxfer value=1k}
-C {lab_pin.sym} 2000 1370 0 0 {name=p103 sig_type=std_logic lab=XFER}
-C {gnd.sym} 2000 1430 0 0 {name=l45 lab=0}
+C {lab_pin.sym} 2000 1370 0 0 {name=p104 sig_type=std_logic lab=XFER}
+C {gnd.sym} 2000 1430 0 0 {name=l46 lab=0}
 C {isource.sym} 2160 1400 2 0 {name=Icb value="pulse(0 \{vdd/1k*readout\} 8232u 200n 200n 52u \{tf\})"}
-C {lab_pin.sym} 2160 1370 0 0 {name=p104 sig_type=std_logic lab=CB}
-C {gnd.sym} 2160 1430 0 0 {name=l46 lab=0}
+C {lab_pin.sym} 2160 1370 0 0 {name=p105 sig_type=std_logic lab=CB}
+C {gnd.sym} 2160 1430 0 0 {name=l47 lab=0}
 C {res.sym} 2320 1400 0 0 {name=Rcb value=1k}
-C {lab_pin.sym} 2320 1370 0 0 {name=p105 sig_type=std_logic lab=CB}
-C {gnd.sym} 2320 1430 0 0 {name=l47 lab=0}
+C {lab_pin.sym} 2320 1370 0 0 {name=p106 sig_type=std_logic lab=CB}
+C {gnd.sym} 2320 1430 0 0 {name=l48 lab=0}
 C {code_shown.sym} -140 1700 0 0 {name=parameters only_toplevel=false place=header
 value="* pixel: readout bench on tobpix_cluster4 and tobpix_column, loop part and readout transient
 .param vdd=1.8 vnw=1.2 vcom=0.85 vrst=0.25 vref=0.15 iref=100n

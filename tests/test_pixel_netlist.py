@@ -8,7 +8,7 @@ from tobpix.topology import Topology, mos
 
 ELEMENTS = """Xdut Xcol Vvdd Vvddpix Iref Cl Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivref Rvref
 Iph1 Iph2 Iph3 Iph4 Iph1f Rbl2 Rbl3 Rbl4 Vint Rhold Ioff Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4
-Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
+Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Irsth Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
 Ixfer Rxfer Icb Rcb""".split()
 
 
