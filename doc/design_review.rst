@@ -59,14 +59,16 @@ Findings on the plan
      - Two large reset nfets kicked INT to -0.2 V and then pulled it up by 334 fA in the dark.
      - One nfet 0.42/1 to the rail VRST, C_INT a MiM of 32 fF. The half-size dummy of the first
        sizing was removed again (INT-1).
-     - reset-release transient of MRST at every corner (schematic run); the readout frame
-       (slice)
-     - dummy removed (INT-1): kick -7 to -7.8 mV; the frame's own check open (slice)
+     - reset-release transient of MRST at every corner (schematic run); int_kick_mv of the
+       readout frame and int_leak_change_fa of the loop part (``doc/slice.rst``)
+     - done on the stand-in: kick -6.3 to -6.6 mV at the corners (sigma 0.06 mV over 40
+       samples), leak change from 0.25 V to 0.55 V -1.9 fA (ss_hot) and -5.4 fA (sf_hot)
    * - DR-5
      - serious
      - The DDS stage multiplied the OTA offset by 1 + G, giving about 12 mV of dark spread.
      - Both samples taken with bottom plates on the OTA input while it sits at unity gain.
-     - row col_dds_offset (10 mV in series with the OTA input); dark_spread (slice)
+     - row col_dds_offset (10 mV in series with the OTA input); rows dark_spread and
+       dark_spread_low_vdd of the slice
      - done on the schematic: OUT moves 0.04 to 0.07 mV at the corners; C_F stores the offset
        (CL-1)
    * - DR-6
@@ -82,35 +84,44 @@ Findings on the plan
      - Capacitor corners spread the swing by about 20 %, to 0.47 V at tt.
      - Larger C_INT and a DDS gain near 5; the gain is 5.5 from 11 units against 2 x 1 unit, so the
        capacitor corners leave the DDS gain alone and move only C_INT.
-     - dds_swing at ss_hot and ff_cold (slice); the INT rise of the extracted cluster times the
-       column bench's gain (``doc/column.rst``, Levels)
-     - estimated 0.59 V at ss_hot and 0.77 V at ff_cold with the OUT range holding both;
-       dds_swing itself open (slice)
+     - dds_swing at ss_hot and ff_cold in the readout frame (``doc/slice.rst``); the crossing of
+       capacitor corners against transistor corners
+     - done on the stand-in: 0.585 V at ss_hot, 0.773 V at ff_cold. Crossings: ff, -40 C with high
+       R and C 0.591 V; ss, 85 C, 1.62 V with low R and C misses (0.484 V, OUT at the rail, P3-1)
    * - DR-8
      - serious
      - In the dark the loop has a second equilibrium with BUS far below VNW.
      - MPRE (pfet 0.42/0.5 from VNW) precharges BUS every frame, and the bench fails a run with
        G at a rail.
-     - the post script fails a run whose G is within 50 mV of a rail; power-up transient
-       (slice)
-     - G check done; power-up open (slice). With an inverter on PRE the loop did fall into
-       this state after extraction (EX-1)
+     - the post script fails a run whose G is within 50 mV of a rail, in the loop points and in
+       every frame; the readout's power-up from 0 V with a dark first frame (bus_first_rst_mv)
+     - done on the stand-in: BUS 1.15 mV (tt) and 0.29 mV (ff_cold) under VNW as the first reset
+       begins, 1.72 mV at worst over the corners and 80 samples. With an inverter on PRE the loop
+       did fall into this state after extraction (EX-1)
    * - DR-9
      - serious
      - After a dark frame, G's charge comes out of BUS through the Miller capacitance and frame 1
        received 0.877 of its charge.
      - M1 is cascoded (M1C), and a measured settle of 1.5 ms or more precedes RST.
-     - charge_ratio of the pixel bench (window charge at 200 fA less dark, over the ideal)
-     - missed: 0.956 to 0.978 on the extracted cluster against 0.99, from the dark point's
-       tail below 85 C and the bias at 85 C
+     - charge_ratio of the loop part (window charge at 200 fA less dark, over the ideal);
+       charge_ratio_f1 of the readout (frame 1 after the dark frame, ``doc/slice.rst``)
+     - missed: charge_ratio 0.956 to 0.972; charge_ratio_f1 0.83 to 0.85 at 27 C and below and
+       0.95 to 0.96 at 85 C, against 0.99. Each lit frame comes up about 0.2 fC short of the line
+       through the dark frame while 200 to 800 fA stays within 0.3 % of its line. Three frames
+       were run (INT floating through the settle 0.90 to 0.92; RST held, 0.83 to 0.85; RST's
+       fall slowed to 10 us and 100 us, 0.85 and 0.86), ``doc/slice.rst``; cause not found
    * - DR-10
      - serious
      - A tail cut to a tenth passed every bias row, and the nominal design had only 55 mV of Vds
        on M1 at ff_cold.
      - The starved_tail fault cuts the tail to 1/1000 or less, and M1 keeps 150 mV of Vds.
-     - row m1_vds (150 mV) of signoff/tobpix_sky130.toml; starved_tail fault (column)
-     - 155 mV at worst over the corners (ff_cold), 149 mV at the sf, -40 C, 1.62 V crossing; the
-       row is a 'tool:' row (DR-2); starved_tail open (column)
+     - row m1_vds (150 mV) of signoff/tobpix_sky130.toml; the starved_tail fault
+       (``tests/faults/starved_tail.patch``, both tail devices' gates on VSS) and its stand-in run in
+       ``tests/test_faults.py``
+     - M1 162 mV at worst over the corners (ff_cold) with the column's tail, 154 mV at the sf,
+       -40 C, 1.62 V crossing; the row is a 'tool:' row (DR-2). starved_tail planted: on the
+       stand-in at tt bus_hold goes to +45.4 mV (extracted cluster) while pd_bias stays at
+       -28.5 mV, inside its 30 mV; signoff cannot judge it (DR-2), so it stands as a 'tool:' row
    * - DR-11
      - serious
      - On SG13G2 the thin-oxide gate current on BUS exceeds the signal.
@@ -225,27 +236,28 @@ Later findings on the plan
      - serious
      - The follower's select step on the floating INT stays in V_s - V_r.
      - The follower in one state at the integration start and both samples.
-     - the column bench's dark frame over 40 samples; dark_spread rows (slice)
+     - the column bench's dark frame over 40 samples; rows dark_spread and dark_spread_low_vdd
      - column: RSEL held low from before the reset release until after SHR; dark output over
-       40 samples at tt mean 11.9 mV, sigma 0.36 mV at 1.8 V and 12.2 mV, 0.40 mV at 1.62 V,
-       follower, switch and OTA mismatch in; the rows open (slice)
+       40 samples at tt mean 11.9 mV, sigma 0.36 mV at 1.8 V and 12.2 mV, 0.40 mV at 1.62 V.
+       Slice (stand-in, 'tool:' rows): sigma 0.58 mV at 1.8 V and 0.52 mV at 1.62 V
    * - B2-2
      - serious
      - The dark output sits below VREF at the hot corners and 800 fA at ff_cold clips the OUT range.
      - OUT range from simulated extremes.
-     - OUT range of the column bench; dds rows (slice)
-     - The dark current of the cluster now flows into INT (P3-1), so the dark output sits 0.56 to
-       0.59 V above VREF at the hot corners. VREF moved to 0.15 V and the OUT range is 0.15 V to
-       1.55 V, which holds the 800 fA frame at every corner (1.37 V at sf_hot) but not the
-       ff, 85 C, 1.62 V crossing (1.88 V needed); open (slice, CR-1)
+     - OUT range of the column bench; dds_dark_mv, out_top_v and the dds rows of the readout
+     - The dark current of the cluster flows into INT (P3-1), so the dark output sits 0.60 V
+       (ss_hot) and 0.57 V (sf_hot) above VREF, and the 800 fA frame reaches 1.387 V at sf_hot,
+       0.16 V under the column's 1.55 V bend. At 85 C and 1.62 V with ff, fs, or ss and low R
+       and C the lit frames reach the rail. open (P3-1)
    * - B2-3
      - serious
      - The INT budget left out the reset-release kick and the select step.
      - Kicks removed first, then the COL ceiling lowered.
-     - the column bench at ss, -40 C, 1.62 V (``doc/column.rst``); crossing runs (slice)
+     - the column bench at ss, -40 C, 1.62 V (``doc/column.rst``); the slice's crossing runs
+       (``doc/slice.rst``)
      - Reset kick -7.5 to -8.4 mV and the same at both resets, select step kept out of both samples
        because RSEL stays low (B2-1). At ss, -40 C, 1.62 V INT reaches VRST + 0.12 V for 800 fA and COL leaves
-       115 mV or more on the column source; the slice's own crossing open
+       115 mV or more on the column source. The slice at that crossing: 0.11 % and 0.674 V
    * - B2-4
      - serious
      - With both half-pair gates at VNW = VCOM, M1 and its cascode had 59 to 186 mV between G
@@ -305,8 +317,12 @@ photodiode's series resistance set to zero.
      - minor
      - MIN conducts during auto-zero and charges a floating INT.
      - Hold RST through auto-zero and settle.
-     - readout frame (slice)
-     - open (slice); the loop bench holds INT
+     - the readout frame: RST high from each frame's start to 1560 us, then the 11 us reset
+       (``doc/slice.rst``)
+     - done. Against the frame with INT floating through the settle (INT rose to 0.74 V during
+       power-up), the dark output at sf_hot fell from 0.80 V to 0.57 V above VREF, the 800 fA frame
+       from 1.606 V to 1.387 V and the bend from 1.06 % to 0.33 %; frame 1's charge ratio fell
+       (DR-9)
 
 Sizing of the cluster, second step
 ----------------------------------
@@ -389,8 +405,10 @@ own extraction before this step; the review ran the extracted cluster.
        above the supply for 0.5 V of swing.
      - None yet. A balance nearer VNW lost the photocurrent at sf_hot in our runs (0.943 with a
        0.42/0.6 dummy); the review found the diode's conductance nearly equal on both sides of zero.
-     - dark I(INT) column of ``doc/cluster.rst``; the readout frame (slice)
-     - open
+     - dark I(INT) column of ``doc/cluster.rst``; int_dark_fa and the dark frame of the readout
+       (``doc/slice.rst``)
+     - open: +0.95 to +1.04 pA into the held INT at the hot corners and 1.3 to 1.8 pA at the
+       85 C, 1.62 V crossings, where dds_swing and dds_nonlin miss
    * - P3-2
      - medium
      - If PREB is released before AZ opens, the balance moves to -5.2 mV at ss_hot (2.6 pA of
@@ -448,17 +466,19 @@ bench was written.
      - X floats through the transfer, so the transient's charge error reaches OUT about seven
        times over. At reltol 1e-4 the two runs of the DR-5 case differed by 0.52 mV at tt with
        nothing but 10 mV of offset between them, and by 0 with none.
-     - The column bench runs its transients at reltol 1e-5 (0.04 mV); the slice bench must do the
-       same for dds figures.
-     - the column bench's control block
-     - done (column); open (slice)
+     - The column bench runs its transients at reltol 1e-5 (0.04 mV). The slice's readout runs at
+       reltol 1e-4, which is five times faster: against a run at 1e-5 its five frames' OUT moved
+       by up to 0.9 mV at tt, which the dark spread (0.58 mV) holds and the other rows do not feel.
+     - the column bench's control block; the readout's comparison run (``doc/slice.rst``)
+     - done (column); slice at reltol 1e-4 with the comparison recorded
    * - CL-5
      - medium
      - With the first reset of the dark frame held for 2 ms and the second an 11 us pulse, the
        two reset kicks differed by 2.5 mV at tt and OUT read 13.6 mV high.
      - The readout frame gives both resets of a frame the same pulse and fall.
-     - the column bench's dark frame
-     - done (column); the frame's own check open (slice)
+     - the column bench's dark frame; the slice's frame (both resets 11 us with the same 1 us
+       exponential fall)
+     - done
 
 The review was given the request, the plan, the locked limits, the cluster's notes and the
 column's netlist with a scratch bench, and ran its own frame decks with INT floating on the
@@ -487,24 +507,27 @@ committed.
        40 fF, which puts the 800 fA frame at 1.37 V, 0.18 V under the bend; from those runs the
        window is 4.7 to 6.3. If the slice's frame finds the review's dark current, the gain falls
        to about 4.3 (17 units against 2). The hot dark current itself is P3-1.
-     - dds_swing and dds_nonlin in the readout transient (slice)
-     - open (slice); the ff, 85 C, 1.62 V crossing misses either way
+     - dds_swing and dds_nonlin in the readout transient
+     - gain kept at 5.5: the readout holds every corner (sf_hot 0.33 %, 0.664 V, OUT at most
+       1.387 V), and a gain of 4.3 would take ss_hot's swing (0.585 V) under 0.5 V. The 85 C,
+       1.62 V crossings miss either way (P3-1)
    * - CR-2
      - serious
      - The netlist built during the review had 11 units (gain 5.5), with which the review's model
        clips at ss_hot too (dds_nonlin 9.5 %).
      - As CR-1. The figures in ``doc/column.rst`` come from the netlist that is built.
      - as CR-1
-     - open (slice)
+     - as CR-1
    * - CR-3
      - minor
      - Over 40 samples with a 0.5 us time step the dark output's sigma was 3.2 mV (1.8 V) and
        4.0 mV (1.62 V), all from the reset kick, which repeated only to about 1 mV; with 20 ns steps
        the two kicks agreed within 0.02 mV and the column's own share was 0.2 to 0.3 mV.
      - The column bench writes each 1 us reset fall as 50 steps, so the time step is 20 ns there.
-       The slice's frame must do the same.
-     - dark-frame mismatch runs of the column bench (B2-1 above)
-     - done (column); open (slice)
+       The slice's frame makes each fall a 1 us exponential (1 nF on RST), which bounds the step.
+     - dark-frame mismatch runs of the column bench (B2-1 above); int_kick_mv over the slice's
+       40 samples
+     - done: the slice's kick repeats to a sigma of 0.06 mV
    * - CR-4
      - minor
      - COL against INT from 0.25 V to 0.55 V bends by 4.6 % (ss), 9.2 % (sf) and 1.8 % (ff) at

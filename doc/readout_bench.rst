@@ -1,13 +1,15 @@
 Readout bench
 =============
 
-The readout bench ``pixel`` (``benches/pixel.sch``) drives ``tobpix_cluster4`` with the column's
-reference half of the gain stage drawn from kit devices beside it. ``make`` netlists the schematic
-with xschem into ``build/sky130/bench/pixel.spice``, and signoff runs that deck on the extracted
-cluster at every corner and mismatch sample of ``signoff/tobpix_sky130.limits.toml``. This first
-version holds the loop part: INT is held from the bench, and the figures come from a transient
-after auto-zero, because C_AZ leaves no closed loop at DC (review case R2-1). The readout
-transient (power-up, five frames, the column) comes with the column and the slice.
+The readout bench ``pixel`` (``benches/pixel.sch``) drives the slice: ``tobpix_cluster4`` and
+``tobpix_column`` placed side by side and wired as ``tobpix_slice`` wires them (``doc/slice.rst``).
+``make`` netlists the schematic with xschem into ``build/sky130/bench/pixel.spice``, and signoff
+runs that deck with the extracted cluster and the column's schematic at every corner and mismatch
+sample of ``signoff/tobpix_sky130.limits.toml``. Each run has two parts in one ngspice process:
+the loop part, with INT held from the bench, and the readout transient, with INT floating, from
+power-up through five frames. A parameter ``readout`` chooses between them; the control block
+sets it to 1 and resets the circuit between the parts. The loop figures come from a transient
+after auto-zero, because C_AZ leaves no closed loop at DC (review case R2-1).
 
 Testbench
 ---------
@@ -16,24 +18,40 @@ Testbench
 element                     what it does
 ==========================  ==============================================================
 Xdut                        the cluster; signoff supplies its extracted netlist
-XM2, XM2C, XML2, XMLC2      reference half: M2 (gate on VCOM) and its cascode, the cascoded
-                            PBIAS diode, sizes equal to M1, M1C, ML and MLC
-XMT, XMTB                   tail device (200 nA) mirrored from IREF (100 nA)
-XMNCD, XMPN                 NCAS one Vgs of a 0.42/16 nfet above TAIL, fed 100 nA
-XMPCD, XMNC2                PCAS one Vsg of a 0.42/16 pfet below VDD, fed 100 nA
-Iph1 to Iph4                photocurrent from VNW into each anode
-Vint, Ioff                  INT held at 0.25 V or 0.55 V
-VNW, VCOM, VRST, COL        references, each a Norton source with 1 kOhm
-SEL1 to SEL4, RSEL, RST,    logic drivers with 1 kOhm; pixel 1 and the row selected,
-AZ, PREB                    the reset off
+Xcol                        the column (reference half, tail, bias mirrors, column source,
+                            sample pair and DDS stage); signoff supplies its schematic
+Vvdd, Vvddpix, Iref         column supply, cluster supply, 100 nA into IREF; with readout = 1
+                            each rises from 0 over 10 us
+Cl                          1 pF on OUT
+Iph1 to Iph4                photocurrent from VNW into each anode, set by the loop part
+Iph1f                       the five frames' photocurrent on PD1 (readout); Iph2 to Iph4 are
+                            800 fA there
+Rbl2 to Rbl4                1e15 Ohm from VNW to the deselected anodes (see below)
+Vint, Rhold, Ioff           INT held at 0.25 V or 0.55 V through 1 Ohm in the loop part; in the
+                            readout Rhold is 1e18 Ohm and Ioff 0, so INT floats
+VNW, VCOM, VRST, VREF       references, each a Norton source with 1 kOhm
+SEL1 to SEL4, PREB, AZ,     logic drivers with 1 kOhm: pixel 1 selected throughout; the loop
+RST, RSEL, SHS, SHR, CB,    part's waveforms and the frame's are separate sources on one
+RSTF, XFER                  resistor, each scaled by readout or 1 - readout
+Crst                        1 nF on RST, so that each reset falls as a 1 us exponential
 ==========================  ==============================================================
+
+In the loop part SHS and SHR are held high, so the sample capacitors hang on COL and no node of
+the column floats at the operating point; RSTF is closed and the OTA sits at unity gain.
+
+The deselected anodes have no DC path but their off select switch and their own junction, which
+at -40 C carries about 1e-20 A, less than gmin (1e-18 S) draws. Their operating point then has no
+answer, gmin stepping failed at ff_cold and fs_cold, and ngspice's transient fallback left them
+anywhere from 0 V to VNW. Rbl2 to Rbl4 give them 1e-15 S to VNW: a lit deselected anode 0.45 V
+above VNW loses 0.45 fA of its 800 fA to them, and with them every corner's operating points
+converged through gmin stepping alone.
 
 The row is selected so that the follower's source sits on COL. With RSEL high it floats, drifts
 by 0.12 to 0.16 V over the window at the cold corners, and Mp1's gate capacitance turns that
 drift into tens of femtoamperes into the held INT (review case TS-3).
 
-The tail carries the pair's 100 nA and the 100 nA of the NCAS diode, which stands on TAIL so
-that M1's drain sits a fixed nfet Vgs above its source at every corner.
+The tail, the column's, carries the pair's 100 nA and the 100 nA of the NCAS diode, which stands
+on TAIL so that M1's drain sits a fixed nfet Vgs above its source at every corner.
 
 Two source choices are unusual and are needed because the benches run with gmin and abstol at
 1e-18. A voltage source whose branch current stays near zero (a reference, a logic line, a gate
@@ -43,7 +61,7 @@ that holds INT carries a fixed 1 nA from ``Ioff``. The current into INT is ``i(V
 taken as a vector before it is averaged, because a measure of the raw branch current keeps only
 seven digits.
 
-Each run steps through seven points in one ngspice process:
+The loop part steps through seven points:
 
 =====  ===============  ====================  ==========
 point  photocurrent on  pixels 2 to 4         INT (V)
@@ -61,12 +79,15 @@ k0     dark             800 fA                0.25
 Every point starts from an operating point with AZ high and PREB low. AZ falls at 50 us, PREB
 rises from 60 us to 80 us, the settle runs to 1.58 ms and the 6.5 ms window to 8.08 ms. Before each
 transient the bench checks that the operating point has every anode between VNW - 0.1 V and
-VNW + 0.8 V, and stops the run with an error line otherwise (review case DR-2, below).
+VNW + 0.8 V, and stops the run with an error line otherwise (review case DR-2, below). The
+readout transient and its figures are described in ``doc/slice.rst``.
 
 Figures
 -------
 
-``python -m tobpix.pixel`` is the bench's post script. It reads the run log and prints:
+``python -m tobpix.pixel`` is the bench's post script. It reads the run log and prints the loop
+part's figures below, the readout's (``doc/slice.rst``) and pass, which it judges against the
+project's copy of the limits file:
 
 ==================  ==========================================================================
 figure              definition
@@ -84,6 +105,9 @@ g_low_v, g_high_v   range of G over every point and reading
 charge_ratio        charge into INT over the window, 200 fA less dark, over 200 fA x 6.5 ms;
                     least over both INT levels (review case DR-9)
 settle_residue_pct  largest change of I(INT) over the last 0.4 ms of the settle, in % of 200 fA
+int_dark_fa         I(INT) of the dark points at the end of the window, the larger in magnitude
+int_leak_change_fa  I(INT) of d1 less d0 at the end of the window, the change across the INT
+                    range (review case DR-4)
 ==================  ==========================================================================
 
 The efficiency is read at the end of the window because a dark point below 85 C is not settled
@@ -93,9 +117,9 @@ as a tail of nVt C / t: about 28 fA at 1.58 ms and 5 fA at 8 ms at tt. A lit poi
 tail. ``inj_eff_settle`` keeps the earlier reading, and ``charge_ratio`` shows what the tail costs
 over a real window (review case DR-9).
 
-The post script fails the run when a point, a value or a marker is missing or garbled, and when
-G lies within 50 mV of VSS or of VDDPIX at any point, because the gain stage has then lost the
-loop. ``tests/test_pixel.py`` works every figure by hand on a made-up log.
+The post script fails the run when a point, a frame, a value or a marker is missing or garbled,
+and when G lies within 50 mV of VSS or of VDDPIX at any point or frame, because the gain stage has
+then lost the loop. ``tests/test_pixel.py`` works every figure by hand on a made-up log.
 
 Review case DR-2
 ----------------
@@ -115,6 +139,12 @@ What was seen:
   deselected anodes at 0 V, against VNW at 1.2 V. Without the anode check the transient then
   crept on for more than 7 minutes without finishing its first point; with it, ``signoff sim``
   at tt stops in about 2 s.
+* With the column in the bench, in 2 of 81 runs of ``signoff sim ... pixel --corner tt`` (the tt
+  corner and its mismatch samples, outside CI) gmin and source stepping failed and ngspice went on
+  to its transient operating point; one of them then crept on for more than 11 minutes. Changing
+  the transient op's step (``optran``) did not stop the creep, so the bench carries
+  ``minutes = 2`` in ``signoff/tobpix_sky130.toml``, which bounds such a run; a good run of the
+  stand-in takes about half a minute.
 
 Each row that the photodiode reaches therefore stands in ``signoff/pending`` with a reason that
 starts with "tool:". The smallest own check stands in: ``make standin`` (run by ``make signoff``)
@@ -125,8 +155,6 @@ runs the same deck on the same extracted netlist, at the same corners and sample
 Run time
 --------
 
-One run of the seven points took 7.1 to 7.6 s on one core at tt, ss_hot and sf_hot, 13.9 s at
-fs_cold and 17.4 s at ff_cold, where ngspice finds several operating points only through its
-transient fallback; about 5 s of each is model loading. signoff's own runs stop at the first
-operating point, so its spec check takes under half a minute. On a clean clone restricted to two
-cores, ``.ci/run`` took 11.5 minutes, of which the stand-in's 85 runs took 10.
+One run of both parts took 24.6 s (ss_hot) to 31.2 s (fs_cold) on one core, of which about 4 s
+is model loading and about 10 s the loop part (``doc/slice.rst``, Run time). signoff's own runs
+stop at the first operating point within a few seconds, or at the two-minute bound.

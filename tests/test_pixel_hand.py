@@ -70,12 +70,13 @@ def test_dds_gain_is_the_capacitor_ratio(figures):
 
 
 def test_int_step_matches_the_integration_capacitance(figures):
-    # 200 fA for 6.5 ms is 1.3 fC. On INT sit the 4 x 4 um MiM (2 fF/um2 in the kit's model card:
-    # 32 fF), Mp1's gate, of which little counts because the follower carries its source with INT,
-    # and the junctions of MIN and the reset device: 36 to 48 fF in all, so each 200 fA adds 27 to
-    # 36 mV.
+    # 200 fA for 6.5 ms is 1.3 fC. On INT sit the 4 x 4 um MiM, which the kit's model card makes
+    # 2 fF/um2 over (4 + 0.15 um)^2, 34.4 fF; Mp1's gate, of which little counts because the
+    # follower carries its source with INT; and the drain junctions of MIN and the reset device,
+    # under 0.3 fF each: 35 to 38 fF in all on the schematic, which has no wiring, so each 200 fA
+    # adds 34 to 37 mV.
     step = figures["int_rise_f4_mv"] - figures["int_rise_f3_mv"]
-    assert 1.3e-15 / 48e-15 * 1e3 < step < 1.3e-15 / 36e-15 * 1e3
+    assert 1.3e-15 / 38.5e-15 * 1e3 < step < 1.3e-15 / 34.4e-15 * 1e3
 
 
 def test_swing_is_gain_times_the_int_span(figures):

@@ -20,7 +20,7 @@ gdstk, numpy, scipy, jinja2, pytest) are installed into `.venv` by `make`.
 | `make` | installs the Python packages into `.venv`, builds every layout and netlist into `build/`, and netlists the xschem benches |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/tobpix_sky130.toml`, then `make standin` |
-| `make standin` | runs the pixel bench on the extracted cluster with a stand-in photodiode (see below) |
+| `make standin` | runs the pixel bench on the extracted cluster and the column's schematic with a stand-in photodiode (see below) |
 
 `.ci/run` runs the three in order and prints `signoff/pending`.
 
@@ -35,9 +35,10 @@ row of `signoff/pending` stands, the verdict is `SIGNOFF OPEN` at best, and no r
 The kit's photodiode model carries a 600 pOhm series resistance that ngspice cannot resolve at
 femtoamperes, so signoff's runs of the pixel bench stop at their first operating point, and the
 rows that the bench feeds stand in `signoff/pending` with reasons that start with `tool:`.
-`make standin` runs the same bench on the same extracted netlist with the diode's series
-resistance set to zero in a copy written at run time, and prints its figures beside those rows.
-They are our own check and sign nothing off (`doc/readout_bench.rst`).
+`make standin` runs the same bench on the same netlists with the diode's series resistance set
+to zero in a copy written at run time, and prints its figures beside those rows. They are our
+own check and sign nothing off (`doc/readout_bench.rst`). The bench also holds the column, which
+has no layout yet, so signoff judges those rows on the schematic item (`ROW/schematic`) alone.
 
 ## Blocks
 
@@ -46,9 +47,11 @@ They are our own check and sign nothing off (`doc/readout_bench.rst`).
 | tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its T-switch, Min, the reset, C_INT, the follower and row select | sized with the loop part of the pixel bench, clean in DRC, LVS and extraction; bias at 85 C and the hold with mismatch at 85 C open |
 | tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction |
 | tobpix_column | reference half and tail, bias mirrors, column source and park follower, sample pair, crowbar and the DDS stage (OTA tobpix_ota) | schematic with its own bench in signoff (`benches/column.sch`); no layout yet |
+| tobpix_slice | one cluster and its column, the specification's block | topology, schematic netlist and symbol; the pixel bench runs its power-up and five frames on the extracted cluster beside the column's schematic; no layout yet |
 | tobpix_pair, tobpix_mirror, tobpix_switch_row, tobpix_mim_pair | the primitives the column is built from | topologies and schematic netlists; no layout yet |
 
 The design notes are in `doc/`: `doc/cluster.rst` for the cluster and its loop figures,
 `doc/column.rst` for the column, its switch sequence, levels and bench figures,
+`doc/slice.rst` for the slice, its frame sequence and readout figures,
 `doc/readout_bench.rst` for the pixel bench, `doc/az_hold.rst` for the hold of the auto-zero
 node, and `doc/design_review.rst` for the review of the plan and of later changes.
