@@ -171,6 +171,10 @@ The 200 fA rise is 12 % short of a quarter of the 800 fA rise at 27 C and below,
 loop's Miller tail after the precharge takes part of a weak frame's charge (review case DR-9, an
 open case of the cluster). This bends the DDS transfer in the slice, not in the column.
 
+The slice's readout transient, the cluster and this column in one frame (``doc/slice.rst``,
+``make standin`` on commit bfc60f4), gives dark rises of 109.6 mV (ss_hot) and 104.2 mV (sf_hot),
+swings of 0.585 V and 0.664 V and OUT at 800 fA of 1.337 V and 1.387 V, close to this estimate.
+
 Column bench
 ------------
 

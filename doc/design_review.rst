@@ -95,9 +95,9 @@ Findings on the plan
        G at a rail.
      - the post script fails a run whose G is within 50 mV of a rail, in the loop points and in
        every frame; the readout's power-up from 0 V with a dark first frame (bus_first_rst_mv)
-     - done on the stand-in: BUS 1.15 mV (tt) and 0.29 mV (ff_cold) under VNW as the first reset
-       begins, 1.72 mV at worst over the corners and 80 samples. With an inverter on PRE the loop
-       did fall into this state after extraction (EX-1)
+     - done on the stand-in: BUS 1.15 mV (tt) and 0.29 mV (ff_cold) under VNW just before the reset
+       that starts the first integration, 1.72 mV at worst over the corners and 80 samples.
+       With an inverter on PRE the loop did fall into this state after extraction (EX-1)
    * - DR-9
      - serious
      - After a dark frame, G's charge comes out of BUS through the Miller capacitance and frame 1
@@ -109,7 +109,10 @@ Findings on the plan
        0.95 to 0.96 at 85 C, against 0.99. Each lit frame comes up about 0.2 fC short of the line
        through the dark frame while 200 to 800 fA stays within 0.3 % of its line. Three frames
        were run (INT floating through the settle 0.90 to 0.92; RST held, 0.83 to 0.85; RST's
-       fall slowed to 10 us and 100 us, 0.85 and 0.86), ``doc/slice.rst``; cause not found
+       fall slowed to 10 us and 100 us, 0.85 and 0.86), ``doc/slice.rst``. Mechanism seen: RST's
+       fall pulls BUS down 0.67 mV, G jumps 0.18 V and MIN turns off, and G's way back costs
+       about 1 fF times 0.18 V of photocurrent; the mend (an opposite edge on BUS, or less
+       coupling from RST) is in the cluster and not made
    * - DR-10
      - serious
      - A tail cut to a tenth passed every bias row, and the nominal design had only 55 mV of Vds

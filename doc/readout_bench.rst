@@ -79,8 +79,10 @@ k0     dark             800 fA                0.25
 Every point starts from an operating point with AZ high and PREB low. AZ falls at 50 us, PREB
 rises from 60 us to 80 us, the settle runs to 1.58 ms and the 6.5 ms window to 8.08 ms. Before each
 transient the bench checks that the operating point has every anode between VNW - 0.1 V and
-VNW + 0.8 V, and stops the run with an error line otherwise (review case DR-2, below). The
-readout transient and its figures are described in ``doc/slice.rst``.
+VNW + 0.8 V, and stops the run with an error line otherwise (review case DR-2, below). Each
+point's transient takes a 10 us step ceiling; against a 2 us one it moved inj_eff by 0.0002 and
+I(INT) by 0.3 fA at tt. The readout transient and its figures are described in
+``doc/slice.rst``.
 
 Figures
 -------

@@ -96,7 +96,8 @@ dds_nonlin_pct     largest deviation of frames 2 and 3 from the line through fra
 dds_gain           OUT of frame 4 less frame 0 over the same difference of V_s - V_r, read on COL
 pass               1 when every row of the limits file that each run must meet alone holds (the
                    pixel bench's rows with no statistic, stretch rows left out), else 0
-bus_first_rst_mv   BUS - VNW as the first reset after power-up begins (review case DR-8)
+bus_first_rst_mv   BUS - VNW at 1580 us of frame 0, just before the reset that starts the first
+                   integration after power-up (review case DR-8)
 int_kick_mv        INT - VRST 9 us after each integration-start reset is released, largest
                    magnitude (review case DR-4)
 charge_ratio_f1    (rise of INT in frame 1 less frame 0) over (frame 4 less frame 3): frame 1's charge
@@ -110,8 +111,9 @@ The post script also prints the per-frame OUT - VREF (dds_out_fK_mv) and rise of
 and its change from the bottom to the top of the INT range (int_leak_change_fa). It fails a
 run whose G lies within 50 mV of a rail at the end of the settle or of the window of any frame,
 whose log lacks a frame (a readout that never reached its sample window) or a reading, or holds a
-value it cannot parse, and a run in which OUT or V_s - V_r does not rise from the dark to the
-800 fA frame. ``tests/test_pixel.py`` works each figure by hand on made-up logs, with cases
+value it cannot parse, and a run in which OUT does not rise from the 200 fA frame to the 800 fA
+frame, INT rises no more at 800 fA than at 600 fA, or V_s - V_r does not grow from the dark frame
+to the 800 fA frame. ``tests/test_pixel.py`` works each figure by hand on made-up logs, with cases
 just past each limit and the worst picked in either order; ``tests/test_pixel_hand.py`` holds
 one real run on the schematic netlists against hand values of the DDS gain (C / 2 C_F = 5.5),
 the INT step per 200 fA (1.3 fC on 34.4 to 38.5 fF on the schematic) and the swing.
@@ -202,8 +204,8 @@ Review cases on the frame
 -------------------------
 
 * DR-8, power-up: from every node at 0 V with a dark first frame, BUS sits 1.15 mV (tt) and
-  0.29 mV (ff_cold) under VNW as the first reset begins, within the 30 mV asked, and at most
-  1.72 mV under it at any corner or sample.
+  0.29 mV (ff_cold) under VNW just before the reset that starts the first integration, within
+  the 30 mV asked, and at most 1.72 mV under it at any corner or sample.
 * DR-4: the reset kick is -6.3 to -6.6 mV at the corners (10 mV allowed), and the leak into the
   held INT changes by -1.9 fA (ss_hot) and -5.4 fA (sf_hot) from 0.25 V to 0.55 V (20 fA
   allowed). The net dark current into INT at the hot corners is +0.95 to +1.04 pA: the junctions
@@ -215,8 +217,14 @@ Review cases on the frame
   frame while the transfer over 200 to 800 fA stays within 0.3 % of its line. Three frames were
   run: INT floating through the settle gave 0.90 to 0.92 at 27 C and below; RST held through the
   settle (this frame) 0.83 to 0.85; and this frame with RST's fall slowed to a 10 us and a 100 us
-  exponential 0.85 and 0.86 (tt, readout only, outside CI), so the shortfall does not come from
-  the speed of the reset's edge. Its cause is not found here.
+  exponential 0.85 and 0.86 (tt, readout only, outside CI). A run that wrote BUS, G and INT
+  around the release (tt, frame 1, outside CI) shows the mechanism: RST's fall pulls BUS down by
+  0.67 mV through their coupling (0.035 fF of extracted wiring), the loop answers by raising G by
+  0.18 V, which turns MIN off, and G comes back over about 2 ms only as fast as the photocurrent
+  recharges what G's fall takes out of BUS through the G-BUS capacitance (0.54 fF of wiring and
+  MIN's gate): about 1 fF times 0.18 V, the 0.2 fC. In the dark frame G stays up (1.158 V to
+  1.152 V over the window), so no charge is lost there. The mend is in the cluster, a falling edge
+  that pulls BUS up as RST's pulls it down, or less coupling from RST to BUS; it is not made here.
 * DR-7: dds_swing is 0.585 V at ss_hot and 0.773 V at ff_cold; both hold 0.5 V.
 * B2-1: the dark-frame spread is 0.58 mV (1.8 V) and 0.52 mV (1.62 V) over 40 samples, against
   2 mV.

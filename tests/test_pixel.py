@@ -227,10 +227,22 @@ def test_reset_kick_keeps_the_sign_of_the_largest_either_way(order):
     assert found["int_kick_mv"] == pytest.approx(-12)
 
 
-def test_dark_and_leak_change_of_the_held_int():
-    found = figures(log({"d0": {"int_e": -300e-15}, "d1": {"int_e": -290e-15}}))
+@pytest.mark.parametrize("order", [("d0", "d1"), ("d1", "d0")])
+def test_dark_current_keeps_the_sign_of_the_larger_either_way(order):
+    larger, smaller = order
+    found = figures(log({larger: {"int_e": -300e-15}, smaller: {"int_e": 290e-15}}))
     assert found["int_dark_fa"] == pytest.approx(-300)
-    assert found["int_leak_change_fa"] == pytest.approx(10)
+    change = 590 if larger == "d0" else -590
+    assert found["int_leak_change_fa"] == pytest.approx(change)
+
+
+@pytest.mark.parametrize("order", [("0", "2"), ("2", "0")])
+def test_tops_are_the_greatest_either_way(order):
+    high, low = order
+    values = {high: {"int_end": 0.60, "dds_out": 1.40}, low: {"int_end": 0.59, "dds_out": 1.39}}
+    found = figures(log(frames=values))
+    assert found["int_top_v"] == pytest.approx(0.60)
+    assert found["out_top_v"] == pytest.approx(1.40)
 
 
 @pytest.mark.parametrize("swing, held", [(0.5001, 1), (0.4999, 0)])

@@ -166,7 +166,7 @@ def readout_figures(found):
         "dds_nonlin_pct": 100 * max(deviation) / span,
         # the column's gain on the frames' sampled differences, C / (2 C_F) = 5.5 by design
         "dds_gain": (out["4"] - out["0"]) / (sampled["4"] - sampled["0"]),
-        # BUS against VNW as the first reset after power-up begins (review case DR-8)
+        # BUS against VNW just before the reset that starts the first integration after power-up (review case DR-8)
         "bus_first_rst_mv": 1e3 * (found["0"]["bus_pre"] - found["0"]["vnw_w"]),
         # INT against VRST 9 us after each integration-start reset is released (review case DR-4)
         "int_kick_mv": worst([1e3 * (frame["int_start"] - frame["vrst_w"]) for frame in found.values()]),
