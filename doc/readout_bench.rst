@@ -157,6 +157,6 @@ runs the same deck on the same extracted netlist, at the same corners and sample
 Run time
 --------
 
-One run of both parts took 24.6 s (ss_hot) to 31.2 s (fs_cold) on one core, of which about 4 s
+One run of both parts took 21.7 s (ss_hot) to 28.6 s (fs_cold) on one core, of which about 4 s
 is model loading and about 10 s the loop part (``doc/slice.rst``, Run time). signoff's own runs
 stop at the first operating point within a few seconds, or at the two-minute bound.

@@ -190,9 +190,9 @@ where the column bench writes 50 steps (review case CR-3).
 Run time
 --------
 
-One run, the loop part and the readout, took 27.7 s (tt), 24.6 s (ss_hot), 26.7 s (ff_cold),
-28.8 s (sf_hot) and 31.2 s (fs_cold) on one core each, five at once on separate cores of this
-machine, outside CI, on the frame of commit dc6a333; commit bfc60f4 adds one source. That is over
+One run, the loop part and the readout, took 26.4 s (tt), 21.7 s (ss_hot), 23.3 s (ff_cold),
+24.8 s (sf_hot) and 28.6 s (fs_cold) on one core each in the ``make standin`` run above (six runs
+at once on six cores of this machine, outside CI; 27.5 s on average over all 85). That is over
 the plan's 20 s: the run simulates 98 ms of circuit time, seven 8.08 ms loop points and 41.5 ms
 of readout, with current tolerances at femtoamperes, and each logic edge of the frame costs a few
 hundred time steps; about 4 s is model loading. The 20 us step ceiling of the readout, the 10 us
