@@ -121,7 +121,8 @@ over a real window (review case DR-9).
 
 The post script fails the run when a point, a frame, a value or a marker is missing or garbled,
 and when G lies within 50 mV of VSS or of VDDPIX at any point or frame, because the gain stage has
-then lost the loop. ``tests/test_pixel.py`` works every figure by hand on a made-up log.
+then lost the loop. ``tests/test_pixel.py`` holds every figure against a hand calculation on a
+made-up log.
 
 Review case DR-2
 ----------------

@@ -113,10 +113,11 @@ run whose G lies within 50 mV of a rail at the end of the settle or of the windo
 whose log lacks a frame (a readout that never reached its sample window) or a reading, or holds a
 value it cannot parse, and a run in which OUT does not rise from the 200 fA frame to the 800 fA
 frame, INT rises no more at 800 fA than at 600 fA, or V_s - V_r does not grow from the dark frame
-to the 800 fA frame. ``tests/test_pixel.py`` works each figure by hand on made-up logs, with cases
-just past each limit and the worst picked in either order; ``tests/test_pixel_hand.py`` holds
-one real run on the schematic netlists against hand values of the DDS gain (C / 2 C_F = 5.5),
-the INT step per 200 fA (1.3 fC on 34.4 to 38.5 fF on the schematic) and the swing.
+to the 800 fA frame. ``tests/test_pixel.py`` holds each figure against hand calculations on
+made-up logs, with cases just past each limit and the worst picked in either order;
+``tests/test_pixel_hand.py`` holds one real run on the schematic netlists against hand values
+of the DDS gain (C / 2 C_F = 5.5), the INT step per 200 fA (1.3 fC on 34.4 to 38.5 fF on the
+schematic) and the swing.
 
 Five corners
 ------------

@@ -13,7 +13,7 @@ BASE = {"bus_s": 1.1996, "bus_e": 1.1996, "vnw": 1.2, "vddpix": 1.8, "int_p": 0.
         "supply": -60e-9}
 CURRENT = {"d0": 10e-15, "d1": 12e-15, "l0": 205e-15, "l1": 204e-15, "h0": 805e-15, "h1": 806e-15, "k0": 11e-15}
 
-# five frames: OUT above VREF and the rise of INT, worked by hand in the tests below
+# five frames: OUT above VREF and the rise of INT, worked out in the tests below
 FRAME = {"bus_pre": 1.1990, "g_pre": 0.9, "bus_w": 1.1995, "vnw_w": 1.2, "vddpix_w": 1.8, "int_start": 0.245,
          "vrst_w": 0.25, "int_end": 0.245, "g_end": 0.9, "col_s": 1.2, "col_r": 1.15, "dds_out": 0.15,
          "vref_w": 0.15}
