@@ -155,8 +155,8 @@ C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
 T {RST is held from the start of each frame through auto-zero and the settle (to 1560 us), so that MIN charges no floating INT (review case RV-4).} 340 955 0 0 0.3 0.3 {}
 T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
 T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}
-T {RSTF open, XFER at 8223 us and CB at 8232 us, OUT read from 8267 us to 8277 us. Logic edges take 200 ns. The loop part uses the first 8.08 ms} 340 1030 0 0 0.4 0.4 {}
-T {of the same AZ and PREB waveforms with RST low, RSEL low, SHS and SHR high and RSTF closed (readout = 0).} 340 1055 0 0 0.4 0.4 {}
+T {RSTF open, XFER at 8223 us and CB at 8232 us, OUT read at 8272 us. Logic edges take 200 ns. The loop part uses the first 8.08 ms} 340 1030 0 0 0.4 0.4 {}
+T {of the same PREB waveform, its own AZ (high to 50 us), RST low, RSEL low, SHS and SHR high and RSTF closed (readout = 0).} 340 1055 0 0 0.4 0.4 {}
 T {Crst makes each RST fall an exponential of 1 us, the same at both resets, and bounds the time step there.} 340 1080 0 0 0.3 0.3 {}
 C {isource.sym} 400 1200 2 0 {name=Ipreb value="pulse(0 \{vdd/1k\} 60u 20u 200n \{tf-80u-200n\} \{tf\})"}
 C {lab_pin.sym} 400 1170 0 0 {name=p82 sig_type=std_logic lab=PREB}

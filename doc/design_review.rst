@@ -45,7 +45,7 @@ Findings on the plan
      - Every bench must converge with the kit model as signoff supplies it, or a 'tool:' row
        stands.
      - the pixel bench's anode check on every run; ``doc/readout_bench.rst``
-     - holds with the kit model as supplied: every operating point puts the anodes 1.2 to 1.5 V
+     - holds with the kit model as supplied: every operating point puts the anodes 1.2 to 1.52 V
        off VNW. Rows stand as 'tool:' rows; ``make standin`` reports beside them
    * - DR-3
      - serious

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from tobpix import build, netlist
-from tobpix.blocks import column, ota
+from tobpix.blocks import cluster4, column, ota
 from tobpix.primitives.cells import PrimitiveError
 from tobpix.topology import Instance
 
@@ -93,3 +93,13 @@ def test_build_writes_the_column_and_its_primitives(built):
         assert f".subckt {name} " in text
     for name in ("tobpix_column", "tobpix_ota"):
         assert (built / "xschem" / f"{name}.sym").is_file()
+
+
+def test_reference_half_matches_the_cluster_half(topology):
+    # the gain stage is a pair split over two blocks: M2, M2C, ML2 and MLC2 in the column against
+    # M1, M1C, ML and MLC in the cluster
+    cluster = cluster4.topology()
+    for mine, twin in (("M2", "M1"), ("M2C", "M1C"), ("ML2", "ML"), ("MLC2", "MLC")):
+        ours, theirs = topology.device(mine), cluster.device(twin)
+        assert ours.kind == theirs.kind
+        assert (ours.size["w"], ours.size["l"]) == (theirs.size["w"], theirs.size["l"])

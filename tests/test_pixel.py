@@ -306,21 +306,25 @@ def test_readout_without_span_is_refused():
         figures(log(frames={"4": {"col_s": FRAME["col_r"]}}))
 
 
-def test_limits_that_cannot_serve_pass_are_refused(tmp_path):
-    with pytest.raises(pixel.BenchError, match="is missing"):
-        pixel.per_sample_rows(tmp_path / "absent.toml")
-    (tmp_path / "garbled.toml").write_text("[[spec]\nname = ")
-    with pytest.raises(pixel.BenchError, match="cannot be read"):
-        pixel.per_sample_rows(tmp_path / "garbled.toml")
-    (tmp_path / "open.toml").write_text('[[spec]]\nname = "x"\nfigure = "pixel.dds_swing_v"\n')
-    with pytest.raises(pixel.BenchError, match="row x has neither min nor max"):
-        pixel.per_sample_rows(tmp_path / "open.toml")
-    (tmp_path / "none.toml").write_text('[[spec]]\nname = "x"\nfigure = "column.dds_gain"\nmin = 1\n')
-    with pytest.raises(pixel.BenchError, match="no per-sample row"):
-        pixel.per_sample_rows(tmp_path / "none.toml")
-    (tmp_path / "unknown.toml").write_text('[[spec]]\nname = "x"\nfigure = "pixel.nokit_mv"\nmin = 1\n')
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("[[spec]\nname = ", "cannot be read"),
+    ('[[spec]]\nname = "x"\nfigure = "pixel.dds_swing_v"\n', "row x has neither min nor max"),
+    ('[[spec]]\nname = "x"\nfigure = "column.dds_gain"\nmin = 1\n', "no per-sample row"),
+], ids=["missing", "garbled", "no bound", "no pixel row"])
+def test_limits_that_cannot_serve_pass_are_refused(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pixel.BenchError, match=message):
+        pixel.per_sample_rows(path)
+
+
+def test_limits_naming_a_figure_the_post_lacks_are_refused(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "x"\nfigure = "pixel.nokit_mv"\nmin = 1\n')
     with pytest.raises(pixel.BenchError, match="does not give: nokit_mv"):
-        figures(log(), pixel.per_sample_rows(tmp_path / "unknown.toml"))
+        figures(log(), pixel.per_sample_rows(path))
 
 
 def test_post_script_fails_on_missing_limits(tmp_path, capsys):

@@ -2,7 +2,7 @@
 
 from ..primitives import cells
 from ..topology import Device, Instance, Topology, embed, mos
-from . import ota
+from . import cluster4, ota
 
 NAME = "tobpix_column"
 
@@ -14,10 +14,11 @@ PORTS = ["VDD", "VSS", "VCOM", "VRST", "VREF", "IREF", "TAIL", "PBIAS", "PCAS", 
 SIZES = {
     "nmos_unit": (2.0, 4.0),
     "cascode_unit": (2.0, 4.0),
-    "M2": (2.0, 2.0),
-    "M2C": (2.0, 1.0),
-    "ML2": (2.0, 4.0),
-    "MLC2": (2.0, 2.0),
+    # the reference half of the gain stage, each device the size of its twin in the cluster
+    "M2": cluster4.SIZES["M1"],
+    "M2C": cluster4.SIZES["M1C"],
+    "ML2": cluster4.SIZES["ML"],
+    "MLC2": cluster4.SIZES["MLC"],
     "cascode_diode": (0.42, 16.0),
     "park": (4.0, 0.5, 2),
     "park_switch": (1.0, 0.15),
