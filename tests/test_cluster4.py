@@ -139,16 +139,17 @@ def test_netlist_sizes_of_the_plan(built):
     assert devices["MIN"][0] == ["INT", "G", "BUS", "VNW"]
     # the row line drives the precharge gate itself
     assert devices["MPRE"][0] == ["BUS", "PREB", "VNW", "VNW"]
-    # the T-switch: the halves on AZG in the VCOM well, the half on G in the VNW well
-    assert devices["SAZ"][0] == ["AZG", "AZB", "AZX", "VCOM"]
-    assert devices["SAZX"][0] == ["AZX", "AZD", "VCOM", "VCOM"]
-    assert devices["SAZD"][0] == ["AZG", "AZD", "AZG", "VCOM"]
-    assert devices["SAZG"][0] == ["AZX", "AZB", "G", "VNW"]
+    # auto-zero: M1's gate to VCOM in the VCOM well, G to the load's gate line in the VNW well
+    assert devices["SAZ"][0] == ["AZG", "AZB", "VCOM", "VCOM"]
+    assert devices["SAZG"][0] == ["PBIAS", "AZB", "G", "VNW"]
+    assert "SAZX" not in devices and "SAZD" not in devices
     assert devices["MP1"][0][2:] == ["SF", "SF"]
     assert float(devices["PD1"][2]["area"]) == pytest.approx(28.81)
-    # MiM capacitance at the kit's nominal 2 fF/um2
-    assert 2 * 9.0 * 5.6 == pytest.approx(100.8)
-    assert devices["CAZ"][2] == {"W": "9", "L": "5.6"}
+    # C_AZ in two plates, about 200 fF at the kit's nominal 2 fF/um2
+    assert 2 * 2 * 9.0 * 5.6 == pytest.approx(201.6)
+    for name in ("CAZ1", "CAZ2"):
+        assert devices[name][0] == ["AZG", "BUS"]
+        assert devices[name][2] == {"W": "9", "L": "5.6"}
 
 
 def test_gates_in_layout_match_transistors(cell):
@@ -158,13 +159,23 @@ def test_gates_in_layout_match_transistors(cell):
     assert len(gates) == fingers
 
 
-def test_switch_halves_share_their_heights(cell):
-    # SAZ in the column and SAZG in the strip, the only gates of 0.3 by 0.84 um
+def test_auto_zero_switches_are_of_minimum_size(cell):
+    # SAZ in the column and SAZG in the strip, the only gates of 0.15 by 0.42 um besides the inverter's two
     gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
     boxes = [g.bounding_box() for g in gates]
-    halves = [b for b in boxes if b[1][0] - b[0][0] == pytest.approx(0.3) and b[1][1] - b[0][1] == pytest.approx(0.84)]
-    assert len(halves) == 2
-    assert halves[0][0][1] == pytest.approx(halves[1][0][1])
+    small = [b for b in boxes if b[1][0] - b[0][0] == pytest.approx(0.15) and b[1][1] - b[0][1] == pytest.approx(0.42)]
+    assert len(small) == 4
+
+
+def test_gain_stage_output_rail_is_far_from_the_gate_of_m1(sky130):
+    # G's rail sits right of the logic rails, so no stub of AZG crosses it: a capacitance from G to
+    # AZG caps the loop gain at C_AZ over that capacitance
+    tracks = [nets for nets in cluster4.TRACKS]
+    g = next(i for i, nets in enumerate(tracks) if "G" in nets)
+    azg = next(i for i, nets in enumerate(tracks) if "AZG" in nets)
+    logic = [i for i, nets in enumerate(tracks) if set(nets) & {"AZ", "AZB", "RST", "RSEL"}]
+    assert azg < min(logic) and g > max(logic)
+    assert "RST" not in tracks[g - 1] and "RST" not in tracks[g + 1 if g + 1 < len(tracks) else g - 1]
 
 
 def test_fill_factor_against_the_gds(cell, sky130):

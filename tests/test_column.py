@@ -41,7 +41,8 @@ def test_gain_is_the_unit_ratio(topology):
     assert sample == reset == column.SIZES["sample_units"]
     assert feedback == 1
     assert sample / (2 * feedback) == pytest.approx(5.5)
-    sizes = {(d.size["width"], d.size["length"]) for d in topology.devices if d.kind == "mim" and "VSS" not in d.nets.values()}
+    sizes = {(d.size["width"], d.size["length"]) for d in topology.devices
+             if d.kind == "mim" and "VSS" not in d.nets.values() and "PBIAS" not in d.nets.values()}
     assert sizes == {column.SIZES["capacitor_unit"]}
 
 
@@ -64,8 +65,8 @@ def test_ota_is_placed_whole(topology, sky130):
 def test_mirror_units_carry_the_currents(topology):
     def units(drain, kind):
         return sum(1 for d in topology.devices if d.kind == kind and d.nets["d"] == drain and d.nets["g"] in ("IREF", "PB"))
-    # 100 nA a unit from IREF = 100 nA: tail 200 nA, column source 500 nA
-    assert units("TAIL", "nmos") == 2
+    # 100 nA a unit from IREF = 100 nA: tail 400 nA, column source 500 nA
+    assert units("TAIL", "nmos") == 4
     assert units("COL", "pmos") == 5
     cell = topology.device("OTA").cell
     sources = [d for d in cell.devices if d.kind == "pmos" and d.nets["g"] == "PB"]
@@ -96,10 +97,23 @@ def test_build_writes_the_column_and_its_primitives(built):
 
 
 def test_reference_half_matches_the_cluster_half(topology):
-    # the gain stage is a pair split over two blocks: M2, M2C, ML2 and MLC2 in the column against
-    # M1, M1C, ML and MLC in the cluster
+    # the gain stage is a pair split over two blocks: four each of M2, M2C, ML2 and MLC2 in the
+    # column against one each of M1, M1C, ML and MLC in the cluster
     cluster = cluster4.topology()
     for mine, twin in (("M2", "M1"), ("M2C", "M1C"), ("ML2", "ML"), ("MLC2", "MLC")):
-        ours, theirs = topology.device(mine), cluster.device(twin)
-        assert ours.kind == theirs.kind
-        assert (ours.size["w"], ours.size["l"]) == (theirs.size["w"], theirs.size["l"])
+        units = [d for d in topology.devices if d.name.startswith(f"{mine}_")]
+        assert len(units) == column.SIZES["reference_units"]
+        theirs = cluster.device(twin)
+        for ours in units:
+            assert ours.kind == theirs.kind
+            assert (ours.size["w"], ours.size["l"]) == (theirs.size["w"], theirs.size["l"])
+
+
+def test_load_gate_is_held_on_a_capacitor_to_its_diode_level(topology):
+    holds = [d for d in topology.devices if d.kind == "mim" and d.nets == {"top": "PBIAS", "bottom": "PBD"}]
+    assert len(holds) == column.SIZES["hold_units"]
+    # nothing but the hold and the leak match touches PBIAS in the column
+    on_pbias = [d.name for d in topology.devices if d.kind != "instance" and "PBIAS" in d.nets.values()]
+    assert sorted(on_pbias) == sorted([d.name for d in holds] + ["MPBN"])
+    match = topology.device("MPBN")
+    assert match.nets == {"d": "PBIAS", "g": "VSS", "s": "PBD", "b": "VSS"}

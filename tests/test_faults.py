@@ -46,7 +46,7 @@ def starved_netlist(tmp_path_factory):
 
 def test_starved_tail_turns_the_tail_off(starved_netlist):
     tail = [line for line in starved_netlist.splitlines() if line.startswith("XMNO1_")]
-    assert len(tail) == 2 and all(line.split()[1:5] == ["TAIL", "VSS", "VSS", "VSS"] for line in tail)
+    assert len(tail) == 4 and all(line.split()[1:5] == ["TAIL", "VSS", "VSS", "VSS"] for line in tail)
 
 
 def test_starved_tail_misses_bus_hold_on_the_stand_in(starved_netlist, tmp_path):

@@ -2,6 +2,7 @@ import pytest
 
 from tobpix.blocks import cluster4, floor
 from tobpix.primitives.canvas import Canvas, DrawingError
+from tobpix.topology import mos
 
 
 def test_stubs_just_inside_the_spacing_clash():
@@ -61,7 +62,7 @@ def test_nets_that_meet_on_a_track_are_refused(sky130):
 
 def test_dummy_with_its_drain_on_its_source_has_one_pad(sky130):
     plan = floor.Floor(Canvas(sky130, "dummy"))
-    plan.mos(cluster4.topology().device("SAZD"), 0.0, 2.0)
+    plan.mos(mos("SD", "pmos", "AZG", "AZD", "AZG", "VCOM", 0.42, 0.4), 0.0, 2.0)
     assert [a.y for a in plan.access["AZG"]] == [pytest.approx(2.0 - floor.SOURCE_DROP)]
     assert len(plan.access["AZD"]) == 1
 
@@ -71,7 +72,7 @@ def test_mirrored_device_has_its_drain_left_of_its_gate(sky130):
     for mirror in (False, True):
         plan = floor.Floor(Canvas(sky130, "switch"))
         plan.mos(device, 0.0, 2.0, mirror=mirror)
-        (drain,), (gate,), (source,) = plan.access["AZG"], plan.access["AZB"], plan.access["AZX"]
+        (drain,), (gate,), (source,) = plan.access["AZG"], plan.access["AZB"], plan.access["VCOM"]
         assert (drain.x < gate.x < source.x) == mirror
         assert drain.y < gate.y and source.y < drain.y
 

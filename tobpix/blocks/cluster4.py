@@ -23,10 +23,8 @@ SIZES = {
     "M1C": (2.0, 1.0),
     "ML": (2.0, 4.0),
     "MLC": (2.0, 2.0),
-    "SAZ": (0.84, 0.3),
-    "SAZG": (0.84, 0.3),
-    "SAZX": (0.42, 0.15),
-    "SAZD": (0.42, 0.4),
+    "SAZ": (0.42, 0.15),
+    "SAZG": (0.42, 0.15),
     "MRST": (0.42, 1.0),
     "MP1": (4.0, 0.5, 2),
     "MRSEL": (1.0, 0.15),
@@ -60,14 +58,14 @@ def _topology(s):
     devices.append(mos("ML", "pmos", "N2", "PBIAS", "VDDPIX", "VDDPIX", *s["ML"]))
     devices.append(mos("MLC", "pmos", "G", "PCAS", "N2", "VDDPIX", *s["MLC"]))
 
-    # Auto-zero: C_AZ from the bus to M1's gate, and a T-switch from there to G. The half on AZG
-    # and the dummy sit in a well at VCOM, where M1's gate sits; the half on G sits in the VNW well,
-    # which G never rises above. While the switch is open its middle node AZX is held at VCOM.
-    devices.append(Device("CAZ", "mim", {"top": "AZG", "bottom": "BUS"}, {"width": s["CAZ"][0], "length": s["CAZ"][1]}))
-    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "AZX", "VCOM", *s["SAZ"]))
-    devices.append(mos("SAZG", "pmos", "AZX", "AZB", "G", "VNW", *s["SAZG"]))
-    devices.append(mos("SAZX", "pmos", "AZX", "AZD", "VCOM", "VCOM", *s["SAZX"]))
-    devices.append(mos("SAZD", "pmos", "AZG", "AZD", "AZG", "VCOM", *s["SAZD"]))
+    # Auto-zero: C_AZ from the bus to M1's gate. While AZ is asserted SAZ holds M1's gate at VCOM,
+    # the gate of the column's M2, and SAZG joins G to PBIAS, so the load carries exactly M1's
+    # current and the column's capacitor stores its gate voltage. The pair's offset is then held on
+    # PBIAS, and the junctions on AZG see only what the loop moves AZG by, not the offset.
+    for name in ("CAZ1", "CAZ2"):
+        devices.append(Device(name, "mim", {"top": "AZG", "bottom": "BUS"}, {"width": s["CAZ"][0], "length": s["CAZ"][1]}))
+    devices.append(mos("SAZ", "pmos", "AZG", "AZB", "VCOM", "VCOM", *s["SAZ"]))
+    devices.append(mos("SAZG", "pmos", "PBIAS", "AZB", "G", "VNW", *s["SAZG"]))
 
     # Reset to VRST, with no dummy: the drain junctions of MRST and MIN, both of minimum width,
     # then leak about equally into and out of INT at 85 C.
@@ -82,12 +80,6 @@ def _topology(s):
     devices.append(mos("MIAZN", "nmos", "AZB", "AZ", "VSS", "VSS", *s["INVN"]))
     devices.append(mos("MIAZP", "pmos", "AZB", "AZ", "VDDPIX", "VDDPIX", *s["INVP"]))
 
-    # The dummy's gate is AZB inverted once more, so the dummy turns on after the switch has begun
-    # to open. The charge left on AZG still depends on the AZ edge (review case TS-1), so the
-    # frame gives AZ a 1 us fall.
-    devices.append(mos("MIAZDN", "nmos", "AZD", "AZB", "VSS", "VSS", *s["INVN"]))
-    devices.append(mos("MIAZDP", "pmos", "AZD", "AZB", "VDDPIX", "VDDPIX", *s["INVP"]))
-
     return Topology(NAME, list(PORTS), devices)
 
 
@@ -96,9 +88,9 @@ STRIP = 6.4  # width of the VNW well that holds the photodiodes
 PHOTODIODE_X = 0.5
 MRI_Y = 6.5  # select switch diffusion above its photodiode, within the slot
 ROW_PITCH = 0.9
-SECOND_ROW = {0: "PREB", 1: "RST", 2: "AZ", 3: "RSEL"}
+SECOND_ROW = {0: "PREB", 1: "RSEL", 2: "AZ", 3: "RST"}
 # devices in the spare room of a slot: diffusion bottom within the slot
-GAP_DEVICES = {0: ("MPRE", 8.3), 1: ("SAZG", 9.2), 2: ("MIN", 9.0)}
+GAP_DEVICES = {0: ("MPRE", 8.3), 2: ("MIN", 9.0), 3: ("SAZG", 9.2)}
 # gates brought up to met3 and across to their rail, clear of the drain stub below them
 RAISED_GATES = {"SAZG"}
 # gap devices with a VSS wire across the channel above their gate stub
@@ -108,15 +100,16 @@ GUARDED_GATES = {"MPRE"}
 SWAPPED = {"MPRE"}
 
 # Met2 tracks from the strip rightwards; nets of one track part along it. Every rail of the
-# femtoampere nodes (BUS, G, AZG, INT, AZX) has DC rails on both sides, and the logic rails sit
+# femtoampere nodes (BUS, G, AZG, INT) has DC rails on both sides, and the logic rails sit
 # right of the devices, so no stub of a logic net crosses a quiet node. VNW comes first, since
 # across the strip, which has no met2, the next rail is the column line of the block alongside.
-# PREB is the exception: its rail only joins MPRE's gate to the row line, so it takes the AZX and
-# INT track, far below both, and MPRE's gate stub stops before G's rail and the column.
+# PREB is the exception: its rail only joins MPRE's gate to the row line, so it takes the INT
+# track, far below INT, and MPRE's gate stub stops before G's rail and the column. The empty track
+# keeps the logic rails where the bands' stubs expect them.
 TRACKS = [
-    ["VNW"], ["BUS"], ["VSS"], ["G"], ["PBIAS"], ["PREB", "AZX", "INT"], ["VCOM"], ["AZG"], ["VRST"],
-    ["PCAS"], ["NCAS"], ["TAIL"],
-    ["N2", "N1", "SF"], ["AZB"], ["AZD"], ["AZ", "RSEL"], ["RST"],
+    ["VNW"], ["BUS"], ["VSS"], ["PBIAS"], ["PREB", "INT"], ["VCOM"], ["AZG"], ["VRST"],
+    ["PCAS"], ["NCAS"],
+    ["N2", "N1", "SF"], ["RST"], ["AZB"], ["AZ"], ["RSEL"], ["TAIL"], ["G"],
 ]
 # The column line runs along the right edge, as far from C_AZ's bottom plate as the block allows,
 # with the supply between them.
@@ -133,23 +126,22 @@ COLUMN_Y = 4.415
 COLUMN = [
     ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
     (None, "VSS", [0.15, "M1", "M1C"]),
-    ("ntap", "VCOM", [0.83, "SAZ", "SAZX", 0.3, "SAZD"]),
-    (None, "VSS", ["MIAZN", "MIAZDN"]),
-    ("ntap", "VDDPIX", ["MIAZP", "MIAZDP"]),
+    ("ntap", "VCOM", [0.83, "SAZ", 4.65]),
+    (None, "VSS", ["MIAZN", 1.74]),
+    ("ntap", "VDDPIX", ["MIAZP", 1.74]),
     (None, "VSS", ["MRST"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
 ]
 # Drain on the left where the drain is a quiet node and the gate a logic net, so that their
-# stubs leave in opposite directions; SAZD moves left of the gate stub of SAZX below it.
-MIRRORED = {"SAZ", "SAZX", "MRST"}
-SHIFTED = {"SAZD": -0.3}
-# The dummy's source bar, which joins both its strips, sits further under it, away from its gate.
-SOURCE_DROPS = {"SAZD": 0.9}
+# stubs leave in opposite directions.
+MIRRORED = {"SAZ", "MRST"}
+SHIFTED = {}
+SOURCE_DROPS = {}
 
-MIM_SLOTS = {"CAZ": 0, "CINT": 2}
+MIM_SLOTS = {"CAZ1": 0, "CAZ2": 1, "CINT": 2}
 # A bottom plate that moves gets VSS lines between it and the row lines on either side, and its
 # top plate lands beside the strip, under the next photodiode, rather than between plate and shield.
-SHIELDED = {"CAZ"}
+SHIELDED = {"CAZ1", "CAZ2"}
 SHIELD = "VSS"
 LINE = 0.3  # met3 row lines and shields
 LINE_GAP = 0.4  # between met3 lines, whose via pads stand 0.1 proud

@@ -15,11 +15,15 @@ SIZES = {
     "nmos_unit": (2.0, 4.0),
     "cascode_unit": (2.0, 4.0),
     # the reference half of the gain stage, each device the size of its twin in the cluster
+    "reference_units": 4,
     "M2": cluster4.SIZES["M1"],
     "M2C": cluster4.SIZES["M1C"],
     "ML2": cluster4.SIZES["ML"],
     "MLC2": cluster4.SIZES["MLC"],
     "cascode_diode": (0.42, 16.0),
+    "hold_unit": (15.0, 16.0),
+    "hold_units": 4,
+    "leak_match": (0.52, 0.15),
     "park": (4.0, 0.5, 2),
     "park_switch": (1.0, 0.15),
     "switch": (0.42, 0.15),
@@ -30,7 +34,7 @@ SIZES = {
 }
 
 # units of each mirror output: NMOS from IREF, PMOS from the PB diode
-NMOS_RATIOS = {"IREF": 1, "TAIL": 2, "PB2": 1, "PCAS": 1, "PB": 2}
+NMOS_RATIOS = {"IREF": 1, "TAIL": 4, "PB2": 1, "PCAS": 1, "PB": 2}
 PMOS_RATIOS = {"PB": 2, "COL": 5}
 
 # logic inputs and the complements made here
@@ -60,11 +64,24 @@ def topology(kit, sizes=None):
     devices.append(mos("MNCD", "nmos", "NCAS", "NCAS", "TAIL", "VSS", *s["cascode_diode"]))
     devices.append(mos("MPCD", "pmos", "PCAS", "PCAS", "VDD", "VDD", *s["cascode_diode"]))
 
-    # reference half of the gain stage and the PBIAS diode
-    devices.append(mos("M2", "nmos", "N1R", "VCOM", "TAIL", "VSS", *s["M2"]))
-    devices.append(mos("M2C", "nmos", "PBIAS", "NCAS", "N1R", "VSS", *s["M2C"]))
-    devices.append(mos("MLC2", "pmos", "PBIAS", "PCAS", "N2R", "VDD", *s["MLC2"]))
-    devices.append(mos("ML2", "pmos", "N2R", "PBIAS", "VDD", "VDD", *s["ML2"]))
+    # Reference half of the gain stage, four times the cluster's half, so that TAIL hardly moves
+    # with M1's gate and M1 works nearly as a common-source stage. Its diode load PBD stands at the
+    # level that the cluster's load gate takes.
+    for k in range(1, s["reference_units"] + 1):
+        devices.append(mos(f"M2_{k}", "nmos", "N1R", "VCOM", "TAIL", "VSS", *s["M2"]))
+        devices.append(mos(f"M2C_{k}", "nmos", "PBD", "NCAS", "N1R", "VSS", *s["M2C"]))
+        devices.append(mos(f"MLC2_{k}", "pmos", "PBD", "PCAS", "N2R", "VDD", *s["MLC2"]))
+        devices.append(mos(f"ML2_{k}", "pmos", "N2R", "PBD", "VDD", "VDD", *s["ML2"]))
+
+    # PBIAS holds the gate of the selected cluster's load, sampled while AZ is asserted. Its
+    # capacitor returns to PBD, which follows VDD, so PBIAS starts near its level at power-up and
+    # the stored current rejects the supply. The select switch in the cluster (SAZG) leaks into
+    # PBIAS from the VNW well at 85 C; MPBN's drain junction draws about as much back out. Its
+    # source sits on PBD, within millivolts of PBIAS, so its channel carries nothing.
+    width, length = s["hold_unit"]
+    for k in range(1, s["hold_units"] + 1):
+        devices.append(Device(f"CPB{k}", "mim", {"top": "PBIAS", "bottom": "PBD"}, {"width": width, "length": length}))
+    devices.append(mos("MPBN", "nmos", "PBIAS", "VSS", "PBD", "VSS", *s["leak_match"]))
 
     # Park follower: holds COL near a dark pixel's level while no row is selected, so the
     # column source stays out of triode and COL off the rail.
