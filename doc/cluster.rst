@@ -9,11 +9,33 @@ node INT. INT is reset to the rail VRST by MRST and drives the follower MP1, who
 switch MRSEL joins it to the column line COL.
 
 The gain stage is half a differential pair with cascodes: M1 and its cascode M1C, and the
-cascoded load ML and MLC from VDDPIX. The other half (M2, the PBIAS diode and the tail device)
-sits in the column, so the cluster's ports TAIL, PBIAS, PCAS and NCAS run the length of the
-column. M1's gate (AZG) is coupled to BUS through C_AZ and joined to G by the auto-zero
-T-switch while AZ is asserted, and MPRE holds BUS at VNW in the same phase. C_AZ then stores
-VNW - VCOM less the pair's offset, and once both open the loop holds BUS at VNW.
+cascoded load ML and MLC from VDDPIX. The other half (four copies of M2 with their diode load, and
+the tail) sits in the column, so the cluster's ports TAIL, PBIAS, PCAS and NCAS run the length of
+the column. M1's gate (AZG) is coupled to BUS through C_AZ.
+
+The offset of the stage is stored on the load, not on M1's gate. While AZ is asserted, SAZ holds
+AZG at VCOM, which is also the gate of the column's M2, and SAZG joins G to PBIAS, the gate line
+of the load. The load is then diode-connected through its cascode and settles at exactly M1's
+current, and MPRE holds BUS at VNW, so C_AZ stores VNW - VCOM. The column holds PBIAS on about
+2 pF returned to its own diode node PBD (``doc/column.rst``). Once AZ falls, the loop balances when
+M1 again carries the stored load current, which is with AZG back at VCOM and BUS back at VNW.
+
+What this buys is the hold at 85 C. The junctions on AZG (SAZ's drain, in a VCOM well) see only
+the few tens of microvolts that the loop moves AZG by, where the earlier T-switch left them at
+the pair's whole offset (sigma about 2.75 mV), and their leak moved the balance by millivolts from
+sample to sample (review cases R2-2, RV-1, R3-1). The offset now sits on PBIAS, whose leak does
+not scale with it: SAZG's PBIAS-side p+ diffusion leaks into PBIAS from the VNW well, and the
+drain junction of MPBN in the column draws about as much back out. A millivolt of PBIAS moves the
+balance by about 1.3 mV (gm of ML over gm of M1), so PBIAS must hold within a few tenths of a
+millivolt over the 8 ms of settle and integration, which the 2 pF does.
+
+The release of SAZ leaves charge on AZG, and because the loop restores AZG, BUS settles below VNW
+by that charge over C_AZ. This is the balance of the hot corners, and it must be below VNW, because
+a selected photodiode biased forward at 85 C draws more than the photocurrent and MIN then turns
+off. C_AZ is two plates of about 100 fF each, so the kick and the dark current it costs are half
+of what one plate gave, and the loop gain, which a capacitance from G to AZG caps at C_AZ over that
+capacitance, is twice as large. For the same reason G's rail runs right of the logic rails, far
+from AZG's stubs (0.05 fF from G to AZG in the extraction, 0.16 fF before).
 
 Levels
 ------
@@ -27,7 +49,7 @@ more of Vds at every corner (below).
 level      value   why
 =========  ======  ====================================================================
 VNW        1.2 V   pixel well and photodiode cathodes, the level BUS is held at
-VCOM       0.85 V  gate of the column's M2 and well of the switch half on AZG
+VCOM       0.85 V  gate of the column's M2, level of AZG during auto-zero, well of SAZ
 VRST       0.25 V  reset level of INT, bottom of the INT range
 INT range  0.25 V  to 0.55 V in the loop bench
 =========  ======  ====================================================================
@@ -40,10 +62,11 @@ port                       kind            meaning
 =========================  ==============  =====================================================
 VDDPIX, VSS                supply          cluster supply, ground and substrate
 VNW                        reference       pixel N-well and photodiode cathodes
-VCOM                       reference       gain-stage reference, well of the AZG-side switches
+VCOM                       reference       gain-stage reference, AZG's level during auto-zero, well of SAZ
 VRST                       reference       reset level of INT
 TAIL                       bias            common source node of M1 and the column's M2
-PBIAS, PCAS, NCAS          bias            load gate, load cascode gate and M1 cascode gate, from the column
+PBIAS                      held bias       load gate, held in the column; joined to G during auto-zero
+PCAS, NCAS                 bias            load cascode gate and M1 cascode gate, from the column
 SEL1 to SEL4               logic, low      pixel select
 PREB                       logic, low      bus precharge; its rising edge must be slow (20 us)
 AZ                         logic, high     auto-zero
@@ -53,12 +76,11 @@ COL                        analog out      column line, biased by the column's c
 PD1 to PD4, BUS, INT       test access     photodiode anodes, bus, integration node
 =========================  ==============  =====================================================
 
-Logic levels swing from VSS to VDDPIX. AZB and AZD, the complements of AZ for the switch and its
-dummy, are made by two minimum inverters in the cluster. PREB drives MPRE's gate with no
-inverter between, because the edge at MPRE's gate must stay slow: an inverter squared the edge
-up, MPRE then let go of BUS within a microsecond, and the release kicked BUS by tens of
-millivolts, which the loop overshot into the state with MIN off. Below 85 C nothing lifts BUS
-out of that state in the dark.
+Logic levels swing from VSS to VDDPIX. AZB, the complement of AZ for both switches, is made by a
+minimum inverter in the cluster. PREB drives MPRE's gate with no inverter between, because the
+edge at MPRE's gate must stay slow: an inverter squared the edge up, MPRE then let go of BUS
+within a microsecond, and the release kicked BUS by tens of millivolts, which the loop overshot
+into the state with MIN off. Below 85 C nothing lifts BUS out of that state in the dark.
 
 Devices
 -------
@@ -77,28 +99,24 @@ M1              nfet_01v8                  2 / 2          N1 AZG TAIL VSS
 M1C             nfet_01v8                  2 / 1          G NCAS N1 VSS
 ML              pfet_01v8                  2 / 4          N2 PBIAS VDDPIX VDDPIX
 MLC             pfet_01v8                  2 / 2          G PCAS N2 VDDPIX
-CAZ             cap_mim_m3_1               9 x 5.6        AZG BUS (about 100 fF)
-SAZ             pfet_01v8                  0.84 / 0.3     AZG AZB AZX VCOM
-SAZG            pfet_01v8                  0.84 / 0.3     AZX AZB G VNW
-SAZX            pfet_01v8                  0.42 / 0.15    AZX AZD VCOM VCOM
-SAZD            pfet_01v8                  0.42 / 0.4     AZG AZD AZG VCOM
+CAZ1, CAZ2      cap_mim_m3_1               9 x 5.6 each   AZG BUS (about 200 fF together)
+SAZ             pfet_01v8                  0.42 / 0.15    AZG AZB VCOM VCOM
+SAZG            pfet_01v8                  0.42 / 0.15    PBIAS AZB G VNW
 MRST            nfet_01v8                  0.42 / 1       INT RST VRST VSS
 CINT            cap_mim_m3_1               4 x 4          INT VSS (32 fF)
 MP1             pfet_01v8                  4 / 0.5        VSS INT SF SF (two fingers)
 MRSEL           pfet_01v8                  1 / 0.15       COL RSEL SF SF
 MIAZN, MIAZP    nfet_01v8, pfet_01v8       0.42 / 0.15    AZ to AZB
-MIAZDN, MIAZDP  nfet_01v8, pfet_01v8       0.42 / 0.15    AZB to AZD
 ==============  =========================  =============  =========================================
 
-The auto-zero switch is a T. SAZ, the half on AZG, sits in an N-well at VCOM, so the junctions
-on AZG see only the pair's offset and the release kick. SAZG, the half on G, sits in a VNW well:
-in a VCOM well its G-side diffusion was forward biased by 0.09 to 0.13 V at the hot corners
-(about 150 pS on G), which cut the loop gain (review case RV-3). While the switch is open SAZX
-holds the middle node AZX at VCOM, so SAZ has nothing across it. The dummy SAZD takes back part
-of SAZ's charge, and its length sets where the loop balances at 85 C. At 0.42/0.4 the balance
-sits 1.5 to 3 mV below VNW at the hot corners: a balance above VNW forward biases the selected
-photodiode and lost the photocurrent in our runs, and the price is dark current (review cases
-TS-1, TS-2, P3-1). ``doc/az_hold.rst`` gives the hold figures of the auto-zero path.
+Both switches are of minimum size, and no dummy takes back their charge. With a dummy, a slow
+AZ edge lets the switch's channel charge leave to VCOM while the dummy still draws its whole
+charge from AZG, so the balance moves above VNW, which at 85 C loses the photocurrent. Without
+one, every edge rate leaves BUS below VNW, and a fall of AZ from 100 ns to 2 us moves the balance
+by 0.17 mV (review cases TS-1, HB-1). SAZG sits in the VNW strip. PBIAS stays between 0.68 V and
+0.91 V over the corners, below VNW, and G never rises above VDDPIX, so its junctions stay reverse
+biased and AZB at VDDPIX keeps it off. ``doc/az_hold.rst`` gives the hold figures of the
+auto-zero path.
 
 INT carries two junctions besides C_INT and MP1's gate: MIN's drain (p+ in the VNW well,
 current into INT) and MRST's drain (n+ in the substrate, current out of INT). Both are of
@@ -123,8 +141,8 @@ Floorplan
 
 The photodiodes sit on the left in one N-well strip (VNW), one every pixel pitch along the
 column. No metal is drawn over them, and only the local interconnect of the anode contact
-reaches in. Each select switch sits just above its photodiode. MPRE, SAZG and MIN use the spare
-room of the first three slots, and every slot has its own N-well tap.
+reaches in. Each select switch sits just above its photodiode. MPRE, MIN and SAZG use the spare
+room of the first, third and fourth slots, and every slot has its own N-well tap.
 
 Right of the strip runs a channel of vertical met2 rails, which carries the column lines through
 the full height so that clusters abut along the column. The other transistors sit under the
@@ -132,15 +150,20 @@ right half of the channel in bands, in wells alternating with bare substrate. Ev
 a met1 pad and a met1 stub to its rail, and the generator refuses to draw two stubs of different
 nets that come within the met1 spacing.
 
-The cluster's femtoampere nodes are BUS, AZG, G, INT and AZX, and the floorplan keeps the logic
-lines off them. Every rail of those nodes has DC rails on both sides, the logic rails sit right
-of the devices so no logic stub crosses a quiet rail, and C_AZ has a VSS met3 line between its
-plate and the row lines on each side. The first layout of this sizing had 1.14 fF between the
-PREB and AZG rails, which put 20 mV on BUS, and about 0.8 fF each from PRE and PREB into BUS,
-which kicked the loop into the state with MIN off. In ``signoff extract`` of the present layout
-every wire capacitance from a logic net (PREB, AZ, AZB, AZD, RST, RSEL, SEL1 to SEL4, COL) to one
-of those nodes is 0.13 fF or less, AZG's sum over them is 0.23 fF, and AZG-G and INT-G are
-0.16 fF and 0.21 fF. Lines at DC (PBIAS, VCOM, VRST, TAIL) couple more, up to 1.9 fF.
+The cluster's femtoampere nodes are BUS, AZG, G and INT, and the floorplan keeps the logic
+lines off them. The rails of BUS, AZG and INT have DC rails on both sides, and C_AZ's plates have
+a VSS met3 line between them and the row lines on each side. G's rail runs at the right of the
+channel, past the logic rails, with TAIL between it and the nearest logic rail: a capacitance
+from G to AZG feeds the stage's output back to its floating input and caps the loop gain at
+C_AZ over that capacitance, which with G's rail beside PBIAS was 0.16 to 0.20 fF. RST's second
+row line sits in the fourth slot, away from both plates of C_AZ: in the second slot, under
+the plate of CAZ2, it gave 0.35 to 0.49 fF from RST to BUS, and each fall of RST then kicked G
+up by 0.66 V and cost frame 1 most of its charge (tt, outside CI). In ``signoff extract`` of the
+present layout (commit 158ee89) the largest wire capacitance from a logic net to BUS, AZG, G or
+INT is 0.55 fF (AZB to BUS, which moves only while MPRE holds BUS), RSEL to BUS is 0.35 fF, AZG's
+sum over the logic nets is 0.19 fF, RST to G and to INT are 0.09 fF and 0.07 fF, and AZG-G,
+INT-G and BUS-G are 0.05 fF, 0.29 fF and 0.97 fF. PREB to PBIAS is 0.30 fF, which moves PBIAS
+by 0.24 mV at PREB's rise on the 2 pF of the column.
 
 The row signals run across the block on met3, two lines in each gap between photodiodes, so
 they tile across columns. C_AZ and C_INT sit over the channel between row-line pairs, because

@@ -11,6 +11,26 @@ mirrors (bias, OTA load), switch rows and a MiM pair with a dummy frame. ``make`
 schematic netlist, which holds the OTA as a subcircuit of its own, and its xschem symbol. The
 column has no layout yet, so signoff only notes it and holds its rows to the schematic.
 
+Gain-stage half and the load hold
+---------------------------------
+
+The reference half is four copies of the cluster's M1 and M1C with four copies of its cascoded
+load as a diode on PBD. It takes 240 nA of the tail's 300 nA and M1 the other 60 nA (the NCAS
+diode on TAIL takes 100 nA more), so TAIL moves by only a fifth of M1's gate and M1 works almost
+as a common-source stage with a fixed load.
+
+That load current is what auto-zero stores. While AZ is asserted the cluster joins G to PBIAS,
+so its load gate settles where the load carries M1's current, and the column holds PBIAS on
+CPB1 to CPB4 after AZ falls (``doc/cluster.rst``). The capacitors return to PBD rather than VSS.
+PBD sits within the load mismatch of PBIAS and follows VDD through the diode, so PBIAS starts
+near its level at power-up and settles in about 20 us of the first auto-zero, where a return to
+VDD coupled it to the supply and it slewed down at M1's 60 nA for longer than the 50 us of
+auto-zero, and the loop started the first frame stuck with MIN off at fs_cold. SAZG's diffusion
+on PBIAS leaks into it from the VNW well at 85 C, and MPBN's drain junction (0.52 um wide, about
+1.25 times that diffusion) draws about as much out. Its source on PBD keeps its channel free of
+any voltage, so only the junction counts. In an array the match grows with the number of rows
+on the line.
+
 Signal path
 -----------
 
@@ -84,7 +104,7 @@ VCOM                     reference       gate of the reference half M2
 VRST                     reference       reset level of INT, gate of the park follower
 VREF                     reference       OTA input, C_R's bottom plate, dark output level
 IREF                     bias            100 nA into the NMOS mirror
-TAIL, PBIAS, PCAS, NCAS  bias            lines to the cluster: tail node, load gate, cascode gates
+TAIL, PBIAS, PCAS, NCAS  bias            lines to the cluster: tail node, held load gate, cascode gates
 RSEL                     logic, low      a row of this column is selected
 SHS, SHR                 logic, high     sample signal, sample reset
 CB                       logic, high     crowbar
@@ -102,12 +122,14 @@ Devices
 =====================  ============  ============  ==================================================
 device                 kind          W / L (um)    role
 =====================  ============  ============  ==================================================
-MN (mirror, 7 units)   nfet_01v8     2 / 4         IREF diode, TAIL (2 units), NCAS and PCAS chains, PB
+MN (mirror, 9 units)   nfet_01v8     2 / 4         IREF diode, TAIL (4 units), NCAS and PCAS chains, PB
 MP (mirror, 7 units)   pfet_01v8     2 / 2         PB diode (2 units), column source on COL (5 units)
 MC (mirror)            pfet_01v8     2 / 4         NCAS current
 MNCD, MPCD             nfet, pfet    0.42 / 16     NCAS diode above TAIL, PCAS diode below VDD
-M2, M2C                nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
-MLC2, ML2              pfet_01v8     2 / 2, 2 / 4  cascoded PBIAS diode
+M2_k, M2C_k (4 each)   nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
+MLC2_k, ML2_k (4 each) pfet_01v8     2 / 2, 2 / 4  cascoded diode on PBD
+CPB1 to CPB4           cap_mim_m3_1  15 x 16       PBIAS hold, about 2 pF, returned to PBD
+MPBN                   nfet_01v8     0.52 / 0.15   drain junction on PBIAS, gate VSS, source PBD
 MPK, MPKS              pfet_01v8     4 / 0.5, 1 / 0.15  park follower and its switch
 SS, SR, SC             pfet_01v8     0.42 / 0.5    SHS, SHR and crowbar switches (long, review case CR-5)
 SF                     nfet_01v8     0.42 / 0.15   RSTF switch, X to OUT
