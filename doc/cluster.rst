@@ -14,8 +14,8 @@ the tail) sits in the column, so the cluster's ports TAIL, PBIAS, PCAS and NCAS 
 the column. M1's gate (AZG) is coupled to BUS through C_AZ.
 
 The offset of the stage is stored on the load, not on M1's gate. While AZ is asserted, SAZ holds
-AZG at VCOM, which is also the gate of the column's M2, and SAZG joins G to PBIAS, the gate line
-of the load. The load is then diode-connected through its cascode and settles at exactly M1's
+AZG at VCOM, which is also the gate of the column's M2, and the switch pair SAZG and SAZN joins
+G to PBIAS, the gate line of the load. The load is then diode-connected through its cascode and settles at exactly M1's
 current, and MPRE holds BUS at VNW, so C_AZ stores VNW - VCOM. The column holds PBIAS on about
 2 pF returned to its own diode node PBD (``doc/column.rst``). Once AZ falls, the loop balances when
 M1 again carries the stored load current, which is with AZG back at VCOM and BUS back at VNW.
@@ -24,8 +24,8 @@ What this buys is the hold at 85 C. The junctions on AZG (SAZ's drain, in a VCOM
 the few tens of microvolts that the loop moves AZG by, where the earlier T-switch left them at
 the pair's whole offset (sigma about 2.75 mV), and their leak moved the balance by millivolts from
 sample to sample (review cases R2-2, RV-1, R3-1). The offset now sits on PBIAS, whose leak does
-not scale with it: SAZG's PBIAS-side p+ diffusion leaks into PBIAS from the VNW well, and the
-drain junction of MPBN in the column draws about as much back out. A millivolt of PBIAS moves the
+not scale with it: the p+ diffusion of SAZG leaks into PBIAS from the VNW well, and the n+
+diffusion of SAZN, of the same size, draws about as much back out. A millivolt of PBIAS moves the
 balance by about 1.3 mV (gm of ML over gm of M1), so PBIAS must hold within a few tenths of a
 millivolt over the 8 ms of settle and integration, which the 2 pF does.
 
@@ -102,6 +102,7 @@ MLC             pfet_01v8                  2 / 2          G PCAS N2 VDDPIX
 CAZ1, CAZ2      cap_mim_m3_1               9 x 5.6 each   AZG BUS (about 200 fF together)
 SAZ             pfet_01v8                  0.42 / 0.15    AZG AZB VCOM VCOM
 SAZG            pfet_01v8                  0.42 / 0.15    PBIAS AZB G VNW
+SAZN            nfet_01v8                  0.42 / 0.15    PBIAS AZ G VSS
 MRST            nfet_01v8                  0.42 / 1       INT RST VRST VSS
 CINT            cap_mim_m3_1               4 x 4          INT VSS (32 fF)
 MP1             pfet_01v8                  4 / 0.5        VSS INT SF SF (two fingers)
@@ -109,14 +110,17 @@ MRSEL           pfet_01v8                  1 / 0.15       COL RSEL SF SF
 MIAZN, MIAZP    nfet_01v8, pfet_01v8       0.42 / 0.15    AZ to AZB
 ==============  =========================  =============  =========================================
 
-Both switches are of minimum size, and no dummy takes back their charge. With a dummy, a slow
+The switches are of minimum size, and no dummy takes back their charge. With a dummy, a slow
 AZ edge lets the switch's channel charge leave to VCOM while the dummy still draws its whole
 charge from AZG, so the balance moves above VNW, which at 85 C loses the photocurrent. Without
-one, every edge rate leaves BUS below VNW, and a fall of AZ from 100 ns to 2 us moves the balance
-by 0.17 mV (review cases TS-1, HB-1). SAZG sits in the VNW strip. PBIAS stays between 0.68 V and
-0.91 V over the corners, below VNW, and G never rises above VDDPIX, so its junctions stay reverse
-biased and AZB at VDDPIX keeps it off. ``doc/az_hold.rst`` gives the hold figures of the
-auto-zero path.
+one, every edge rate leaves BUS below VNW (review cases TS-1, HB-1). G joins PBIAS through a
+complementary pair, because PBIAS falls to 0.49 V at slow pfet, -40 C and 1.62 V, where SAZG
+alone, gate at 0 V and well at VNW, no longer conducted: G fell to 0.23 V during auto-zero and
+the loop then balanced 32 to 42 mV below VNW in every frame (ss and sf at -40 C and 1.62 V,
+outside CI). The pair's two drain junctions on PBIAS also balance each other at 85 C: a separate
+n+ junction of 1.25 times the p+ area, in the column, held PBIAS within 0.2 mV over the window,
+and SAZN's drain within 0.1 mV. SAZG sits in the VNW strip, SAZN in the band of the AZ inverter's
+nfet. ``doc/az_hold.rst`` gives the hold figures of the auto-zero path.
 
 INT carries two junctions besides C_INT and MP1's gate: MIN's drain (p+ in the VNW well,
 current into INT) and MRST's drain (n+ in the substrate, current out of INT). Both are of

@@ -25,11 +25,10 @@ CPB1 to CPB4 after AZ falls (``doc/cluster.rst``). The capacitors return to PBD 
 PBD sits within the load mismatch of PBIAS and follows VDD through the diode, so PBIAS starts
 near its level at power-up and settles in about 20 us of the first auto-zero, where a return to
 VDD coupled it to the supply and it slewed down at M1's 60 nA for longer than the 50 us of
-auto-zero, and the loop started the first frame stuck with MIN off at fs_cold. SAZG's diffusion
-on PBIAS leaks into it from the VNW well at 85 C, and MPBN's drain junction (0.52 um wide, about
-1.25 times that diffusion) draws about as much out. Its source on PBD keeps its channel free of
-any voltage, so only the junction counts. In an array the match grows with the number of rows
-on the line.
+auto-zero, and the loop started the first frame stuck with MIN off at fs_cold. The cluster's
+switch pair on PBIAS balances its own junction leakage at 85 C (``doc/cluster.rst``), so the
+column adds nothing to PBIAS but the capacitors. In an array every cluster's pair hangs on the
+line, and their leaks balance pair by pair.
 
 Signal path
 -----------
@@ -129,7 +128,6 @@ MNCD, MPCD             nfet, pfet    0.42 / 16     NCAS diode above TAIL, PCAS d
 M2_k, M2C_k (4 each)   nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
 MLC2_k, ML2_k (4 each) pfet_01v8     2 / 2, 2 / 4  cascoded diode on PBD
 CPB1 to CPB4           cap_mim_m3_1  15 x 16       PBIAS hold, about 2 pF, returned to PBD
-MPBN                   nfet_01v8     0.52 / 0.15   drain junction on PBIAS, gate VSS, source PBD
 MPK, MPKS              pfet_01v8     4 / 0.5, 1 / 0.15  park follower and its switch
 SS, SR, SC             pfet_01v8     0.42 / 0.5    SHS, SHR and crowbar switches (long, review case CR-5)
 SF                     nfet_01v8     0.42 / 0.15   RSTF switch, X to OUT

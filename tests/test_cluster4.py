@@ -142,6 +142,7 @@ def test_netlist_sizes_of_the_plan(built):
     # auto-zero: M1's gate to VCOM in the VCOM well, G to the load's gate line in the VNW well
     assert devices["SAZ"][0] == ["AZG", "AZB", "VCOM", "VCOM"]
     assert devices["SAZG"][0] == ["PBIAS", "AZB", "G", "VNW"]
+    assert devices["SAZN"][0] == ["PBIAS", "AZ", "G", "VSS"]
     assert "SAZX" not in devices and "SAZD" not in devices
     assert devices["MP1"][0][2:] == ["SF", "SF"]
     assert float(devices["PD1"][2]["area"]) == pytest.approx(28.81)
@@ -160,11 +161,11 @@ def test_gates_in_layout_match_transistors(cell):
 
 
 def test_auto_zero_switches_are_of_minimum_size(cell):
-    # SAZ in the column and SAZG in the strip, the only gates of 0.15 by 0.42 um besides the inverter's two
+    # SAZ and SAZN in the column and SAZG in the strip, the only gates of 0.15 by 0.42 um besides the inverter's two
     gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
     boxes = [g.bounding_box() for g in gates]
     small = [b for b in boxes if b[1][0] - b[0][0] == pytest.approx(0.15) and b[1][1] - b[0][1] == pytest.approx(0.42)]
-    assert len(small) == 4
+    assert len(small) == 5
 
 
 def test_gain_stage_output_rail_is_far_from_the_gate_of_m1(sky130):

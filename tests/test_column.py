@@ -112,8 +112,8 @@ def test_reference_half_matches_the_cluster_half(topology):
 def test_load_gate_is_held_on_a_capacitor_to_its_diode_level(topology):
     holds = [d for d in topology.devices if d.kind == "mim" and d.nets == {"top": "PBIAS", "bottom": "PBD"}]
     assert len(holds) == column.SIZES["hold_units"]
-    # nothing but the hold and the leak match touches PBIAS in the column
+    # nothing but the hold touches PBIAS in the column; the cluster's switch pair balances its leak
     on_pbias = [d.name for d in topology.devices if d.kind != "instance" and "PBIAS" in d.nets.values()]
-    assert sorted(on_pbias) == sorted([d.name for d in holds] + ["MPBN"])
-    match = topology.device("MPBN")
-    assert match.nets == {"d": "PBIAS", "g": "VSS", "s": "PBD", "b": "VSS"}
+    assert sorted(on_pbias) == sorted(d.name for d in holds)
+    switches = [d for d in cluster4.topology().devices if "PBIAS" in (d.nets.get("d"), d.nets.get("s"))]
+    assert sorted((d.kind, d.nets["b"]) for d in switches) == [("nmos", "VSS"), ("pmos", "VNW")]

@@ -25,6 +25,7 @@ SIZES = {
     "MLC": (2.0, 2.0),
     "SAZ": (0.42, 0.15),
     "SAZG": (0.42, 0.15),
+    "SAZN": (0.42, 0.15),
     "MRST": (0.42, 1.0),
     "MP1": (4.0, 0.5, 2),
     "MRSEL": (1.0, 0.15),
@@ -59,13 +60,16 @@ def _topology(s):
     devices.append(mos("MLC", "pmos", "G", "PCAS", "N2", "VDDPIX", *s["MLC"]))
 
     # Auto-zero: C_AZ from the bus to M1's gate. While AZ is asserted SAZ holds M1's gate at VCOM,
-    # the gate of the column's M2, and SAZG joins G to PBIAS, so the load carries exactly M1's
-    # current and the column's capacitor stores its gate voltage. The pair's offset is then held on
-    # PBIAS, and the junctions on AZG see only what the loop moves AZG by, not the offset.
+    # the gate of the column's M2, and the SAZG-SAZN pair joins G to PBIAS, so the load carries
+    # exactly M1's current and the column's capacitor stores its gate voltage. The pair's offset is
+    # then held on PBIAS, and the junctions on AZG see only what the loop moves AZG by. PBIAS falls
+    # to 0.49 V at -40 C and 1.62 V, too low for the pfet alone to pass; the nfet's drain junction
+    # also draws out of PBIAS about what the pfet's leaks in from the VNW well at 85 C.
     for name in ("CAZ1", "CAZ2"):
         devices.append(Device(name, "mim", {"top": "AZG", "bottom": "BUS"}, {"width": s["CAZ"][0], "length": s["CAZ"][1]}))
     devices.append(mos("SAZ", "pmos", "AZG", "AZB", "VCOM", "VCOM", *s["SAZ"]))
     devices.append(mos("SAZG", "pmos", "PBIAS", "AZB", "G", "VNW", *s["SAZG"]))
+    devices.append(mos("SAZN", "nmos", "PBIAS", "AZ", "G", "VSS", *s["SAZN"]))
 
     # Reset to VRST, with no dummy: the drain junctions of MRST and MIN, both of minimum width,
     # then leak about equally into and out of INT at 85 C.
@@ -127,14 +131,14 @@ COLUMN = [
     ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
     (None, "VSS", [0.15, "M1", "M1C"]),
     ("ntap", "VCOM", [0.83, "SAZ", 4.65]),
-    (None, "VSS", ["MIAZN", 1.74]),
+    (None, "VSS", ["MIAZN", "SAZN"]),
     ("ntap", "VDDPIX", ["MIAZP", 1.74]),
     (None, "VSS", ["MRST"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
 ]
 # Drain on the left where the drain is a quiet node and the gate a logic net, so that their
 # stubs leave in opposite directions.
-MIRRORED = {"SAZ", "MRST"}
+MIRRORED = {"SAZ", "SAZN", "MRST"}
 SHIFTED = {}
 SOURCE_DROPS = {}
 

@@ -23,7 +23,6 @@ SIZES = {
     "cascode_diode": (0.42, 16.0),
     "hold_unit": (15.0, 16.0),
     "hold_units": 4,
-    "leak_match": (0.52, 0.15),
     "park": (4.0, 0.5, 2),
     "park_switch": (1.0, 0.15),
     "switch": (0.42, 0.15),
@@ -75,13 +74,10 @@ def topology(kit, sizes=None):
 
     # PBIAS holds the gate of the selected cluster's load, sampled while AZ is asserted. Its
     # capacitor returns to PBD, which follows VDD, so PBIAS starts near its level at power-up and
-    # the stored current rejects the supply. The select switch in the cluster (SAZG) leaks into
-    # PBIAS from the VNW well at 85 C; MPBN's drain junction draws about as much back out. Its
-    # source sits on PBD, within millivolts of PBIAS, so its channel carries nothing.
+    # the stored current rejects the supply.
     width, length = s["hold_unit"]
     for k in range(1, s["hold_units"] + 1):
         devices.append(Device(f"CPB{k}", "mim", {"top": "PBIAS", "bottom": "PBD"}, {"width": width, "length": length}))
-    devices.append(mos("MPBN", "nmos", "PBIAS", "VSS", "PBD", "VSS", *s["leak_match"]))
 
     # Park follower: holds COL near a dark pixel's level while no row is selected, so the
     # column source stays out of triode and COL off the rail.
