@@ -412,3 +412,7 @@ end
 let dds_offset_mv = 1000 * max(abs(shifted0 - tran1.out0), abs(shifted3 - tran1.out3))
 print dds_offset_mv offset_applied_mv
 .endc"}
+C {res.sym} -460 900 0 0 {name=Rpbias value=1e12}
+C {lab_pin.sym} -460 870 0 0 {name=p90 sig_type=std_logic lab=PBIAS}
+C {gnd.sym} -460 930 0 0 {name=l90 lab=0}
+T {PBIAS holds the cluster's load gate on the column's capacitors and floats here; 1 TOhm gives it an operating point} -420 860 0 0 0.3 0.3 {}
