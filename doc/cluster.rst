@@ -101,7 +101,7 @@ ML              pfet_01v8                  2 / 4          N2 PBIAS VDDPIX VDDPIX
 MLC             pfet_01v8                  2 / 2          G PCAS N2 VDDPIX
 CAZ1, CAZ2      cap_mim_m3_1               9 x 5.6 each   AZG BUS (about 200 fF together)
 SAZ             pfet_01v8                  0.42 / 0.15    AZG AZB VCOM VCOM
-SAZG            pfet_01v8                  0.42 / 0.15    PBIAS AZB G VNW
+SAZG            pfet_01v8                  0.42 / 0.5     PBIAS AZB G VNW
 SAZN            nfet_01v8                  0.42 / 0.15    PBIAS AZ G VSS
 MRST            nfet_01v8                  0.42 / 1       INT RST VRST VSS
 CINT            cap_mim_m3_1               4 x 4          INT VSS (32 fF)
@@ -110,7 +110,7 @@ MRSEL           pfet_01v8                  1 / 0.15       COL RSEL SF SF
 MIAZN, MIAZP    nfet_01v8, pfet_01v8       0.42 / 0.15    AZ to AZB
 ==============  =========================  =============  =========================================
 
-The switches are of minimum size, and no dummy takes back their charge. With a dummy, a slow
+SAZ and SAZN are of minimum size, and no dummy takes back their charge. With a dummy, a slow
 AZ edge lets the switch's channel charge leave to VCOM while the dummy still draws its whole
 charge from AZG, so the balance moves above VNW, which at 85 C loses the photocurrent. Without
 one, every edge rate leaves BUS below VNW (review cases TS-1, HB-1). G joins PBIAS through a
@@ -120,7 +120,11 @@ the loop then balanced 32 to 42 mV below VNW in every frame (ss and sf at -40 C 
 outside CI). The pair's two drain junctions on PBIAS also balance each other at 85 C: a separate
 n+ junction of 1.25 times the p+ area, in the column, held PBIAS within 0.2 mV over the window,
 and SAZN's drain within 0.1 mV. SAZG sits in the VNW strip, SAZN in the band of the AZ inverter's
-nfet. ``doc/az_hold.rst`` gives the hold figures of the auto-zero path.
+nfet. SAZG is 0.5 um long: at 0.15 um its channel, with the gate at VDDPIX and G up to 1.1 V,
+leaked from G into PBIAS at fast pfet and 85 C, more as G rose with less light, and inj_eff fell
+to 0.922 at fs, 85 C and 1.62 V (review case HR-2); at 0.5 um it is 0.980 there. G stays between
+0.67 V and 1.10 V in every run, below VNW, so SAZG's junctions are never forward biased.
+``doc/az_hold.rst`` gives the hold figures of the auto-zero path.
 
 INT carries two junctions besides C_INT and MP1's gate: MIN's drain (p+ in the VNW well,
 current into INT) and MRST's drain (n+ in the substrate, current out of INT). Both are of

@@ -161,11 +161,12 @@ def test_gates_in_layout_match_transistors(cell):
 
 
 def test_auto_zero_switches_are_of_minimum_size(cell):
-    # SAZ and SAZN in the column and SAZG in the strip, the only gates of 0.15 by 0.42 um besides the inverter's two
+    # SAZ and SAZN in the column, the only gates of 0.15 by 0.42 um besides the inverter's two; SAZG is 0.5 long
     gates = gdstk.boolean(polygons(cell, 66, 20), polygons(cell, 65, 20), "and")
     boxes = [g.bounding_box() for g in gates]
     small = [b for b in boxes if b[1][0] - b[0][0] == pytest.approx(0.15) and b[1][1] - b[0][1] == pytest.approx(0.42)]
-    assert len(small) == 5
+    assert len(small) == 4
+    assert cluster4.SIZES["SAZG"] == (0.42, 0.5)
 
 
 def test_gain_stage_output_rail_is_far_from_the_gate_of_m1(sky130):
