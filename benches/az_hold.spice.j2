@@ -1,9 +1,9 @@
-* az_hold: hold of the auto-zero node AZG after release, {{ corner }} ({{ process }}, {{ vdd }} V, {{ temp }} C), G = {{ g }} V
+* az_hold: hold of AZG and PBIAS after auto-zero release, {{ corner }} ({{ process }}, {{ vdd }} V, {{ temp }} C), G = {{ g }} V, PBD = {{ pbd }} V, AZ edge {{ edge | number }} s
 {{ library }}
 .option gmin=1e-18 abstol=1e-18 reltol=1e-6 seed=1
 .temp {{ temp }}
 
-* auto-zero path of {{ cell }}
+* auto-zero devices of {{ cluster }} and {{ column }}
 {% for line in devices -%}
 {{ line }}
 {% endfor %}
@@ -11,6 +11,7 @@
 Vvss VSS 0 0
 Vvddpix VDDPIX 0 {{ vdd }}
 Vg G 0 {{ g }}
+Vpbd PBD 0 {{ pbd }}
 Vbus BUS 0 {{ bus }}
 Vvnw VNW 0 {{ bus }}
 Vvcom VCOM 0 {{ vcom }}
@@ -21,17 +22,26 @@ Vn1 N1 0 {{ n1 }}
 Vaz AZ 0 pwl(0 {{ vdd }} {{ release | number }} {{ vdd }} {{ (release + edge) | number }} 0)
 
 .control
-save v(AZG) v(G)
+save v(AZG) v(PBIAS)
 tran {{ step | number }} {{ (stop + 20 * step) | number }}
-meas tran azg_held find v(AZG) at={{ (release - step) | number }}
-meas tran azg_start find v(AZG) at={{ start | number }}
-meas tran azg_stop find v(AZG) at={{ stop | number }}
-meas tran g_start find v(G) at={{ start | number }}
-let az_kick_mv = 1000 * (azg_start - azg_held)
-let az_drift_mv = 1000 * (azg_stop - azg_start)
-let az_bias_mv = 1000 * (azg_start - g_start)
+
+* Read against the held levels in uV: meas keeps seven digits, a microvolt at 1 V.
+let azg_uv = 1e6 * (v(AZG) - {{ vcom }})
+let pbias_uv = 1e6 * (v(PBIAS) - {{ g }})
+meas tran azg_held find azg_uv at={{ (release - step) | number }}
+meas tran azg_start find azg_uv at={{ start | number }}
+meas tran azg_stop find azg_uv at={{ stop | number }}
+meas tran pb_held find pbias_uv at={{ (release - step) | number }}
+meas tran pb_start find pbias_uv at={{ start | number }}
+meas tran pb_stop find pbias_uv at={{ stop | number }}
+
+let az_kick_mv = (azg_start - azg_held) / 1000
+let pb_kick_mv = (pb_start - pb_held) / 1000
+let az_drift_mv = (azg_stop - azg_start) / 1000
+let pb_drift_mv = (pb_stop - pb_start) / 1000
 print az_kick_mv
+print pb_kick_mv
 print az_drift_mv
-print az_bias_mv
+print pb_drift_mv
 .endc
 .end
