@@ -1,114 +1,222 @@
 Auto-zero hold
 ==============
 
-After auto-zero, the gate of M1 (net AZG) floats on C_AZ for the 1.5 ms settle and the 6.5 ms
-integration. Its charge sets the offset the loop corrects, so every millivolt that AZG moves
-during those 8 ms moves BUS by the same amount. We allow 0.5 mV, which is 6 fA on 100 fF over
-8 ms.
+While AZ is asserted, SAZ (pfet 0.42/0.15 in an N-well at VCOM) holds M1's gate AZG at VCOM, and
+SAZG (pfet 0.42/0.15 in the VNW well) joins G to PBIAS, the gate of the cluster's load ML. The load
+is then diode-connected and carries exactly M1's current. The column holds ML's gate voltage on
+CPB1 to CPB4, four 15 x 16 um MiM units returned to PBD, the diode node of the column's reference
+half. C_AZ (CAZ1 and CAZ2, about 200 fF) stores VNW - VCOM with BUS precharged. The pair's offset
+is therefore held on PBIAS, and AZG starts the frame at VCOM.
 
-The switch is a T: SAZ (pfet 0.84/0.3, AZG to AZX, gate AZB) in an N-well at VCOM, SAZG (pfet
-0.84/0.3, AZX to G, gate AZB) in a VNW well, and SAZX (pfet 0.42/0.15, AZX to VCOM, gate AZD),
-which holds AZX at VCOM while the switch is open. The dummy SAZD (pfet 0.42/0.4, both sides on
-AZG, gate AZD) sits in the VCOM well too. While AZ is high, M1 is diode-connected through its
-cascode, so G and AZG settle where the pair balances, which is VCOM plus the pair's offset. The
-junctions on AZG then sit at the pair's offset plus the release kick. AZB and AZD come from two
-inverters inside the cluster, so the dummy switches after AZB has begun to rise.
+Two things move the loop's balance after release. The charge that SAZ leaves on AZG sets where BUS
+balances, which is a fixed shift for the frame. The drift of PBIAS over the 1.5 ms settle and the
+6.5 ms integration moves the balance by that drift times gm(ML)/gm(M1), and this is what the check
+judges, against 0.5 mV at M1's gate. At 85 C two junctions leak into PBIAS. SAZG's p+ diffusion in
+the VNW well supplies current, and the n+ drain of MPBN (nfet 0.52/0.15, gate on VSS, source on
+PBD) draws about as much back out.
 
-Testbench
----------
+Figures
+-------
 
-``benches/az_hold.spice.j2`` holds the auto-zero path of ``tobpix_cluster4``: SAZ, SAZG, SAZX,
-SAZD, CAZ, M1 and the two AZ inverters, written from the cluster topology through the netlist
-writer, so each transistor carries the source and drain diffusion that the generator draws.
-Sources hold the other nets.
+============  ==========  ================================================================
+figure        deck        meaning
+============  ==========  ================================================================
+az_kick_mv    az_hold     V(AZG) 100 us after release less V(AZG) just before it
+pb_kick_mv    az_hold     the same for PBIAS
+az_drift_mv   az_hold     change of V(AZG) from 100 us to 8 ms after release
+pb_drift_mv   az_hold     change of V(PBIAS) over the same window
+pb_leak_fa    az_leak     net current into PBIAS after release, with sazg_leak_fa and
+                          mpbn_leak_fa for the two drains on their own
+pb_cap_ff     az_leak     capacitance of PBIAS, from the current at 1 kHz
+pbias_v       az_bias     level of PBIAS and G during auto-zero
+balance_fa    az_bias     current into G at that level, near zero at the pair's balance
+load_ns       az_bias     current into G per volt on PBIAS, PBIAS riding on PBD
+input_ns      az_bias     current into G per volt on AZG
+============  ==========  ================================================================
 
-==========  ====================================
+The ratio load_ns / input_ns is gm(ML)/gm(M1) as the balance sees it. It takes in the movement
+of TAIL and the response of the column's reference half, since PBIAS follows PBD on the hold
+capacitor. The verdict is the worst of |pb_drift_mv| times that ratio over every case, against
+0.5 mV.
+
+Benches
+-------
+
+The three decks in ``benches/`` are rendered from the topologies of ``tobpix_cluster4`` and
+``tobpix_column`` through ``tobpix.netlist.device_line``, so each transistor carries the source and
+drain diffusion that the generator draws. Each runs with gmin and abstol at 1e-18 and reltol at
+1e-6, on one ngspice thread, in a run folder of its own.
+
+``az_hold.spice.j2`` holds SAZ, SAZG, CAZ1, CAZ2, M1, MIAZN and MIAZP of the cluster and CPB1 to
+CPB4 and MPBN of the column. Sources hold the other nets. PBIAS takes its starting level from G
+through SAZG, which is closed until release.
+
+==========  ====================================================================
 net         level
-==========  ====================================
-G           0.8475, 0.85 or 0.8525 V (pair offset of -2.5, 0 and +2.5 mV)
+==========  ====================================================================
+G           0.70, 0.85, 1.00 or 1.15 V, through the whole run
+PBD         the level of G, or 5 mV above or below it for the load mismatch
 VCOM        0.85 V
 BUS, VNW    1.2 V
 TAIL        0.3 V
 N1          0.5 V
 VDDPIX      corner supply
-AZ          high until 50 us, then falls in 1 us
-==========  ====================================
+AZ          corner supply until 50 us, then falls in 1 us (100 ns and 2 us also run)
+==========  ====================================================================
 
-The kick (``az_kick_mv``) is V(AZG) 100 us after release minus V(AZG) just before it. The
-drift (``az_drift_mv``) is the change of V(AZG) from 100 us to 8 ms after release. The deck runs
-with gmin and abstol at 1e-18 and reltol at 1e-6. A run takes 4 to 6 s on one core, and nearly
-all of it is model loading. The figures below came from
+``az_leak.spice.j2`` holds the same devices after release, with PBIAS on a source where the hold
+deck's release left it and the drains of SAZG and MPBN joined to PBIAS through ammeters. An
+operating point gives the currents, and an AC point at 1 kHz the capacitance. AZG is held at VCOM
+in this deck, because left floating it stalls the operating point at the cold corners.
+
+``az_bias.spice.j2`` holds the column's bias mirrors and its reference half (four units each of M2,
+M2C, ML2 and MLC2) with M1, M1C, ML and MLC of the cluster, IREF at 100 nA and both supplies at the
+corner supply. M1's gate sits at VCOM, PBIAS follows PBD through a unity-gain source, and G is held
+at PBD's level, found by a first operating point. Two AC points at 1 Hz then give load_ns and
+input_ns.
+
+The check runs the bias deck at every corner of ``signoff/tobpix_sky130.limits.toml``, and the hold
+deck followed by the leak deck at every corner, level of G and offset of PBD:
 
 .. code-block:: sh
 
-   .venv/bin/python -m tobpix.checks.az_hold
+   make
+   PDK_ROOT=/opt/pdk .venv/bin/python -m tobpix.checks.az_hold
 
-run from the repository root with ``PDK_ROOT`` set, which runs every corner of
-``signoff/tobpix_sky130.limits.toml`` at the three levels of G and judges the worst drift.
+That is 125 ngspice runs, four at a time, in about 3 minutes. A run takes about 4 s.
 
 Results
 -------
 
-Kick and drift in mV, present sizes.
+All figures below come from commit 76afe6f, by the command above and by two more runs of it:
+``--edge 1e-7 --edge 2e-6 --pbd 0`` for the release edges, and ``--no-diffusion --corner ss_hot
+--corner sf_hot --pbd 0`` for the last section.
 
-========  =========  =========  =========  =========  =========  =========
-corner    kick at    drift at   kick at    drift at   kick at    drift at
-          0.8475 V   0.8475 V   0.85 V     0.85 V     0.8525 V   0.8525 V
-========  =========  =========  =========  =========  =========  =========
-tt        0.505      0.007      0.512      -0.002     0.518      -0.011
-ss_hot    0.749      1.300      0.712      -0.532     0.671      -2.388
-ff_cold   0.280      0.000      0.288      0.000      0.295      0.000
-sf_hot    0.656      1.361      0.620      -0.461     0.581      -2.308
-fs_cold   0.302      0.000      0.310      0.000      0.318      0.000
-========  =========  =========  =========  =========  =========  =========
+The bias deck gives these levels and slopes during auto-zero.
 
-The hold meets 0.5 mV at tt and at the cold corners. At ss_hot it misses by a little without
-offset (the +0.71 mV kick relaxing through the switch junctions) and by two to five times with a
-2.5 mV pair offset, at sf_hot only with the offset. ``tests/test_az_hold.py`` keeps ss_hot
-without offset and both hot corners with a -2.5 mV offset as listed misses, and ss_hot and
-sf_hot at +2.5 mV miss as well (they are printed by the command above, not kept as tests).
+========  =========  ===========  ===========  ===============
+corner    PBIAS (V)  load (nS)    input (nS)   gm(ML)/gm(M1)
+========  =========  ===========  ===========  ===============
+tt        0.799      939          1374         0.684
+ss_hot    0.708      831          1195         0.695
+ff_cold   0.875      1143         1626         0.703
+sf_hot    0.678      840          1212         0.693
+fs_cold   0.905      1123         1596         0.704
+========  =========  ===========  ===========  ===============
 
-The cause is the junction conductance on AZG at 85 C, about 21 pS (9 pS from SAZ, 13 pS from
-the dummy's two diffusions), which on the 110 fF of AZG is a time constant near 5 ms. In the
-loop the bench above understates the effect: the loop holds AZG at its balance, so the junction
-current flows through C_AZ and BUS ramps rather than relaxes. With the pair's real offsets at
-85 C (sigma about 2.75 mV over tt_mm samples) a review found BUS ramping by up to 0.6 mV/ms,
-and samples that lost the photocurrent or carried several picoamperes of dark current (review
-cases RV-1, TS-2). No locked row runs mismatch at 85 C; this stays open. At 27 C the junctions
-are about a hundred times weaker and the hold is met with room.
-``test_drift_matches_the_junction_leak_by_hand`` holds the drift to bias (1 - exp(-t / tau))
-with the conductance and capacitance that a second deck measures (``az_leak.spice.j2``).
+Hold, with PBD at the level of G and a 1 us edge, in mV. "I t / C" is the drift that the leak
+deck's current and capacitance give by hand, and the last column is the PBIAS drift referred to
+M1's gate. The rows with PBD 5 mV above or below agree with these to within 0.0001 mV in every
+figure.
 
-Choices that were run
----------------------
+========  ======  =========  ==========  =========  ===========  ========  ============
+corner    G (V)   AZG kick   PBIAS kick  AZG drift  PBIAS drift  I t / C   at M1's gate
+========  ======  =========  ==========  =========  ===========  ========  ============
+tt        0.70    +0.443     +0.039      -0.0002    -0.0004      -0.0004   -0.0003
+tt        0.85    +0.443     +0.052      -0.0002    -0.0007      -0.0007   -0.0005
+tt        1.00    +0.443     +0.068      -0.0002    -0.0008      -0.0008   -0.0005
+tt        1.15    +0.443     +0.084      -0.0002    -0.0013      -0.0013   -0.0009
+ss_hot    0.70    +0.457     +0.037      -0.0905    -0.2241      -0.2241   -0.1558
+ss_hot    0.85    +0.457     +0.051      -0.0905    -0.2244      -0.2244   -0.1560
+ss_hot    1.00    +0.457     +0.067      -0.0905    -0.2334      -0.2335   -0.1623
+ss_hot    1.15    +0.457     +0.080      -0.0905    -0.5515      -0.5537   -0.3834
+ff_cold   0.70    +0.425     +0.038      0.0000     +0.0014      +0.0014   +0.0010
+ff_cold   0.85    +0.425     +0.050      0.0000     +0.0001      +0.0001   +0.0001
+ff_cold   1.00    +0.425     +0.064      0.0000     0.0000       0.0000    0.0000
+ff_cold   1.15    +0.425     +0.079      0.0000     0.0000       0.0000    0.0000
+sf_hot    0.70    +0.404     +0.033      -0.0795    -0.2241      -0.2241   -0.1553
+sf_hot    0.85    +0.404     +0.044      -0.0795    -0.2244      -0.2244   -0.1555
+sf_hot    1.00    +0.404     +0.058      -0.0795    -0.2334      -0.2335   -0.1618
+sf_hot    1.15    +0.404     +0.070      -0.0795    -0.5515      -0.5536   -0.3822
+fs_cold   0.70    +0.481     +0.042      0.0000     +0.0026      +0.0026   +0.0018
+fs_cold   0.85    +0.481     +0.057      0.0000     +0.0002      +0.0002   +0.0001
+fs_cold   1.00    +0.481     +0.073      0.0000     0.0000       0.0000    0.0000
+fs_cold   1.15    +0.481     +0.090      0.0000     0.0000       0.0000    0.0000
+========  ======  =========  ==========  =========  ===========  ========  ============
 
-The switch went through three drawings, each run through the same deck at G = 0.85 V.
+The check passes. The worst case is ss_hot at G = 1.15 V, where -0.5515 mV on PBIAS is -0.383 mV
+at M1's gate. No case misses, so ``tests/test_az_hold.py`` lists none.
 
-==========================================================  ===========  ===========  ===========
-switch, dummy, well                                         ss_hot       sf_hot       tt
-==========================================================  ===========  ===========  ===========
-0.84/0.3 single switch, 0.42/0.15 dummy, both in VNW well   -0.58, 0.51  -0.03, 0.03  -0.63, 0.003
-(VCOM at VNW, first sizing)
-the same in a VCOM well, 0.42/0.35 dummy, VCOM 0.85 V       -0.77, 0.57  -0.55, 0.41  -0.51, 0.002
-T-switch, 0.42/0.75 dummy                                   -0.21, 0.15  -0.19, 0.14  -0.05, 0.000
-T-switch, 0.42/0.4 dummy (present)                          0.71, -0.53  0.62, -0.46  0.51, -0.002
-==========================================================  ===========  ===========  ===========
+Currents into PBIAS at ss_hot in fA, with PBIAS 1.958 pF at every corner. The sf_hot figures lie
+within 0.03 fA of these, and at tt and the cold corners every current is under 1 fA.
 
-Each cell gives kick and drift in mV. The 0.42/0.75 dummy holds best in this deck, but on the
-extracted cluster it left the loop's balance too close to VNW at the hot corners, where the
-photocurrent was then lost; the dummy length is set by the loop bench, not by this one
-(``doc/cluster.rst``). A well tied to G and an nfet switch were run in the first drawing and
-dropped (review cases AZ-1, AZ-5).
+======  ==========  ==========  ==========
+G (V)   SAZG        MPBN        net
+======  ==========  ==========  ==========
+0.70    +267.6      -323.1      -55.6
+0.85    +267.5      -323.1      -55.6
+1.00    +265.3      -323.1      -57.9
+1.15    +185.9      -323.1      -137.2
+======  ==========  ==========  ==========
+
+AZG kick in mV at G = 0.85 V against the fall time of AZ. The AZG kick changes by less than
+0.001 mV over the levels of G. Over the three edges the PBIAS kick changes by less than 0.01 mV
+and the PBIAS drift by less than 0.0001 mV.
+
+========  ========  ========  ========
+corner    100 ns    1 us      2 us
+========  ========  ========  ========
+tt        +0.500    +0.443    +0.418
+ss_hot    +0.520    +0.457    +0.427
+ff_cold   +0.470    +0.425    +0.406
+sf_hot    +0.450    +0.404    +0.382
+fs_cold   +0.546    +0.481    +0.456
+========  ========  ========  ========
+
+Notes on the results
+--------------------
+
+The measured gm(ML)/gm(M1) is 0.68 to 0.70 at every corner. Each half of the pair carries about
+60 nA, the tail's 400 nA less the 100 nA of the NCAS diode, shared by five halves. At that current
+M1 (nfet 2/2) sits near weak inversion and ML (pfet 2/4) further up. With the estimate of 1.3 in
+its place, the G = 1.15 V cases at ss_hot and sf_hot would give 0.72 mV and miss, and every other
+case would pass.
+
+MPBN draws about a fifth more than SAZG supplies at 85 C, so PBIAS falls at the hot corners. At
+1.15 V the junction of SAZG has only 50 mV of reverse bias left against VNW, its current drops to
+186 fA, and the drift more than doubles. During auto-zero the hot corners put PBIAS at 0.68 and
+0.71 V, where PBIAS drifts by -0.224 mV, which is -0.156 mV at M1's gate.
+
+AZG relaxes from its kick towards VCOM through the junctions of SAZ, by -0.091 mV at ss_hot and
+-0.080 mV at sf_hot with a 1 us edge (-0.103 mV and -0.089 mV with 100 ns). The verdict does not
+include it. Added in magnitude to the worst referred PBIAS drift, it makes 0.474 mV, or 0.486 mV
+with a 100 ns edge.
+
+At ff_cold and fs_cold with PBIAS at 0.7 V, SAZG puts 0.34 fA and 0.65 fA into PBIAS. In one more
+run of the leak deck at ff_cold, with the device's igidl printed, the model gave this current as
+gate-induced drain leakage of SAZG, whose gate stands 1.28 V above its PBIAS diffusion there. It
+moves PBIAS by a few microvolts.
+
+The transient drift agrees with I t / C to 0.4 % or better in every hot case. The test holds the
+ss_hot case at 1.15 V to 10 %, together with a PBIAS capacitance within 5 % of the four MiM units at
+2 fF/um2.
+
+Tests
+-----
+
+``tests/test_az_hold.py`` runs seven decks at the hot corners, four at a time: the bias deck at
+ss_hot and sf_hot, the hold deck there at G = 0.7 V and 1.15 V, and the leak deck at ss_hot and
+1.15 V for the hand check. The other tests judge made-up figures (the worst case in either order, a
+case just past the limit, a missing, garbled or non-positive figure), read ngspice output, and
+compare the decks with the schematic netlists of both blocks.
+
+What was not run
+----------------
+
+No mismatch samples were run. The load mismatch enters only as PBD 5 mV off PBIAS, which changes
+no figure by more than 0.0001 mV. G stays at one level through each run, and
+its move after release to where MIN needs it was not run. It reaches PBIAS only through the channel
+of SAZG, which is then off. The decks hold the schematic devices with drawn junctions, not the
+extracted netlist. The ``.lib`` sections of the kit carry nominal passives, so the high and low R
+and C of ss_hot and ff_cold in the limits file are not applied. Corners outside the limits file,
+such as 85 C at 1.98 V, were not run.
 
 Junction areas
 --------------
 
-The schematic netlist writes the drawn source and drain diffusion of every transistor
-(``ad``, ``as``, ``pd``, ``ps``). Without them the kit's BSIM4 model falls back to a fixed
-saturation current of 1e-14 A per junction, whatever the temperature, and leakage figures come
-out far too low at 85 C (review case AZ-5). Run that way (``--no-diffusion``), the first
-drawing's pfet drift was about 0.1 mV at every corner. Leakage figures must therefore come from
-decks with the drawn junctions or from the extracted netlist.
-
-The ``.lib`` sections of the kit carry nominal passives, so the high and low R and C of ss_hot
-and ff_cold in the limits file are not applied here.
+The schematic netlist writes the drawn source and drain diffusion of every transistor (``ad``,
+``as``, ``pd`` and ``ps``). Without them the kit's BSIM4 model falls back to a fixed junction
+current whatever the temperature (review case AZ-5). Run that way at ss_hot and sf_hot
+(``--no-diffusion``), SAZG and MPBN each pass about 10 fA, and the worst PBIAS drift is -0.012 mV at
+1.15 V. Leakage figures must therefore come from decks with the drawn junctions or from the
+extracted netlist.
