@@ -2,7 +2,8 @@ Auto-zero hold
 ==============
 
 While AZ is asserted, SAZ (pfet 0.42/0.15 in an N-well at VCOM) holds M1's gate AZG at VCOM, and
-SAZG (pfet 0.42/0.15 in the VNW well) joins G to PBIAS, the gate of the cluster's load ML. The load
+the pair SAZG (pfet 0.42/0.5 in the VNW well) and SAZN (nfet 0.42/0.15) joins G to PBIAS, the gate
+of the cluster's load ML. The load
 is then diode-connected and carries exactly M1's current. The column holds ML's gate voltage on
 CPB1 to CPB4, four 15 x 16 um MiM units returned to PBD, the diode node of the column's reference
 half. C_AZ (CAZ1 and CAZ2, about 200 fF) stores VNW - VCOM with BUS precharged. The pair's offset
@@ -12,8 +13,8 @@ Two things move the loop's balance after release. The charge that SAZ leaves on 
 balances, which is a fixed shift for the frame. The drift of PBIAS over the 1.5 ms settle and the
 6.5 ms integration moves the balance by that drift times gm(ML)/gm(M1), and this is what the check
 judges, against 0.5 mV at M1's gate. At 85 C two junctions leak into PBIAS. SAZG's p+ diffusion in
-the VNW well supplies current, and the n+ drain of MPBN (nfet 0.52/0.15, gate on VSS, source on
-PBD) draws about as much back out.
+the VNW well supplies current, and SAZN's n+ diffusion of the same size draws about as much back
+out.
 
 Figures
 -------
@@ -26,7 +27,7 @@ pb_kick_mv    az_hold     the same for PBIAS
 az_drift_mv   az_hold     change of V(AZG) from 100 us to 8 ms after release
 pb_drift_mv   az_hold     change of V(PBIAS) over the same window
 pb_leak_fa    az_leak     net current into PBIAS after release, with sazg_leak_fa and
-                          mpbn_leak_fa for the two drains on their own
+                          sazn_leak_fa for the two drains on their own
 pb_cap_ff     az_leak     capacitance of PBIAS, from the current at 1 kHz
 pbias_v       az_bias     level of PBIAS and G during auto-zero
 balance_fa    az_bias     current into G at that level, near zero at the pair's balance
@@ -47,8 +48,8 @@ The three decks in ``benches/`` are rendered from the topologies of ``tobpix_clu
 drain diffusion that the generator draws. Each runs with gmin and abstol at 1e-18 and reltol at
 1e-6, on one ngspice thread, in a run folder of its own.
 
-``az_hold.spice.j2`` holds SAZ, SAZG, CAZ1, CAZ2, M1, MIAZN and MIAZP of the cluster and CPB1 to
-CPB4 and MPBN of the column. Sources hold the other nets. PBIAS takes its starting level from G
+``az_hold.spice.j2`` holds SAZ, SAZG, SAZN, CAZ1, CAZ2, M1, MIAZN and MIAZP of the cluster and
+CPB1 to CPB4 of the column. Sources hold the other nets. PBIAS takes its starting level from G
 through SAZG, which is closed until release.
 
 ==========  ====================================================================
@@ -65,7 +66,7 @@ AZ          corner supply until 50 us, then falls in 1 us (100 ns and 2 us also 
 ==========  ====================================================================
 
 ``az_leak.spice.j2`` holds the same devices after release, with PBIAS on a source where the hold
-deck's release left it and the drains of SAZG and MPBN joined to PBIAS through ammeters. An
+deck's release left it and the drains of SAZG and SAZN joined to PBIAS through ammeters. An
 operating point gives the currents, and an AC point at 1 kHz the capacitance. AZG is held at VCOM
 in this deck, because left floating it stalls the operating point at the cold corners.
 
@@ -83,14 +84,13 @@ deck followed by the leak deck at every corner, level of G and offset of PBD:
    make
    PDK_ROOT=/opt/pdk .venv/bin/python -m tobpix.checks.az_hold
 
-That is 125 ngspice runs, four at a time, in about 3 minutes. A run takes about 4 s.
+That is 125 ngspice runs, four at a time. On a loaded machine they took 5.6 minutes.
 
 Results
 -------
 
-All figures below come from commit 76afe6f, by the command above and by two more runs of it:
-``--edge 1e-7 --edge 2e-6 --pbd 0`` for the release edges, and ``--no-diffusion --corner ss_hot
---corner sf_hot --pbd 0`` for the last section.
+The tables below come from commit 2ce8906 (SAZN in the cluster, SAZG 0.5 um long), by the command
+above and by one more run of it with ``--edge 1e-7 --edge 2e-6 --pbd 0`` for the release edges.
 
 The bias deck gives these levels and slopes during auto-zero.
 
@@ -112,54 +112,54 @@ figure.
 ========  ======  =========  ==========  =========  ===========  ========  ============
 corner    G (V)   AZG kick   PBIAS kick  AZG drift  PBIAS drift  I t / C   at M1's gate
 ========  ======  =========  ==========  =========  ===========  ========  ============
-tt        0.70    +0.443     +0.039      -0.0002    -0.0004      -0.0004   -0.0003
-tt        0.85    +0.443     +0.052      -0.0002    -0.0007      -0.0007   -0.0005
-tt        1.00    +0.443     +0.068      -0.0002    -0.0008      -0.0008   -0.0005
-tt        1.15    +0.443     +0.084      -0.0002    -0.0013      -0.0013   -0.0009
-ss_hot    0.70    +0.457     +0.037      -0.0905    -0.2241      -0.2241   -0.1558
-ss_hot    0.85    +0.457     +0.051      -0.0905    -0.2244      -0.2244   -0.1560
-ss_hot    1.00    +0.457     +0.067      -0.0905    -0.2334      -0.2335   -0.1623
-ss_hot    1.15    +0.457     +0.080      -0.0905    -0.5515      -0.5537   -0.3834
-ff_cold   0.70    +0.425     +0.038      0.0000     +0.0014      +0.0014   +0.0010
-ff_cold   0.85    +0.425     +0.050      0.0000     +0.0001      +0.0001   +0.0001
-ff_cold   1.00    +0.425     +0.064      0.0000     0.0000       0.0000    0.0000
-ff_cold   1.15    +0.425     +0.079      0.0000     0.0000       0.0000    0.0000
-sf_hot    0.70    +0.404     +0.033      -0.0795    -0.2241      -0.2241   -0.1553
-sf_hot    0.85    +0.404     +0.044      -0.0795    -0.2244      -0.2244   -0.1555
-sf_hot    1.00    +0.404     +0.058      -0.0795    -0.2334      -0.2335   -0.1618
-sf_hot    1.15    +0.404     +0.070      -0.0795    -0.5515      -0.5536   -0.3822
-fs_cold   0.70    +0.481     +0.042      0.0000     +0.0026      +0.0026   +0.0018
-fs_cold   0.85    +0.481     +0.057      0.0000     +0.0002      +0.0002   +0.0001
-fs_cold   1.00    +0.481     +0.073      0.0000     0.0000       0.0000    0.0000
-fs_cold   1.15    +0.481     +0.090      0.0000     0.0000       0.0000    0.0000
+tt        0.70    +0.443     -0.068      -0.0002    -0.0003      -0.0002   -0.0002
+tt        0.85    +0.443     -0.048      -0.0002    -0.0004      -0.0004   -0.0002
+tt        1.00    +0.443     +0.023      -0.0002    -0.0004      -0.0004   -0.0003
+tt        1.15    +0.443     +0.099      -0.0002    -0.0009      -0.0009   -0.0006
+ss_hot    0.70    +0.457     -0.054      -0.0905    -0.0542      -0.0542   -0.0377
+ss_hot    0.85    +0.457     -0.008      -0.0905    -0.0545      -0.0545   -0.0379
+ss_hot    1.00    +0.457     +0.060      -0.0905    -0.0635      -0.0635   -0.0442
+ss_hot    1.15    +0.457     +0.125      -0.0905    -0.3826      -0.3841   -0.2660
+ff_cold   0.70    +0.425     -0.073      0.0000     +0.0007      +0.0007   +0.0005
+ff_cold   0.85    +0.425     -0.071      0.0000     0.0000       0.0000    0.0000
+ff_cold   1.00    +0.425     -0.032      0.0000     0.0000       0.0000    0.0000
+ff_cold   1.15    +0.425     +0.059      0.0000     0.0000       0.0000    0.0000
+sf_hot    0.70    +0.404     -0.058      -0.0795    -0.0542      -0.0542   -0.0376
+sf_hot    0.85    +0.404     -0.031      -0.0795    -0.0545      -0.0545   -0.0377
+sf_hot    1.00    +0.404     +0.040      -0.0795    -0.0635      -0.0635   -0.0440
+sf_hot    1.15    +0.404     +0.109      -0.0795    -0.3825      -0.3840   -0.2651
+fs_cold   0.70    +0.481     -0.080      0.0000     +0.0009      +0.0009   +0.0007
+fs_cold   0.85    +0.481     -0.069      0.0000     +0.0001      +0.0001   0.0000
+fs_cold   1.00    +0.481     -0.002      0.0000     0.0000       0.0000    0.0000
+fs_cold   1.15    +0.481     +0.080      0.0000     0.0000       0.0000    0.0000
 ========  ======  =========  ==========  =========  ===========  ========  ============
 
-The check passes. The worst case is ss_hot at G = 1.15 V, where -0.5515 mV on PBIAS is -0.383 mV
-at M1's gate. No case misses, so ``tests/test_az_hold.py`` lists none.
+The check passes. The worst case is ss_hot at G = 1.15 V, where -0.383 mV on PBIAS is -0.266 mV at
+M1's gate. No case misses, so ``tests/test_az_hold.py`` lists none. The PBIAS kick changes sign
+with G, because SAZG's and SAZN's channel charges and overlaps take their shares differently as
+G moves against PBIAS.
 
 Currents into PBIAS at ss_hot in fA, with PBIAS 1.958 pF at every corner. The sf_hot figures lie
 within 0.03 fA of these, and at tt and the cold corners every current is under 1 fA.
 
 ======  ==========  ==========  ==========
-G (V)   SAZG        MPBN        net
+G (V)   SAZG        SAZN        net
 ======  ==========  ==========  ==========
-0.70    +267.6      -323.1      -55.6
-0.85    +267.5      -323.1      -55.6
-1.00    +265.3      -323.1      -57.9
-1.15    +185.9      -323.1      -137.2
+0.70    +267.6      -281.0      -13.4
+0.85    +267.5      -281.0      -13.5
+1.00    +265.3      -281.0      -15.7
+1.15    +185.8      -281.0      -95.2
 ======  ==========  ==========  ==========
 
-AZG kick in mV at G = 0.85 V against the fall time of AZ. The AZG kick changes by less than
-0.001 mV over the levels of G. Over the three edges the PBIAS kick changes by less than 0.01 mV
-and the PBIAS drift by less than 0.0001 mV.
+AZG kick in mV at G = 0.85 V against the fall time of AZ.
 
 ========  ========  ========  ========
 corner    100 ns    1 us      2 us
 ========  ========  ========  ========
-tt        +0.500    +0.443    +0.418
-ss_hot    +0.520    +0.457    +0.427
+tt        +0.501    +0.443    +0.418
+ss_hot    +0.519    +0.457    +0.427
 ff_cold   +0.470    +0.425    +0.406
-sf_hot    +0.450    +0.404    +0.382
+sf_hot    +0.451    +0.404    +0.382
 fs_cold   +0.546    +0.481    +0.456
 ========  ========  ========  ========
 
@@ -172,20 +172,21 @@ M1 (nfet 2/2) sits near weak inversion and ML (pfet 2/4) further up. With the es
 its place, the G = 1.15 V cases at ss_hot and sf_hot would give 0.72 mV and miss, and every other
 case would pass.
 
-MPBN draws about a fifth more than SAZG supplies at 85 C, so PBIAS falls at the hot corners. At
+SAZN draws 5 % more than SAZG supplies at 85 C, so PBIAS falls slowly at the hot corners. At
 1.15 V the junction of SAZG has only 50 mV of reverse bias left against VNW, its current drops to
-186 fA, and the drift more than doubles. During auto-zero the hot corners put PBIAS at 0.68 and
-0.71 V, where PBIAS drifts by -0.224 mV, which is -0.156 mV at M1's gate.
+186 fA, and the drift grows sevenfold. During auto-zero the hot corners put PBIAS at 0.68 and
+0.71 V, where PBIAS drifts by -0.054 mV, which is -0.038 mV at M1's gate. A separate n+ junction
+of 1.25 times SAZG's area in the column (commit 76afe6f) drew a fifth more than SAZG supplied, and
+PBIAS drifted by -0.224 mV there.
 
 AZG relaxes from its kick towards VCOM through the junctions of SAZ, by -0.091 mV at ss_hot and
 -0.080 mV at sf_hot with a 1 us edge (-0.103 mV and -0.089 mV with 100 ns). The verdict does not
-include it. Added in magnitude to the worst referred PBIAS drift, it makes 0.474 mV, or 0.486 mV
-with a 100 ns edge.
+include it. Added in magnitude to the worst referred PBIAS drift, it makes 0.357 mV.
 
 At ff_cold and fs_cold with PBIAS at 0.7 V, SAZG puts 0.34 fA and 0.65 fA into PBIAS. In one more
-run of the leak deck at ff_cold, with the device's igidl printed, the model gave this current as
-gate-induced drain leakage of SAZG, whose gate stands 1.28 V above its PBIAS diffusion there. It
-moves PBIAS by a few microvolts.
+run of the leak deck at ff_cold on commit 76afe6f (SAZG then 0.15 um long), with the device's igidl
+printed, the model gave this current as gate-induced drain leakage of SAZG, whose gate stands
+1.28 V above its PBIAS diffusion there. It moves PBIAS by a few microvolts.
 
 The transient drift agrees with I t / C to 0.4 % or better in every hot case. The test holds the
 ss_hot case at 1.15 V to 10 %, together with a PBIAS capacitance within 5 % of the four MiM units at
@@ -217,6 +218,7 @@ Junction areas
 The schematic netlist writes the drawn source and drain diffusion of every transistor (``ad``,
 ``as``, ``pd`` and ``ps``). Without them the kit's BSIM4 model falls back to a fixed junction
 current whatever the temperature (review case AZ-5). Run that way at ss_hot and sf_hot
-(``--no-diffusion``), SAZG and MPBN each pass about 10 fA, and the worst PBIAS drift is -0.012 mV at
+(``--no-diffusion``, on commit 76afe6f with the column's junction in place of SAZN, not rerun
+since), both junctions on PBIAS pass about 10 fA, and the worst PBIAS drift is -0.012 mV at
 1.15 V. Leakage figures must therefore come from decks with the drawn junctions or from the
 extracted netlist.

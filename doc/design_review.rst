@@ -9,7 +9,9 @@ dropped (AZ-1 to AZ-5). The sizing of the cluster with the loop part of the pixe
 changed the plan in three steps, and each step went to a fresh review of the same kind (RV-1 to
 RV-4, TS-1 to TS-4, P3-1 and P3-2, below), and the column's design went to one more (CR-1 to
 CR-5, with our own CL-1 to CL-5). Cases that the steering repository's later reviews
-sent (INT-1, B2-1 to B2-4, NL-1) are listed with the work that answers them. Each row gives the
+sent (INT-1, B2-1 to B2-4, NL-1, and the third round R3-1 to R3-5, FD-1 and HB-1) are listed with
+the work that answers them. The load auto-zero that answers the third round went to one more
+fresh review (HR-1 to HR-3), with our own cases LA-1 to LA-4 from its design. Each row gives the
 failing case as found, the fix or the reason for none, what covers it, and where it stands.
 
 The status names the work that brings a missing test: *column* is the column and its own bench,
@@ -546,3 +548,153 @@ committed.
      - SS, SR and SC drawn 0.42/0.5. Inside the output range TS stays below 1.34 V.
      - dds_gain rows (the longer switches add 0.4 % of gain through their charge)
      - done
+
+Third round: the slice at its limits
+------------------------------------
+
+These cases came from the steering repository's review of the landed slice (main at 9cf0830),
+before the load auto-zero. The figures under status come from the ``make standin`` run named in
+``doc/slice.rst`` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R3-1
+     - serious
+     - The mismatch rows ran at tt only. At ss_hot and sf_hot with mismatch, 3 of 20 samples passed
+       every per-sample row: six lost the photocurrent, eleven pushed the 800 fA frame past the
+       column's bend, while pd_bias still passed.
+     - The lock runs every mismatch row at every corner. The offset is stored on the load's gate
+       (PBIAS, 2 pF in the column), so the junctions on AZG see microvolts and the hold no longer
+       scales with the pair's offset (``doc/cluster.rst``).
+     - the mismatch rows at every corner in ``make standin``
+     - R3-1-STATUS
+   * - FD-1
+     - serious
+     - Fresh seeds 2001 to 2020 on the landed stand-in: OUT saturated in the 200 and 800 fA frames
+       of 10 of 20 samples at each 85 C corner.
+     - As R3-1.
+     - a fresh draw, seeds 2001 to 2020 at ss_hot and sf_hot, outside CI
+     - FD-1-STATUS
+   * - R3-2
+     - serious
+     - dark_spread at 85 C: 350 to 400 mV of OUT per mV of bias, so 2 mV of spread needs a bias
+       spread of 5 to 6 uV, below the auto-zero's kT/C.
+     - No limit moves. The analysis, checked by simulation, and three attempts are in
+       ``doc/slice.rst`` (Dark spread at 85 C).
+     - dark_spread and dark_spread_low_vdd at ss_hot and sf_hot
+     - R3-2-STATUS
+   * - R3-3
+     - serious
+     - tt at 85 C and 1.62 V balanced at -2.12 mV, and OUT would reach 1.75 V; swing and
+       nonlinearity failed at the 85 C, 1.62 V crossings.
+     - The balance at 85 C moved to about -0.8 mV (one kick on twice the C_AZ, no dummy), which
+       cut the dark current from about 1 pA to 0.4 pA.
+     - the crossing runs in ``doc/slice.rst``
+     - R3-3-STATUS
+   * - R3-4
+     - serious
+     - A just-deselected lit anode couples through 0.215 fF to BUS, 0.170 fF to AZG and 0.072 fF to
+       INT, so the next pixel's 200 fA frame gets 4 to 9 % extra charge.
+     - Not in this change; the rotating-selection frame and the clamp belong to the issue on the
+       dimmest frames. In the present extraction PD2 to AZG is 0.18 fF and PD3 to AZG 0.17 fF.
+     - none yet
+     - open
+   * - R3-5
+     - serious (hand estimate)
+     - Light on the diffusions of BUS, INT and G in the lit strip collects 3 fA or more each.
+     - Not in this change; the light shield and the ring check belong to the slice's layout.
+     - none yet
+     - open
+   * - HB-1
+     - serious
+     - The 85 C balance depended on how the auto-zero release was simulated and on AZ's edge:
+       0.8 mV between a 200 ns and a 1 us fall at ss_hot.
+     - No dummy: every fall leaves BUS below VNW. The bench forces fine steps over the release and
+       takes the fall time as a parameter (azfall).
+     - an AZ edge sweep (100 ns, 1 us, 2 us) at ss_hot and sf_hot, ``doc/cluster.rst``
+     - HB-1-STATUS
+
+The load auto-zero
+------------------
+
+Our own cases from its design (LA), each found and mended with the loop part of the pixel bench on
+the extracted cluster outside CI, and the cases of a fresh review of the changed hold (HR), which
+was given the request, the plan and the changed notes and ran decks of its own on the landed
+netlists (commit 158ee89, before LA-4 and HR-2 were mended).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - LA-1
+     - serious
+     - With PBIAS's capacitor returned to VDD, PBIAS rose with VDD at power-up and slewed down at
+       M1's 60 nA for longer than the 50 us of auto-zero; at fs_cold the first frame started with
+       BUS 75 mV under VNW and MIN off.
+     - The capacitor returns to PBD, the column's diode node, which sits within the load mismatch
+       of PBIAS: PBIAS settles in about 20 us.
+     - bus_first_rst_mv and bus_hold of the readout at every corner
+     - done
+   * - LA-2
+     - serious
+     - With C_AZ of one plate the extracted loop had a gain of about 300: 0.16 to 0.20 fF from G to
+       AZG caps it at C_AZ over that capacitance, and inj_eff fell to 0.87 to 0.91 at 85 C once the
+       dark current was under 0.7 pA.
+     - A second plate (CAZ2) and G's rail right of the logic rails: 0.05 fF from G to AZG.
+     - inj_eff at every corner and sample
+     - done
+   * - LA-3
+     - serious
+     - With CAZ2 under the RST row line, 0.35 to 0.49 fF from RST to BUS kicked G up by 0.66 V at
+       each fall of RST, and frame 1 received 0.19 to 0.28 of its charge at tt and the cold corners.
+     - RST's second row line moved to the fourth slot: 0.009 fF from RST to BUS.
+     - charge_ratio_f1 and dds_swing of the readout
+     - done
+   * - LA-4
+     - serious
+     - At -40 C and 1.62 V with slow pfets PBIAS sits at 0.49 V, where SAZG alone (gate at 0 V,
+       well at VNW) does not conduct: G fell to 0.23 V during auto-zero and BUS balanced 32 to
+       42 mV under VNW in every frame (ss and sf, -40 C, 1.62 V).
+     - SAZN, an nfet in parallel with SAZG. Its drain junction also balances SAZG's leak into
+       PBIAS at 85 C, so the column's separate leak match went.
+     - the crossings at -40 C and 1.62 V; the reduced-supply rows at ff_cold and fs_cold
+     - done
+   * - HR-1
+     - serious
+     - PBIAS holds one offset. Two clusters on one column (as in the 2 x 2 array) at ss_mm,
+       85 C, 1.62 V: 5 of 10 seeds miss inj_eff 0.95 with auto-zero on both at once, 6 of 10 with
+       one after the other; the bias spans -10.3 to +0.24 mV and the dark current reaches 4.9 pA.
+       One cluster alone holds.
+     - Hold the load gate in each cluster (its own hold node and capacitor), with PBIAS only the
+       reference. Not made here: the slice holds one cluster, and the array is a later release.
+     - a loop bench with two clusters on one column, 40 samples at ss_hot and sf_hot (not built)
+     - open: the slice meets its rows; ``tobpix_cluster4_array2x2`` is a layout tiling check only
+   * - HR-2
+     - medium
+     - At fs, 85 C, 1.62 V inj_eff was 0.922: SAZG's channel (0.42/0.15) leaked from G into PBIAS,
+       268 to 952 fA as G rose from 0.9 to 1.2 V, so PBIAS drifted with the light level.
+     - SAZG 0.42/0.5.
+     - the 85 C, 1.62 V crossings
+     - done: 0.980 at fs, 85 C, 1.62 V (loop part, outside CI)
+   * - HR-3
+     - low
+     - The loop table of the cluster notes did not match the changed netlists, and the notes gave
+       G's bound against VDDPIX where SAZG's well is VNW.
+     - The tables were rerun on the present netlists, and the notes give G's range against VNW.
+     - ``doc/cluster.rst``
+     - done
+

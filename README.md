@@ -44,9 +44,9 @@ has no layout yet, so signoff judges those rows on the schematic item (`ROW/sche
 
 | cell | contents | status |
 |---|---|---|
-| tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ with its T-switch, Min, the reset, C_INT, the follower and row select | sized with the loop part of the pixel bench, clean in DRC, LVS and extraction; bias at 85 C and the hold with mismatch at 85 C open |
-| tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction |
-| tobpix_column | reference half and tail, bias mirrors, column source and park follower, sample pair, crowbar and the DDS stage (OTA tobpix_ota) | schematic with its own bench in signoff (`benches/column.sch`); no layout yet |
+| tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ and the auto-zero switches that store the stage's offset on the load's gate, Min, the reset, C_INT, the follower and row select | sized with the pixel bench at every corner and over mismatch, clean in DRC, LVS and extraction |
+| tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction; a tiling check only, because one column line PBIAS holds one cluster's offset (review case HR-1) |
+| tobpix_column | reference half and tail, the hold of the load's gate (PBIAS), bias mirrors, column source and park follower, sample pair, crowbar and the DDS stage (OTA tobpix_ota) | schematic with its own bench in signoff (`benches/column.sch`); no layout yet |
 | tobpix_slice | one cluster and its column, the specification's block | topology, schematic netlist and symbol; the pixel bench runs its power-up and five frames on the extracted cluster beside the column's schematic; no layout yet |
 | tobpix_pair, tobpix_mirror, tobpix_switch_row, tobpix_mim_pair | the primitives the column is built from | topologies and schematic netlists; no layout yet |
 
@@ -54,4 +54,5 @@ The design notes are in `doc/`: `doc/cluster.rst` for the cluster and its loop f
 `doc/column.rst` for the column, its switch sequence, levels and bench figures,
 `doc/slice.rst` for the slice, its frame sequence and readout figures,
 `doc/readout_bench.rst` for the pixel bench, `doc/az_hold.rst` for the hold of the auto-zero
-node, and `doc/design_review.rst` for the review of the plan and of later changes.
+nodes (`python -m tobpix.checks.az_hold`), and `doc/design_review.rst` for the review of the plan
+and of later changes.
