@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import pathlib
 import re
 import tomllib
 
@@ -186,14 +187,29 @@ def kit_library():
     return os.path.join(os.environ["PDK_ROOT"], standin.LIBRARY)
 
 
+def section_cards(name):
+    """The kit section's cards as ngspice would read them through a .lib line, includes with whole paths."""
+    library = pathlib.Path(kit_library())
+    text = re.search(rf"^\.lib {name}\s*$(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL).group(1)
+    cards = []
+    for line in text.splitlines():
+        if line.startswith(".include "):
+            cards.append(f".include {library.parent / line.split()[1]}")
+        elif line.startswith("."):
+            cards.append(line.strip())
+    return cards
+
+
 def test_header_of_a_plain_corner():
     lines = standin.header(CORNERS["tt"], standin.Point("tt"), "/runs/cluster.spice")
-    assert lines == [f".lib {kit_library()} tt", ".option seed=1", ".temp 27", ".include /runs/cluster.spice"]
+    assert lines == section_cards("tt") + [".option seed=1", ".temp 27", ".include /runs/cluster.spice"]
+    assert not any(line.startswith(".lib") for line in lines)
 
 
 def test_header_of_a_mismatch_sample():
     lines = standin.header(CORNERS["tt"], standin.Point("tt", (("vdd", 1.62),), 7), "/runs/cluster.spice")
-    assert lines == [f".lib {kit_library()} tt_mm", ".option seed=7", ".temp 27", ".include /runs/cluster.spice"]
+    assert lines == section_cards("tt_mm") + [".option seed=7", ".temp 27", ".include /runs/cluster.spice"]
+    assert ".param MC_MM_SWITCH=1" in lines
     deck = standin.deck(CORNERS["tt"], standin.Point("tt", (("vdd", 1.62),), 7), "/runs/cluster.spice",
                         standin.bench_body(DECK))
     assert deck.splitlines()[-2:] == [".param vdd=1.62", ".end"]

@@ -283,15 +283,17 @@ def section(path, name):
 
 
 def models(corner, mismatch=False):
+    # Every section is written out as its own cards. ngspice takes about 3.4 s over a .lib line of
+    # the kit's library, and 0.15 s over the same section's cards and files named one by one.
     path = library()
     name = corner["process"] + ("_mm" if mismatch else "")
     cards = section(path, name)
     resistance, capacitance = corner.get("res", "typ"), corner.get("cap", "typ")
     if resistance == capacitance == "typ":
-        return [f".lib {path} {name}"]
+        return cards
 
-    # The kit pairs its passive corners with typical transistors only, so the section is written
-    # out here with the passive files swapped, and the MiM capacitors follow the corner.
+    # The kit pairs its passive corners with typical transistors only, so the passive files are
+    # swapped here, and the MiM capacitors follow the corner.
     text = "\n".join(cards)
     if "parameters_res_nom" not in text or "parameters_cap_nom" not in text:
         raise StandinError(f"section {name} of {path} names no passive corner to replace")
