@@ -146,6 +146,32 @@ def test_rows_take_their_corners_conditions_and_samples(tmp_path):
     assert rows["bias_low_vdd"].groups == [[standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2, 3)]]
 
 
+SUPPLY_ROWS = [
+    {"name": "bias_mismatch", "figure": "pixel.pd_bias_mv", "samples": 2, "statistic": "3sigma", "min": -30,
+     "max": 30, "corners": ["ss_hot", "tt"]},
+    {"name": "bias_low_vdd", "figure": "pixel.pd_bias_mv", "samples": 2, "statistic": "3sigma", "min": -30,
+     "max": 30, "corners": ["ss_hot", "tt"], "at": {"vdd": 1.62}},
+]
+
+
+@pytest.mark.parametrize("rows", [SUPPLY_ROWS, SUPPLY_ROWS[::-1]], ids=["own first", "setting first"])
+def test_a_setting_equal_to_the_corners_own_runs_once(rows):
+    rows, points = standin.plan(CORNERS, rows, built={"pd_bias_mv"})
+    own = [standin.Point("ss_hot", (), seed) for seed in (1, 2)]
+    assert [point for point in points if point.corner == "ss_hot"] == own
+    rows = by_name(rows)
+    assert own in rows["bias_mismatch"].groups and own in rows["bias_low_vdd"].groups
+
+
+def test_a_setting_that_differs_from_the_corners_own_runs_apart():
+    rows, points = standin.plan(CORNERS, SUPPLY_ROWS, built={"pd_bias_mv"})
+    typical = [point for point in points if point.corner == "tt"]
+    assert typical == sorted([standin.Point("tt", (), seed) for seed in (1, 2)]
+                             + [standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2)])
+    groups = by_name(rows)["bias_low_vdd"].groups
+    assert [standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2)] in groups
+
+
 def test_rows_without_a_figure_yet_cause_no_run(tmp_path):
     rows = by_name(plan(tmp_path)[0])
     assert rows["hold"].state == "not built yet" and not rows["hold"].groups

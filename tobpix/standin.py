@@ -156,6 +156,19 @@ def typical(corners):
     raise StandinError("the limits file has no typical corner for the mismatch samples")
 
 
+def own_value(corner, key):
+    value = corner.get(key) if key in ("vdd", "temp") else corner.get("params", {}).get(key)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return None
+
+
+def own_settings(corner, settings):
+    """The settings that differ from the corner's own; one equal to it names the corner's own run."""
+    return tuple((key, value) for key, value in settings if own_value(corner, key) != value)
+
+
 def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
     """The rows of the bench, each with its points grouped by corner and condition, and every point once."""
     built = built_figures() if built is None else built
@@ -200,7 +213,7 @@ def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
             raise StandinError(f"row {row.name}: the stand-in takes only numbers in 'at'")
         for corner in named:
             for combination in itertools.product(*choices):
-                settings = tuple(zip(keys, map(float, combination)))
+                settings = own_settings(corners[corner], zip(keys, map(float, combination)))
                 group = [Point(corner, settings, seed) for seed in (range(1, count + 1) if count else [0])]
                 row.groups.append(group)
                 points.update(group)
