@@ -153,7 +153,7 @@ C {res.sym} 1520 800 0 0 {name=Rsel4 value=1k}
 C {lab_pin.sym} 1520 770 0 0 {name=p81 sig_type=std_logic lab=SEL4}
 C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
 T {RST is held from the start of each frame through auto-zero and the settle (to 1560 us), so that MIN charges no floating INT (review case RV-4).} 340 955 0 0 0.3 0.3 {}
-T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
+T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us and falling over azfall, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
 T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}
 T {RSTF open, XFER at 8223 us and CB at 8232 us, OUT read at 8272 us. Logic edges take 200 ns. The loop part uses the first 8.08 ms} 340 1030 0 0 0.4 0.4 {}
 T {of the same PREB waveform, its own AZ (high to 50 us), RST low, RSEL low, SHS and SHR high and RSTF closed (readout = 0).} 340 1055 0 0 0.4 0.4 {}
@@ -164,13 +164,13 @@ C {gnd.sym} 400 1230 0 0 {name=l24 lab=0}
 C {res.sym} 560 1200 0 0 {name=Rpreb value=1k}
 C {lab_pin.sym} 560 1170 0 0 {name=p83 sig_type=std_logic lab=PREB}
 C {gnd.sym} 560 1230 0 0 {name=l25 lab=0}
-C {isource.sym} 720 1200 2 0 {name=Iaz value="pwl(0 \{vdd/1k*(1-readout)\} 50u \{vdd/1k*(1-readout)\} 51u 0)"}
+C {isource.sym} 720 1200 2 0 {name=Iaz value="pwl(0 \{vdd/1k*(1-readout)\} 50u \{vdd/1k*(1-readout)\} \{50u+azfall\} 0)"}
 C {lab_pin.sym} 720 1170 0 0 {name=p84 sig_type=std_logic lab=AZ}
 C {gnd.sym} 720 1230 0 0 {name=l26 lab=0}
 C {res.sym} 880 1200 0 0 {name=Raz value=1k}
 C {lab_pin.sym} 880 1170 0 0 {name=p85 sig_type=std_logic lab=AZ}
 C {gnd.sym} 880 1230 0 0 {name=l27 lab=0}
-C {isource.sym} 1040 1200 2 0 {name=Iazf value="pulse(0 \{vdd/1k*readout\} 0 200n 1u 50u \{tf\})"}
+C {isource.sym} 1040 1200 2 0 {name=Iazf value="pulse(0 \{vdd/1k*readout\} 0 200n \{azfall\} \{50u-200n\} \{tf\})"}
 C {lab_pin.sym} 1040 1170 0 0 {name=p86 sig_type=std_logic lab=AZ}
 C {gnd.sym} 1040 1230 0 0 {name=l28 lab=0}
 C {isource.sym} 1200 1200 2 0 {name=Irst value="pulse(0 \{vdd/1k*readout\} 1580u 200n 200n 11u \{tf\})"}
@@ -233,12 +233,26 @@ C {gnd.sym} 2160 1430 0 0 {name=l47 lab=0}
 C {res.sym} 2320 1400 0 0 {name=Rcb value=1k}
 C {lab_pin.sym} 2320 1370 0 0 {name=p106 sig_type=std_logic lab=CB}
 C {gnd.sym} 2320 1430 0 0 {name=l48 lab=0}
+T {Vmark and Vread carry no current; each corner is a time step that ngspice must take. Vmark puts 10 steps on every fall of AZ,} 340 1500 0 0 0.3 0.3 {}
+T {in the loop part and in each frame, a step ceiling of azfall / 10 there. Vread puts a step on each end of the loop part's readings.} 340 1525 0 0 0.3 0.3 {}
+C {vsource.sym} 400 1600 0 0 {name=Vmark value="pwl(0 0 50u 0 \{50u+azfall*1/10\} 0 \{50u+azfall*2/10\} 0 \{50u+azfall*3/10\} 0 \{50u+azfall*4/10\} 0 \{50u+azfall*5/10\} 0 \{50u+azfall*6/10\} 0 \{50u+azfall*7/10\} 0 \{50u+azfall*8/10\} 0 \{50u+azfall*9/10\} 0 \{50u+azfall*10/10\} 0 \{tf\} 0) r=0" savecurrent=false}
+C {lab_pin.sym} 400 1570 0 0 {name=p107 sig_type=std_logic lab=MARK}
+C {gnd.sym} 400 1630 0 0 {name=l49 lab=0}
+C {res.sym} 560 1600 0 0 {name=Rmark value=1k}
+C {lab_pin.sym} 560 1570 0 0 {name=p108 sig_type=std_logic lab=MARK}
+C {gnd.sym} 560 1630 0 0 {name=l50 lab=0}
+C {vsource.sym} 720 1600 0 0 {name=Vread value="pwl(0 0 1.08m 0 1.18m 0 1.38m 0 1.48m 0 1.58m 0 7.88m 0 7.98m 0 8.08m 0)" savecurrent=false}
+C {lab_pin.sym} 720 1570 0 0 {name=p109 sig_type=std_logic lab=READ}
+C {gnd.sym} 720 1630 0 0 {name=l51 lab=0}
+C {res.sym} 880 1600 0 0 {name=Rread value=1k}
+C {lab_pin.sym} 880 1570 0 0 {name=p110 sig_type=std_logic lab=READ}
+C {gnd.sym} 880 1630 0 0 {name=l52 lab=0}
 C {code_shown.sym} -140 1700 0 0 {name=parameters only_toplevel=false place=header
 value="* pixel: readout bench on tobpix_cluster4 and tobpix_column, loop part and readout transient
 .param vdd=1.8 vnw=1.2 vcom=0.85 vrst=0.25 vref=0.15 iref=100n
-.param vbot=0.25 vtop=0.55 readout=0 tf=8.3m"}
+.param vbot=0.25 vtop=0.55 readout=0 tf=8.3m azfall=1u"}
 C {code_shown.sym} 500 1700 0 0 {name=control only_toplevel=false
-value=".option gmin=1e-18 abstol=1e-18 reltol=1e-4 chgtol=1e-21 method=gear
+value=".option noopiter gmin=1e-18 abstol=1e-18 reltol=1e-4 chgtol=1e-19 method=gear trtol=35
 
 .control
 * Loop part (readout = 0): INT held, each point from its own operating point.
@@ -247,6 +261,20 @@ set points = ( d0 d1 l0 l1 h0 h1 k0 )
 set photocurrents = ( 0 0 200f 200f 800f 800f 0 )
 set deselected = ( 0 0 0 0 0 0 800f )
 set levels = ( 0.25 0.55 0.25 0.55 0.25 0.55 0.25 )
+
+* No real operating point has an anode far below VNW. The kit photodiode's 600 pOhm series
+* resistance can leave the solver there, and the transient then creeps for many minutes, so a
+* transient stops at its operating point, or at any later step, with an anode outside
+* VNW - 0.1 V to VNW + 0.8 V (review case DR-2). The limits take vnw = 1.2 V.
+stop when v(PD1) < 1.1
+stop when v(PD2) < 1.1
+stop when v(PD3) < 1.1
+stop when v(PD4) < 1.1
+stop when v(PD1) > 2.0
+stop when v(PD2) > 2.0
+stop when v(PD3) > 2.0
+stop when v(PD4) > 2.0
+
 let k = 1
 foreach point $points
   alter iph1 $photocurrents[$&k]
@@ -255,19 +283,16 @@ foreach point $points
   alter iph4 $deselected[$&k]
   alter vint $levels[$&k]
 
-  * No real operating point has an anode far below VNW. The kit photodiode's 600 pOhm series
-  * resistance can leave the solver there, and the transient then creeps for many minutes,
-  * so such a run is stopped here (review case DR-2).
-  op
-  let floor = v(VNW) - 0.1
-  let ceiling = v(VNW) + 0.8
-  if v(PD1) < floor | v(PD2) < floor | v(PD3) < floor | v(PD4) < floor | v(PD1) > ceiling | v(PD2) > ceiling | v(PD3) > ceiling | v(PD4) > ceiling
-    echo Error: pixel point $point: the operating point puts the anodes at $&v(PD1) $&v(PD2) $&v(PD3) $&v(PD4) V with VNW at $&v(VNW) V
+  * The step ceiling is 200 us where the loop is flat; Vmark and Vread place the fine steps.
+  tran 10u 8.08m 0 200u
+  * A transient stopped at its operating point holds one point, and time is then a scalar.
+  let stopped = vecmax(time)
+  if stopped < 8m
+    echo Error: pixel point $point: an anode left VNW - 0.1 V to VNW + 0.8 V at $&stopped s
+    print v(PD1) v(PD2) v(PD3) v(PD4) v(VNW)
     quit
   end
 
-  * A 10 us step ceiling moved inj_eff by 0.0002 and I(INT) by 0.3 fA against a 2 us one at tt.
-  tran 10u 8.08m
   let iint = i(vint) + 1n
   echo pixel_point $point
   meas tran bus_s avg v(BUS) from=1.48m to=1.58m
@@ -289,18 +314,23 @@ foreach point $points
   let k = k + 1
 end
 
+* The anodes start from 0 V in the readout, so its transient runs without the anode stops.
+delete all
+
 * Readout transient (readout = 1): INT floats and every source starts from 0 V, so the operating
 * point has every node at 0 V; the supplies, references and IREF rise over 10 us. Five frames of
 * tf each follow, dark, 200, 400, 600 and 800 fA on pixel 1, pixels 2 to 4 lit at 800 fA.
 alterparam readout = 1
 reset
-* A charge tolerance of 1e-19 C in place of 1e-21 C and a 20 us step ceiling: at tt the five
-* frames' OUT stayed within 0.9 mV of a run at reltol 1e-5, 1e-21 C and a 1 us ceiling, which
-* took five times as long.
-option chgtol=1e-19
-tran 20u 41.5m
-* Steps reach 20 us between the frame's events, so the levels are read at one instant each
-* (interpolated) and only BUS, VNW and VDDPIX are averaged over the whole window.
+
+* OUT follows the Newton tolerance more than the step control, so the readout tightens reltol to
+* 2e-5 and loosens the truncation error (trtol 140, trapezoidal rule); doc/slice.rst (Run time)
+* gives how far each figure moves against a reference run. The transient ends at 41.48 ms, just
+* after the last reading at 41.472 ms, so the last frame's CB, XFER and RSTF edges are left out.
+option reltol=2e-5 trtol=140 chgtol=1e-19 method=trap
+tran 20u 41.48m 0 100u
+* The levels are read at one instant each (interpolated), and only BUS, VNW and VDDPIX are
+* averaged over the whole window.
 let k = 0
 while k < 5
   let f = k * 8.3e-3

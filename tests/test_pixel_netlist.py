@@ -9,7 +9,7 @@ from tobpix.topology import Topology, mos
 ELEMENTS = """Xdut Xcol Vvdd Vvddpix Iref Cl Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivref Rvref
 Iph1 Iph2 Iph3 Iph4 Iph1f Rbl2 Rbl3 Rbl4 Vint Rhold Ioff Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4
 Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Irsth Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
-Ixfer Rxfer Icb Rcb""".split()
+Ixfer Rxfer Icb Rcb Vmark Rmark Vread Rread""".split()
 
 
 def pins(text):
@@ -59,3 +59,15 @@ def test_symbol_pins_follow_port_order():
     cell = Topology("inverter", ["VDD", "OUT", "IN", "GND"], devices)
     assert pins(symbol.render(cell)) == cell.ports
     assert pins(symbol.render(cluster4.topology())) == cluster4.topology().ports
+
+
+def test_az_falls_over_azfall_with_forced_steps(deck):
+    sources = {line.split()[0]: line for line in deck if line.startswith(("I", "V"))}
+    assert any("azfall=1u" in line.split() for line in deck if line.startswith(".param"))
+    assert "{50u+azfall}" in sources["Iaz"] and "{azfall}" in sources["Iazf"]
+    start = deck.index(sources["Vmark"])
+    marks = sources["Vmark"] + " ".join(line for line in deck[start + 1:start + 10] if line.startswith("+"))
+    steps = [(int(step), int(count)) for step, count in re.findall(r"\{50u\+azfall\*(\d+)/(\d+)\}", marks)]
+    assert [step for step, _ in steps] == list(range(1, len(steps) + 1))
+    assert {count for _, count in steps} == {len(steps)}
+    assert marks.rstrip().endswith("{tf} 0) r=0")

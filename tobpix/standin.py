@@ -32,7 +32,7 @@ PHOTODIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 OVERRIDE = "rs_int=0"
 TYPICAL = "tt"
 
-# a crash guard; one run takes 22 to 29 s on one core
+# a crash guard; one run takes 9 to 11 s on one core
 TIMEOUT = 600
 
 # the measured VDDPIX must show the supply that the last .param asked for
