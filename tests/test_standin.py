@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import pathlib
 import re
 import tomllib
 
@@ -145,6 +146,32 @@ def test_rows_take_their_corners_conditions_and_samples(tmp_path):
     assert rows["bias_low_vdd"].groups == [[standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2, 3)]]
 
 
+SUPPLY_ROWS = [
+    {"name": "bias_mismatch", "figure": "pixel.pd_bias_mv", "samples": 2, "statistic": "3sigma", "min": -30,
+     "max": 30, "corners": ["ss_hot", "tt"]},
+    {"name": "bias_low_vdd", "figure": "pixel.pd_bias_mv", "samples": 2, "statistic": "3sigma", "min": -30,
+     "max": 30, "corners": ["ss_hot", "tt"], "at": {"vdd": 1.62}},
+]
+
+
+@pytest.mark.parametrize("rows", [SUPPLY_ROWS, SUPPLY_ROWS[::-1]], ids=["own first", "setting first"])
+def test_a_setting_equal_to_the_corners_own_runs_once(rows):
+    rows, points = standin.plan(CORNERS, rows, built={"pd_bias_mv"})
+    own = [standin.Point("ss_hot", (), seed) for seed in (1, 2)]
+    assert [point for point in points if point.corner == "ss_hot"] == own
+    rows = by_name(rows)
+    assert own in rows["bias_mismatch"].groups and own in rows["bias_low_vdd"].groups
+
+
+def test_a_setting_that_differs_from_the_corners_own_runs_apart():
+    rows, points = standin.plan(CORNERS, SUPPLY_ROWS, built={"pd_bias_mv"})
+    typical = [point for point in points if point.corner == "tt"]
+    assert typical == sorted([standin.Point("tt", (), seed) for seed in (1, 2)]
+                             + [standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2)])
+    groups = by_name(rows)["bias_low_vdd"].groups
+    assert [standin.Point("tt", (("vdd", 1.62),), seed) for seed in (1, 2)] in groups
+
+
 def test_rows_without_a_figure_yet_cause_no_run(tmp_path):
     rows = by_name(plan(tmp_path)[0])
     assert rows["hold"].state == "not built yet" and not rows["hold"].groups
@@ -186,14 +213,29 @@ def kit_library():
     return os.path.join(os.environ["PDK_ROOT"], standin.LIBRARY)
 
 
+def section_cards(name):
+    """The kit section's cards as ngspice would read them through a .lib line, includes with whole paths."""
+    library = pathlib.Path(kit_library())
+    text = re.search(rf"^\.lib {name}\s*$(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL).group(1)
+    cards = []
+    for line in text.splitlines():
+        if line.startswith(".include "):
+            cards.append(f".include {library.parent / line.split()[1]}")
+        elif line.startswith("."):
+            cards.append(line.strip())
+    return cards
+
+
 def test_header_of_a_plain_corner():
     lines = standin.header(CORNERS["tt"], standin.Point("tt"), "/runs/cluster.spice")
-    assert lines == [f".lib {kit_library()} tt", ".option seed=1", ".temp 27", ".include /runs/cluster.spice"]
+    assert lines == section_cards("tt") + [".option seed=1", ".temp 27", ".include /runs/cluster.spice"]
+    assert not any(line.startswith(".lib") for line in lines)
 
 
 def test_header_of_a_mismatch_sample():
     lines = standin.header(CORNERS["tt"], standin.Point("tt", (("vdd", 1.62),), 7), "/runs/cluster.spice")
-    assert lines == [f".lib {kit_library()} tt_mm", ".option seed=7", ".temp 27", ".include /runs/cluster.spice"]
+    assert lines == section_cards("tt_mm") + [".option seed=7", ".temp 27", ".include /runs/cluster.spice"]
+    assert ".param MC_MM_SWITCH=1" in lines
     deck = standin.deck(CORNERS["tt"], standin.Point("tt", (("vdd", 1.62),), 7), "/runs/cluster.spice",
                         standin.bench_body(DECK))
     assert deck.splitlines()[-2:] == [".param vdd=1.62", ".end"]

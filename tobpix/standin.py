@@ -32,7 +32,7 @@ PHOTODIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 OVERRIDE = "rs_int=0"
 TYPICAL = "tt"
 
-# a crash guard; one run takes 22 to 29 s on one core
+# a crash guard; one run takes 9 to 11 s on one core
 TIMEOUT = 600
 
 # the measured VDDPIX must show the supply that the last .param asked for
@@ -156,6 +156,19 @@ def typical(corners):
     raise StandinError("the limits file has no typical corner for the mismatch samples")
 
 
+def own_value(corner, key):
+    value = corner.get(key) if key in ("vdd", "temp") else corner.get("params", {}).get(key)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return None
+
+
+def own_settings(corner, settings):
+    """The settings that differ from the corner's own; one equal to it names the corner's own run."""
+    return tuple((key, value) for key, value in settings if own_value(corner, key) != value)
+
+
 def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
     """The rows of the bench, each with its points grouped by corner and condition, and every point once."""
     built = built_figures() if built is None else built
@@ -200,7 +213,7 @@ def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
             raise StandinError(f"row {row.name}: the stand-in takes only numbers in 'at'")
         for corner in named:
             for combination in itertools.product(*choices):
-                settings = tuple(zip(keys, map(float, combination)))
+                settings = own_settings(corners[corner], zip(keys, map(float, combination)))
                 group = [Point(corner, settings, seed) for seed in (range(1, count + 1) if count else [0])]
                 row.groups.append(group)
                 points.update(group)
@@ -283,15 +296,17 @@ def section(path, name):
 
 
 def models(corner, mismatch=False):
+    # Every section is written out as its own cards. ngspice takes about 3.4 s over a .lib line of
+    # the kit's library, and 0.15 s over the same section's cards and files named one by one.
     path = library()
     name = corner["process"] + ("_mm" if mismatch else "")
     cards = section(path, name)
     resistance, capacitance = corner.get("res", "typ"), corner.get("cap", "typ")
     if resistance == capacitance == "typ":
-        return [f".lib {path} {name}"]
+        return cards
 
-    # The kit pairs its passive corners with typical transistors only, so the section is written
-    # out here with the passive files swapped, and the MiM capacitors follow the corner.
+    # The kit pairs its passive corners with typical transistors only, so the passive files are
+    # swapped here, and the MiM capacitors follow the corner.
     text = "\n".join(cards)
     if "parameters_res_nom" not in text or "parameters_cap_nom" not in text:
         raise StandinError(f"section {name} of {path} names no passive corner to replace")
