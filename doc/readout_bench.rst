@@ -34,6 +34,9 @@ SEL1 to SEL4, PREB, AZ,     logic drivers with 1 kOhm: pixel 1 selected througho
 RST, RSEL, SHS, SHR, CB,    part's waveforms and the frame's are separate sources on one
 RSTF, XFER                  resistor, each scaled by readout or 1 - readout
 Crst                        1 nF on RST, so that each reset falls as a 1 us exponential
+Vmark, Rmark                no current, and each corner of Vmark is a time step that ngspice
+                            must take, 10 over each fall of AZ, repeated every frame
+Vread, Rread                no current, a time step on each end of the loop part's readings
 ==========================  ==============================================================
 
 In the loop part SHS and SHR are held high, so the sample capacitors hang on COL and no node of
@@ -76,13 +79,33 @@ h1     800 fA           dark                  0.55
 k0     dark             800 fA                0.25
 =====  ===============  ====================  ==========
 
-Every point starts from an operating point with AZ high and PREB low. AZ falls at 50 us, PREB
-rises from 60 us to 80 us, the settle runs to 1.58 ms and the 6.5 ms window to 8.08 ms. Before each
-transient the bench checks that the operating point has every anode between VNW - 0.1 V and
-VNW + 0.8 V, and stops the run with an error line otherwise (review case DR-2, below). Each
-point's transient takes a 10 us step ceiling; against a 2 us one it moved inj_eff by 0.0002 and
-I(INT) by 0.3 fA at tt. The readout transient and its figures are described in
-``doc/slice.rst``.
+Every point starts from an operating point with AZ high and PREB low. AZ falls from 50 us over
+``azfall`` (a bench parameter, 1 us unless an edge-rate sweep sets 100 ns or 2 us), PREB
+rises from 60 us to 80 us, the settle runs to 1.58 ms and the 6.5 ms window to 8.08 ms. Each
+transient stops as soon as an anode leaves VNW - 0.1 V to VNW + 0.8 V, at its operating point or
+at any later step, and the run then ends with an error line (review case DR-2, below). The
+readout transient and its figures are described in ``doc/slice.rst``.
+
+Step control
+------------
+
+The loop part runs with gear integration, reltol 1e-4, trtol 35, a charge tolerance of 1e-19 C
+and a step ceiling of 200 us, which only the flat part of the window reaches. Two sources carry
+no current and only place time steps. Vmark puts 10 steps on the fall of AZ, a ceiling of
+azfall / 10 there, because the balance that the auto-zero leaves at 85 C follows the time steps
+over that fall. With ngspice's own step control alone the loop part at ss_hot put G 0.4 mV and
+pd_bias 19 uV away from the reference run. In the readout at ss_hot, at reltol 3e-5 and trtol 140,
+the frames' OUT moved by up to 41 mV with 10 steps over the fall and by less than 0.9 mV with 100. Vread puts
+a step on each end of the loop part's readings, so that no average falls between two steps.
+``.option noopiter`` skips the first plain Newton attempt of each operating point, which failed at
+every loop point of all five corners. The readout runs with the trapezoidal rule at reltol 2e-5,
+trtol 140, 1e-19 C and a 100 us ceiling, and ends at 41.48 ms, just after its last reading. gmin
+and abstol stay at 1e-18 everywhere.
+
+The anode check of review case DR-2 used to be an ``op`` of its own before each transient, the
+same solve that the transient then repeated. It is now a set of ``stop when`` conditions on the
+transient's own operating point and steps, which saves one operating point per loop point
+(900 to 2000 Newton iterations, more at the cold corners).
 
 Figures
 -------
@@ -141,7 +164,9 @@ What was seen:
 * The bench's operating point on the extracted cluster at tt puts PD1 at -0.27 V and the three
   deselected anodes at 0 V, against VNW at 1.2 V. Without the anode check the transient then
   crept on for more than 7 minutes without finishing its first point; with it, ``signoff sim``
-  at tt stops in about 2 s.
+  at tt stops in about 2 s. With the check on the transient's own operating point,
+  ``signoff sim signoff/tobpix_sky130.toml pixel --corner tt --samples 2`` stopped all five of its
+  runs at that operating point (PD1 at -0.27 V) within 2.2 s.
 * With the column in the bench, in 2 of 81 runs of ``signoff sim ... pixel --corner tt`` (the tt
   corner and its mismatch samples, outside CI) gmin and source stepping failed and ngspice went on
   to its transient operating point; one of them then crept on for more than 11 minutes. Changing
@@ -158,6 +183,10 @@ runs the same deck on the same extracted netlist, at the same corners and sample
 Run time
 --------
 
-One run of both parts took 21.7 s (ss_hot) to 28.6 s (fs_cold) on one core, of which about 4 s
-is model loading and about 10 s the loop part (``doc/slice.rst``, Run time). signoff's own runs
-stop at the first operating point within a few seconds, or at the two-minute bound.
+One run of both parts took 21.5 s (ss_hot) to 28.5 s (fs_cold) on one core at commit 63873b7.
+At commit 427e39c it takes 0.29 to 0.44 of the old deck's time when both run side by side, which
+comes to about 9 s at tt, ss_hot and sf_hot and 10 to 11 s at ff_cold and fs_cold on the idle
+machine (``doc/slice.rst``, Run time, gives the table, the command and the accuracy against a
+reference run). Of the old run about 3.4 s went to the ``.lib`` line of the kit's library alone.
+signoff's own runs stop at the first operating point within a few seconds, or at the two-minute
+bound.

@@ -60,7 +60,7 @@ time in frame    event
 ===============  ================================================================================
 0                the photocurrent on PD1 steps to the frame's (0, 200, 400, 600, 800 fA); RSEL, PREB
                  fall, AZ and RST rise (in frame 0 while the supplies rise). PD2 to PD4 stay at 800 fA
-50 to 51 us      AZ falls
+50 to 51 us      AZ falls, over ``azfall`` (1 us unless set)
 60 to 80 us      PREB rises (MPRE opens)
 80 to 1580 us    settle, 1.5 ms; RST holds INT at VRST until 1560 us
 1580 to 1591 us  RST high; its 1 us exponential fall releases INT and starts integration
@@ -183,23 +183,133 @@ pass                       40 of 40                         40 of 40 (yield_low_
 
 The rows dark_spread and dark_spread_low_vdd allow a sigma of 2 mV. The reset kick repeats to
 0.06 mV and the dark frame's rise of INT to 0.02 mV, so the spread is the column's and the
-follower's share after the DDS, and the numerics of the transient: against a run at reltol 1e-5,
-a 1e-21 C charge tolerance and a 1 us step ceiling, the five frames' OUT moved by up to 0.9 mV at
-tt (a comparison made on commit dc6a333's frame). The exponential fall of RST bounds the time step
-where the column bench writes 50 steps (review case CR-3).
+follower's share after the DDS, and the numerics of the transient (Run time, below, gives how far
+each figure of the present deck lies from a reference run). The exponential fall of RST bounds the
+time step where the column bench writes 50 steps (review case CR-3). The figures above are from
+commit bfc60f4, whose frames dropped AZ at 50.2 us rather than 50 us.
 
 Run time
 --------
 
-One run, the loop part and the readout, took 26.4 s (tt), 21.7 s (ss_hot), 23.3 s (ff_cold),
-24.8 s (sf_hot) and 28.6 s (fs_cold) on one core each in the ``make standin`` run above (six runs
-at once on six cores of this machine, outside CI; 27.5 s on average over all 85). That is over
-the plan's 20 s: the run simulates 98 ms of circuit time, seven 8.08 ms loop points and 41.5 ms
-of readout, with current tolerances at femtoamperes, and each logic edge of the frame costs a few
-hundred time steps; about 4 s is model loading. The 20 us step ceiling of the readout, the 10 us
-ceiling of the loop points and the 1e-19 C charge tolerance of the readout already took the run
-from 59 s to under half a minute (figures moved as the deck's comments say). The 85 runs of
-``make standin`` took 407 s at six at once; in CI they share two cores.
+One run simulates seven 8.08 ms loop points and 41.5 ms of readout. CI runs about 330 of them in
+``make standin`` on two cores within its hour, so one run has to take 10 s or less on one core at
+every corner. At commit 63873b7 a run took 21.5 s (ss_hot) to 28.5 s (fs_cold).
+
+Measurement
+~~~~~~~~~~~
+
+Each deck was written by ``tobpix.standin.deck()`` for the corner's own point, the same text that
+``python -m tobpix.standin`` writes, and run in its own folder with the stand-in's ``.spiceinit``
+as ``taskset -c 4 ngspice -b pixel.spice``, timed by ``/usr/bin/time`` (CPU seconds below). The
+old deck is commit 63873b7's, the new one commit 427e39c's. This machine's speed drifted by up to
+30 % over the afternoon, with and without other work on it, so the two decks were run side by
+side, on cores 4 and 5 and then swapped, while another engineer's stand-in run of five jobs
+shared the machine. The first column is the old deck alone on the idle machine earlier the same day.
+
+=======  ==============  ==============  ==============  ==========  ===================
+corner   old, idle (s)   old, loaded     new, loaded     new / old   new, scaled to idle
+=======  ==============  ==============  ==============  ==========  ===================
+tt       25.1            31.4, 34.9      10.1, 10.6      0.29-0.34   7.3 to 8.5 s
+ss_hot   21.5            22.5, 23.9      9.8, 9.9        0.42-0.44   9.0 to 9.5 s
+ff_cold  23.4            23.8, 24.2      10.5, 10.6      0.44        10.3 s
+sf_hot   25.8            26.3, 27.2      9.0, 9.2        0.34        8.8 s
+fs_cold  28.5            30.9, 34.5      11.5, 13.4      0.33-0.43   9.4 to 12.3 s
+=======  ==============  ==============  ==============  ==========  ===================
+
+The Newton iteration counts (ngspice ``rusage``) do not drift with the machine. The new deck takes
+40 400 (tt), 42 500 (ss_hot), 50 500 (ff_cold), 40 700 (sf_hot) and 48 900 (fs_cold). The old one
+took 97 200 at tt, 38 700 of them in the loop part and 58 500 in the readout, besides 3.4 s of
+model loading. At 0.2 ms an iteration, which the old deck's idle runs give to within 10 %, that is
+about 8.5 s at tt, ss_hot and sf_hot and 10 to 11 s at the two cold corners, where each of the
+seven loop operating points takes about 2000 iterations of gmin stepping against 900 at tt. The
+cold corners therefore sit at the 10 s bound, not under it.
+
+What changed
+~~~~~~~~~~~~
+
+==========================  ======================================  ==============================
+change                      effect on one run                       figures against the old deck
+==========================  ======================================  ==============================
+model section written out   3.4 s of model loading to 0.15 s        all 340 printed values equal
+as ``.include`` cards                                               (tt, tt seed 1, ss seeds 1-3)
+anode check on the          one operating point fewer per loop      not compared on its own
+transient's own operating   point, 900 to 2000 iterations each
+point
+loop: 200 us ceiling,       transient iterations 26 600 to 8 800    see the accuracy table
+trtol 35, 1e-19 C,          at tt
+Vread steps, noopiter
+readout: reltol 2e-5,       58 500 iterations to 25 300 at tt       see the accuracy table
+trtol 140, trapezoidal
+rule, 100 us ceiling
+Vmark: 10 steps on each     about 940 iterations in the loop        holds the 85 C balance
+fall of AZ                  part at ss_hot                          (see below)
+==========================  ======================================  ==============================
+
+The frames' OUT follows the Newton tolerance far more than the step control. At tt, reltol 1e-5
+with the old step control put every frame within 0.05 mV of the reference, and a 1 us ceiling or a
+1e-21 C charge tolerance at reltol 1e-4 did not. Writing only the kit files that the bench's four
+devices need would save a further 0.1 s of parsing and was left out.
+
+Three settings were tried and dropped. trtol 70 in the loop part moved inj_eff at ss_hot by
+0.0073. A 1e-18 C charge tolerance with the trapezoidal rule moved OUT at tt by up to 3.7 mV, and
+trtol 200 in the readout moved OUT at ss_hot by up to 14 mV.
+
+The fall of AZ
+~~~~~~~~~~~~~~
+
+At 85 C the dark current into INT changes by about 0.45 pA a millivolt of the loop's balance
+(P3-1), and the balance is set when AZ releases, so a few microvolts there move the frames' OUT
+by millivolts. With ngspice's own step control over the fall, the loop part at ss_hot put G
+0.4 mV and pd_bias 19 uV from the reference, and with 10 steps on the fall 0.15 mV and 7 uV. In
+the readout at reltol 3e-5 and trtol 140, OUT at ss_hot moved by up to 41 mV with 10 steps on the
+fall and by less than 0.9 mV with 100. The deck's reltol 2e-5 sits 1.5 times inside
+that setting. ``azfall`` sets the fall time of AZ in both parts. Runs with 100 ns and 2 us at tt
+gave pd_bias -0.59 mV and -1.51 mV, against -1.50 mV with 1 us.
+
+Accuracy
+~~~~~~~~
+
+The reference runs are commit 427e39c's deck with gear integration and the default trtol
+throughout, reltol 1e-5, a 1e-21 C charge tolerance and a 1 us step ceiling in both parts. They
+took 147 s (tt) and 198 s (ss_hot). "Moved" is the new deck less the reference.
+
+=====================  ==========  ==============  ===========  ==============  =======
+figure                 tt ref      tt moved        ss_hot ref   ss_hot moved    allowed
+=====================  ==========  ==============  ===========  ==============  =======
+pd_bias_mv             -1.507      +0.005          -2.049       +0.007          0.02
+inj_eff                0.97923     +0.00001        0.97058      +0.0001         0.002
+inj_eff_settle         0.87478     +0.0022         0.97352      +0.0001
+leak_pct               0.069       -0.014          -0.039       +0.118
+charge_ratio           0.95612     +0.0003         0.97188      +0.0005
+int_dark_fa            4.87        -0.28           1041.5       -3.6
+int_leak_change_fa     0.33        -0.31           -1.85        -0.11
+g_high_v               1.02440     +0.00012        0.98093      +0.00015
+bus_hold_mv            -1.146      +0.002          -1.584       +0.004          0.02
+bus_first_rst_mv       -1.147      +0.002          -1.723       +0.005
+dds_dark_mv            10.20       +0.24           602.11       -2.01           1
+OUT of frames 1-4, mV  158 to 683  -0.16 to +0.03  745 to 1187  -2.23 to -2.08  1
+dds_swing_v            0.67298     -0.0004         0.58458      -0.0002
+dds_nonlin_pct         0.014       +0.025          0.108        +0.009          0.05
+dds_gain               5.5230      -0.0036         5.5206       +0.0002
+int_kick_mv            -6.223      +0.107          -6.132       +0.137
+charge_ratio_f1        0.84981     +0.0001         0.96034      +0.0001
+int_top_v              0.36719     +0.00016        0.46182      -0.00022
+=====================  ==========  ==============  ===========  ==============  =======
+
+Every figure holds its allowance at tt. At ss_hot the frames' OUT lies 2.0 to 2.2 mV under the
+reference in all five frames, twice the 1 mV allowed, while swing, gain and nonlinearity, which
+take differences of frames, hold theirs. The balance after the fall of AZ is 4 uV off, which
+shifts the dark current by about 2 fA and every frame's INT by 0.2 mV. The old deck against its
+own reference (the frames' AZ then fell at 50.2 us) was 0.56 mV off at ss_hot and 0.73 mV at tt,
+where its dds_nonlin_pct was 0.135 too high. Bringing ss_hot under 1 mV took reltol 1e-5 and 100
+steps on each frame's fall of AZ (OUT within 0.8 mV), about 12 000 more iterations in the
+readout, which would put every corner over 10 s. No reference was run at the other three corners.
+
+The 85 runs of the ``make standin`` run above took 407 s at six at once. The new deck was not run
+as a whole ``make standin``. A run of ``python -m tobpix.standin --corner tt --samples 2 --jobs 3``
+on commit 427e39c gave figures for all five of its runs (9.7 to 12.3 s each, three at once). At
+ss_hot the mismatch samples 1 and 2 give no figures on either deck, because OUT sits at 1.62 V in
+every frame and the post finds no span. The old step control gives the same, and it stands open here.
 
 Review cases on the frame
 -------------------------
