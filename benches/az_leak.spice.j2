@@ -7,9 +7,9 @@
 {% for line in devices -%}
 {{ line }}
 {% endfor %}
-* ammeters on the PBIAS drains of SAZG and MPBN
+* ammeters on the PBIAS drains of SAZG and SAZN
 Vsazg PBIAS PBIAS_SAZG 0
-Vmpbn PBIAS PBIAS_MPBN 0
+Vsazn PBIAS PBIAS_SAZN 0
 
 * held nets, auto-zero released
 * AZG is held too: left floating, it stalls the operating point at the cold corners
@@ -30,10 +30,10 @@ Vpb PBIAS 0 dc {{ pbias | number }} ac 1
 op
 let pb_leak_fa = 1e15 * i(Vpb)
 let sazg_leak_fa = -1e15 * i(Vsazg)
-let mpbn_leak_fa = -1e15 * i(Vmpbn)
+let sazn_leak_fa = -1e15 * i(Vsazn)
 print pb_leak_fa
 print sazg_leak_fa
-print mpbn_leak_fa
+print sazn_leak_fa
 ac lin 1 {{ frequency | number }} {{ frequency | number }}
 let pb_cap_ff = 1e15 * imag(-i(Vpb)) / (2 * pi * {{ frequency | number }})
 print pb_cap_ff

@@ -207,61 +207,48 @@ Loop figures
 
 The loop part of the pixel bench (``doc/readout_bench.rst``) was run on the extracted cluster
 with the photodiode's series resistance set to zero at run time, because the kit model as
-supplied does not converge (review case DR-2). The five corners are those of
-``make standin``; the next three are crossings that the corners leave out, run once outside CI
-with the same deck and netlist. BUS - VNW is read at the end of the window for dark (d0),
-200 fA (l0) and 800 fA (h0) with INT at 0.25 V; the points at 0.55 V differ by under 0.02 mV.
-The loop's input conductance is 600 fA over the BUS shift from 200 fA to 800 fA, and the loop
-gain is that over MIN's transconductance at 500 fA, I / (1.35 kT/q).
+supplied does not converge (review case DR-2). The five corners come from the ``make standin``
+run of commit 2ce8906 (``doc/slice.rst``); the six crossings below them were run once outside CI
+on the present deck and netlists (commit e84b319). BUS - VNW is read at the end of the window for
+dark (d0), 200 fA (l0) and 800 fA (h0) with INT at 0.25 V; the points at 0.55 V differ by under
+0.01 mV. The loop's input conductance is 600 fA over the BUS shift from 200 fA to 800 fA, and the
+loop gain is that over MIN's transconductance at 500 fA, I / (1.35 kT/q). At 85 C a hundredth of a
+millivolt is two digits of the table, so the gain there is good to about 30 %.
 
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
 condition          BUS - VNW (mV)         inj_eff  settle   charge  M1 Vds  loop  dark         supply
                    d0 / l0 / h0                    reading  ratio   (mV)    gain  I(INT) (fA)  (nA)
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
-tt                 -1.47 / -1.25 / -1.18  0.979    0.874    0.956   191     550   4.6          60.2
-ss_hot             -2.02 / -2.00 / -1.98  0.969    0.972    0.971   227     1900  1025         64.3
-ff_cold            -0.68 / -0.47 / -0.39  0.982    0.898    0.964   155     430   3.5          54.8
-sf_hot             -1.83 / -1.81 / -1.78  0.962    0.966    0.964   210     1500  930          57.9
-fs_cold            -0.75 / -0.56 / -0.50  0.983    0.898    0.964   167     490   3.5          62.6
-tt, 1.62 V         -1.43 / -1.22 / -1.14  0.979    0.874    0.956   189     540   4.6          61.1
-ss, -40 C, 1.62 V  -0.21 / -0.01 / +0.06  0.982    0.896    0.963   162     470   3.5          64.5
-ff, 85 C, 1.62 V   -2.95 / -2.94 / -2.92  0.977    0.979    0.978   208     2000  1489         60.4
+tt                 -0.86 / -0.80 / -0.78  0.971    0.828    0.939   193     1900  6.3          57.4
+ss_hot             -0.76 / -0.75 / -0.73  0.980    0.982    0.981   231     3800  381          58.3
+ff_cold            -0.92 / -0.87 / -0.84  0.976    0.861    0.950   155     1400  4.7          55.9
+sf_hot             -0.84 / -0.84 / -0.82  0.979    0.981    0.980   209     3600  428          58.9
+fs_cold            -0.84 / -0.79 / -0.77  0.976    0.860    0.951   171     1700  4.8          55.1
+ss, -40 C, 1.62 V  -0.90 / -0.85 / -0.83  0.976    0.861    0.950   166     1550  4.9          56.3
+sf, -40 C, 1.62 V  -0.83 / -0.77 / -0.75  0.976    0.864    0.951   149     1400  4.8          57.2
+ff, 85 C, 1.62 V   -0.75 / -0.74 / -0.72  0.978    0.980    0.979   207     3300  377          58.6
+fs, 85 C, 1.62 V   -0.81 / -0.80 / -0.79  0.980    0.982    0.980   228     3600  408          58.0
+tt, 85 C, 1.62 V   -0.80 / -0.79 / -0.78  0.979    0.981    0.980   218     3600  405          58.4
+ss, 85 C, 1.62 V,  -0.97 / -0.96 / -0.95  0.980    0.982    0.981   231     3600  493          58.3
+R, C low
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
 
-Four more crossings: ss, 85 C, 1.62 V with low capacitance gives -2.52 mV and 0.968; ff, -40 C,
-1.98 V with high capacitance -0.53 mV and 0.983; sf, -40 C, 1.62 V +0.21 mV, 0.982 and M1 Vds
-149 mV, 1 mV under the 150 mV target; fs, 85 C, 1.62 V -3.45 mV and 0.980. Three deselected
-pixels lit at 800 fA move the current into INT by 0.17 % of 200 fA or less at every condition
-(review case DR-3).
+Three deselected pixels lit at 800 fA move the current into INT by 0.13 % of 200 fA or less at
+every corner (0.121 % at ff_cold, review case DR-3). M1 keeps 149 mV of Vds at sf, -40 C, 1.62 V, 1 mV under the
+150 mV target that our row m1_vds holds at the five corners.
 
-The settle before the window is 1.5 ms. At 85 C the loop is settled by then (I(INT) moves by
-under 1.2 % of 200 fA over the last 0.4 ms). Below 85 C a dark point is not: G creeps up towards
-the rail through the whole frame, and its charge reaches INT through MIN's gate capacitance and
-the BUS-G wiring as a tail of about 28 fA at 1.58 ms and 5 fA at 8 ms at tt. That is why the
-settle reading of the efficiency sits near 0.87 to 0.90 at 27 C and below, and why the charge
-ratio over the window, 0.956 to 0.978, misses the 0.99 that review case DR-9 asks. A lit point
-settles within the settle.
+The balance sits 0.75 to 0.97 mV under VNW everywhere. At 85 C that costs 0.38 to 0.49 pA of dark
+current, where the T-switch before cost 0.93 to 1.5 pA at -1.8 to -3.5 mV (review case P3-1), and
+the loop gain of 3300 to 3800 there, up from 1500 to 2000, keeps the efficiency at 0.98 although
+MIN carries less current. Below 85 C a dark point is not settled by the end of the settle: G
+creeps up towards the rail through the whole frame, and its charge reaches INT through MIN's gate
+capacitance and the BUS-G wiring as a tail of tens of femtoamperes at 1.58 ms. That is why the
+settle reading of the efficiency sits near 0.83 to 0.86 at 27 C and below, and why the charge
+ratio over the window, 0.94 to 0.98, misses the 0.99 that review case DR-9 asks.
 
-The dark current at the hot corners is almost all the selected photodiode's, reverse biased by
-the balance: 0.93 to 1.5 pA, three to five times the 280 fA that the plan's INT budget allows
-(review cases TS-2, P3-1). The readout frame will have to carry it or the balance must move
-closer to VNW without losing the photocurrent. The design target of 0.5 mV of bias at the hot
-corners (row pd_bias_hot, stretch) is missed at -2.0 mV (ss_hot) and -1.8 mV (sf_hot).
-
-The mismatch figures come from ``make standin``: over 40 samples at tt the bias is -1.47 mV in
-the mean with a sigma of 0.20 mV, and the least efficiency is 0.976; at 1.62 V the bias is
--1.44 mV with a sigma of 0.21 mV. At 85 C the pair's offset (sigma about 2.75 mV) sits across
-AZG's junctions and is not held (review cases RV-1, TS-2). Forty mismatch samples (ss_mm and
-sf_mm, seeds 1 to 40) of the same deck and netlist, run once outside CI, show it:
-
-==========  ====================  ===================  ==========================
-corner      BUS - VNW (mV)        inj_eff              samples under 0.95
-==========  ====================  ===================  ==========================
-ss_hot      mean -4.4, sigma 6.4  0.000 to 0.998       17 of 40
-sf_hot      mean -4.8, sigma 7.0  0.000 to 0.997       19 of 40
-==========  ====================  ===================  ==========================
-
-The bias stays within 30 mV (mean and 3 sigma -23.6 to +14.7 mV at ss_hot), but samples whose
-offset leaves the balance above VNW lose the photocurrent, and those far below it carry
-picoamperes of dark current. No locked row runs mismatch at 85 C, so this stays an open case of
-the design, not a row.
+Over 40 mismatch samples at every corner (``doc/slice.rst``, Mismatch) the balance has a sigma of
+12 to 23 uV, and every sample holds every per-sample row. Before the load auto-zero the same 40
+samples spread the balance with a sigma of 6.4 mV (ss_hot) and 7.0 mV (sf_hot), and 17 and 19 of
+them fell under 0.95 efficiency (review cases R2-2, RV-1, R3-1). The design target of row
+pd_bias_hot (stretch, within 0.5 mV at the hot corners) is missed at -0.77 mV (ss_hot) and
+-0.87 mV (sf_hot).

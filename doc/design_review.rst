@@ -107,26 +107,20 @@ Findings on the plan
      - M1 is cascoded (M1C), and a measured settle of 1.5 ms or more precedes RST.
      - charge_ratio of the loop part (window charge at 200 fA less dark, over the ideal);
        charge_ratio_f1 of the readout (frame 1 after the dark frame, ``doc/slice.rst``)
-     - missed: charge_ratio 0.956 to 0.972; charge_ratio_f1 0.83 to 0.85 at 27 C and below and
-       0.95 to 0.96 at 85 C, against 0.99. Each lit frame comes up about 0.2 fC short of the line
-       through the dark frame while 200 to 800 fA stays within 0.3 % of its line. Three frames
-       were run (INT floating through the settle 0.90 to 0.92; RST held, 0.83 to 0.85; RST's
-       fall slowed to 10 us and 100 us, 0.85 and 0.86), ``doc/slice.rst``. Mechanism seen: RST's
-       fall pulls BUS down 0.67 mV, G jumps 0.18 V and MIN turns off, and G's way back costs
-       about 1 fF times 0.18 V of photocurrent; the mend (an opposite edge on BUS, or less
-       coupling from RST) is in the cluster and not made
+     - missed: charge_ratio 0.94 to 0.98; charge_ratio_f1 0.91 to 0.93 at 27 C and below and
+       0.96 to 0.97 at 85 C (``doc/slice.rst``), against 0.99. RST's row line moved away from
+       C_AZ (LA-3); the rest of the mend is in the issue on the dimmest frames
    * - DR-10
      - serious
      - A tail cut to a tenth passed every bias row, and the nominal design had only 55 mV of Vds
        on M1 at ff_cold.
      - The starved_tail fault cuts the tail to 1/1000 or less, and M1 keeps 150 mV of Vds.
      - row m1_vds (150 mV) of signoff/tobpix_sky130.toml; the starved_tail fault
-       (``tests/faults/starved_tail.patch``, both tail devices' gates on VSS) and its stand-in run in
+       (``tests/faults/starved_tail.patch``, the tail devices' gates on VSS) and its stand-in run in
        ``tests/test_faults.py``
-     - M1 162 mV at worst over the corners (ff_cold) with the column's tail, 154 mV at the sf,
-       -40 C, 1.62 V crossing; the row is a 'tool:' row (DR-2). starved_tail planted: on the
-       stand-in at tt bus_hold goes to +45.4 mV (extracted cluster) while pd_bias stays at
-       -28.5 mV, inside its 30 mV; signoff cannot judge it (DR-2), so it stands as a 'tool:' row
+     - M1 155 mV at worst over the corners (ff_cold), 149 mV at the sf, -40 C, 1.62 V crossing;
+       starved_tail planted against the four tail units; the rows are 'tool:' rows (DR-2), and
+       the stand-in test runs in ``tests/test_faults.py``
    * - DR-11
      - serious
      - On SG13G2 the thin-oxide gate current on BUS exceeds the signal.
@@ -164,9 +158,10 @@ Second review of the plan
      - S_AZ and its dummy are pfets in the VNW well, resized to 0.84/0.3 and 0.42/0.15. With no
        pair offset the hold bench gives 0.509 mV at ss_hot and 0.029 mV at sf_hot; with a 2.5 mV
        offset 2.64 mV and 2.16 mV.
-     - ``tests/test_az_hold.py`` (listed misses), ``doc/az_hold.rst``
-     - open at 85 C: T-switch in a VCOM well, 0.53 mV without offset at ss_hot, 1.3 to 2.4 mV with
-       a 2.5 mV offset; see RV-1
+     - ``tests/test_az_hold.py``, ``doc/az_hold.rst``
+     - done by the load auto-zero: the junctions on AZG see 0.09 mV at 85 C, and the hold
+       check gives at most 0.27 mV at M1's gate (``doc/az_hold.rst``); the earlier misses went
+       with the T-switch
    * - id
      - severity
      - failing case
@@ -269,7 +264,7 @@ Later findings on the plan
        and TAIL, so they sat in triode.
      - VCOM moves to 0.85 V, 0.35 V below VNW, with the AZG-side switch in a VCOM well.
      - rows m1_vds and m1c_vds, figures of the pixel bench
-     - done: M1 155 mV, M1C 273 mV at worst (ff_cold); 'tool:' rows (DR-2)
+     - done: M1 155 mV, M1C 274 mV at worst (ff_cold); 'tool:' rows (DR-2)
    * - NL-1
      - serious
      - The schematic netlist passed ``pj=22`` to the photodiode, which takes ``perim``.
@@ -299,12 +294,11 @@ photodiode's series resistance set to zero.
      - At 85 C the pair's offset (sigma 2.75 mV over tt_mm samples) sits across AZG's junctions
        to the VCOM well, so BUS ramps: 0.6 mV/ms with -3 mV at ss_hot; 12 of 12 sf_mm samples at sf_hot
        lost the photocurrent or carried 0.5 to 2.3 pA of dark current.
-     - None yet. A T-switch whose middle node and well follow a buffer auto-zeroed with the loop, or
-       the offset stored on a larger capacitor in the column, are the candidates.
+     - The load auto-zero: the offset is stored on PBIAS, held on 2 pF in the column, and AZG
+       returns to VCOM (``doc/cluster.rst``).
      - review runs; ``tests/test_az_hold.py`` listed misses; 40 ss_mm and sf_mm samples of the
        pixel bench on the extracted cluster (``doc/cluster.rst``)
-     - open: 17 and 19 of 40 samples under 0.95 at ss_hot and sf_hot; no locked row runs
-       mismatch at 85 C
+     - done: 40 of 40 samples pass at every corner, balance sigma 12 to 23 uV
    * - RV-2
      - serious
      - The charge left on AZG depends on the AZ pin's edge rate.
@@ -349,17 +343,17 @@ S_AZ became a T-switch (SAZ, SAZG, SAZX) and the dummy 0.42/0.75.
      - The charge left on AZG still depends on the AZ pin's edge: at ss_hot a 10 ns or 20 us fall
        gave inj_eff near 0 (the balance above VNW); 300 ns to 3 us passed. A three-inverter chain did
        not remove the dependence in our runs.
-     - None found yet. The frame gives AZ a 1 us fall, and the dummy is sized for a balance below VNW
-       at 85 C.
-     - review runs; the pixel bench (1 us fall)
-     - open
+     - No dummy, so every edge leaves BUS below VNW; the bench forces fine steps over the fall
+       and takes its time as azfall.
+     - an AZ edge sweep at ss_hot and sf_hot (``doc/slice.rst``); the hold check's edges
+     - done: -0.75 to -1.11 mV from 100 ns to 2 us, every row held
    * - TS-2
      - serious
      - At 85 C the bias window is about -0.6 to +0.4 mV, and mismatch at 85 C (ss_mm seeds)
        pushed the balance out of it both ways.
      - As RV-1.
      - review runs
-     - open
+     - done: as RV-1
    * - TS-3
      - serious (bench)
      - With RSEL high the follower's source floats and drifts 0.12 to 0.16 V over the window at
@@ -408,12 +402,12 @@ own extraction before this step; the review ran the extracted cluster.
      - The balance of -1.5 to -3 mV at 85 C costs 0.93 to 1.5 pA of dark current, three to five
        times the 280 fA of the plan's INT budget; at ff, 85 C, 1.62 V the 800 fA frame would need OUT
        above the supply for 0.5 V of swing.
-     - None yet. A balance nearer VNW lost the photocurrent at sf_hot in our runs (0.943 with a
-       0.42/0.6 dummy); the review found the diode's conductance nearly equal on both sides of zero.
+     - The balance moved to -0.75 to -0.97 mV (load auto-zero, one kick on 200 fF of C_AZ, loop
+       gain 3300 to 3800 at 85 C).
      - dark I(INT) column of ``doc/cluster.rst``; int_dark_fa and the dark frame of the readout
        (``doc/slice.rst``)
-     - open: +0.95 to +1.04 pA into the held INT at the hot corners and 1.3 to 1.8 pA at the
-       85 C, 1.62 V crossings, where dds_swing and dds_nonlin miss
+     - done for the rows: 0.38 to 0.49 pA into the held INT at 85 C, every 85 C, 1.62 V
+       crossing passes; pd_bias_hot (stretch) missed at -0.77 and -0.87 mV
    * - P3-2
      - medium
      - If PREB is released before AZ opens, the balance moves to -5.2 mV at ss_hot (2.6 pA of
@@ -575,14 +569,16 @@ before the load auto-zero. The figures under status come from the ``make standin
        (PBIAS, 2 pF in the column), so the junctions on AZG see microvolts and the hold no longer
        scales with the pair's offset (``doc/cluster.rst``).
      - the mismatch rows at every corner in ``make standin``
-     - R3-1-STATUS
+     - done: every sample holds every per-sample row at every corner and at 1.62 V; the
+       balance's sigma is 16 and 20 uV at ss_hot and sf_hot, least inj_eff 0.978
    * - FD-1
      - serious
      - Fresh seeds 2001 to 2020 on the landed stand-in: OUT saturated in the 200 and 800 fA frames
        of 10 of 20 samples at each 85 C corner.
      - As R3-1.
      - a fresh draw, seeds 2001 to 2020 at ss_hot and sf_hot, outside CI
-     - FD-1-STATUS
+     - not rerun with seeds 2001 to 2020; seeds 1 to 40 at each hot corner all pass with OUT
+       at most 1.28 V
    * - R3-2
      - serious
      - dark_spread at 85 C: 350 to 400 mV of OUT per mV of bias, so 2 mV of spread needs a bias
@@ -590,7 +586,9 @@ before the load auto-zero. The figures under status come from the ``make standin
      - No limit moves. The analysis, checked by simulation, and three attempts are in
        ``doc/slice.rst`` (Dark spread at 85 C).
      - dark_spread and dark_spread_low_vdd at ss_hot and sf_hot
-     - R3-2-STATUS
+     - unmet at ss_hot and sf_hot after the analysis and three attempts: sigma 6.37 and
+       9.39 mV over 40 samples (best 3.9 mV, attempt 3); met at tt and the cold corners (0.57
+       to 0.81 mV)
    * - R3-3
      - serious
      - tt at 85 C and 1.62 V balanced at -2.12 mV, and OUT would reach 1.75 V; swing and
@@ -598,7 +596,8 @@ before the load auto-zero. The figures under status come from the ``make standin
      - The balance at 85 C moved to about -0.8 mV (one kick on twice the C_AZ, no dummy), which
        cut the dark current from about 1 pA to 0.4 pA.
      - the crossing runs in ``doc/slice.rst``
-     - R3-3-STATUS
+     - done: every 85 C, 1.62 V crossing passes, OUT at most 1.449 V; pd_bias_hot (0.5 mV,
+       stretch) still missed at -0.77 and -0.87 mV
    * - R3-4
      - serious
      - A just-deselected lit anode couples through 0.215 fF to BUS, 0.170 fF to AZG and 0.072 fF to
@@ -620,7 +619,7 @@ before the load auto-zero. The figures under status come from the ``make standin
      - No dummy: every fall leaves BUS below VNW. The bench forces fine steps over the release and
        takes the fall time as a parameter (azfall).
      - an AZ edge sweep (100 ns, 1 us, 2 us) at ss_hot and sf_hot, ``doc/cluster.rst``
-     - HB-1-STATUS
+     - done: -0.75 to -1.11 mV over the three falls at both hot corners, every row held
 
 The load auto-zero
 ------------------

@@ -122,71 +122,133 @@ schematic) and the swing.
 Five corners
 ------------
 
-``make standin`` (``python -m tobpix.standin``), run outside CI on commit bfc60f4 with six runs at
-once: the extracted cluster with the stand-in photodiode (rs_int = 0) and the column's schematic.
-signoff's own runs of this bench give no figures (review case DR-2), so these are the figures of
-the rows, and they sign nothing off.
+``make standin`` (``python -m tobpix.standin``), run outside CI on commit 2ce8906 with five runs at
+once: the extracted cluster with the stand-in photodiode (rs_int = 0) and the column's schematic,
+with the bench of that commit (before the step-control changes of Run time, below). signoff's own
+runs of this bench give no figures (review case DR-2), so these are the figures of the rows, and
+they sign nothing off.
 
 =====================  ======  ======  =======  ======  =======  =================
 figure                 tt      ss_hot  ff_cold  sf_hot  fs_cold  row (limit)
 =====================  ======  ======  =======  ======  =======  =================
-pd_bias_mv             -1.51   -2.05   -0.69    -1.86   -0.77    pd_bias (30)
-inj_eff                0.979   0.970   0.983    0.964   0.983    inj_eff (0.95)
-bus_hold_mv            -1.15   -1.58   +0.33    -1.33   -0.44    bus_hold (30)
-dds_dark_mv            10.3    601     12.5     574     11.1
-dds_swing_v            0.674   0.585   0.773    0.664   0.674    dds_swing (0.5)
-dds_nonlin_pct         0.15    0.08    0.03     0.33    0.04     dds_nonlin (3)
-dds_gain               5.523   5.521   5.531    5.523   5.526
-out_top_v              0.834   1.337   0.936    1.387   0.835
-int_top_v              0.367   0.462   0.384    0.471   0.366
-INT rise, dark (mV)    0.0     109.6   -0.1     104.2   -0.2
-INT rise, 800 fA (mV)  123.4   218.0   141.0    226.9   122.9
-bus_first_rst_mv       -1.15   -1.72   -0.29    -1.49   -0.43
-int_kick_mv            -6.43   -6.40   -6.57    -6.26   -6.48
-charge_ratio_f1        0.850   0.957   0.834    0.954   0.840
-int_dark_fa            4.8     1041    3.5      947     3.5
-int_leak_change_fa     0.3     -1.9    -0.1     -5.4    0.0
+pd_bias_mv             -0.86   -0.77   -0.92    -0.87   -0.84    pd_bias (30)
+inj_eff                0.971   0.980   0.976    0.979   0.976    inj_eff (0.95)
+bus_hold_mv            -0.83   -0.75   -0.96    -0.86   -0.91    bus_hold (30)
+dds_dark_mv            19.7    291.3   22.8     373.2   24.5
+dds_swing_v            0.678   0.603   0.782    0.693   0.677    dds_swing (0.5)
+dds_nonlin_pct         0.17    0.38    0.05     0.21    0.13     dds_nonlin (3)
+dds_gain               5.523   5.520   5.531    5.523   5.526
+out_top_v              0.847   1.044   0.955    1.216   0.851
+int_top_v              0.370   0.407   0.388    0.439   0.370
+INT rise, dark (mV)    1.5     52.7    1.8      67.9    2.2
+INT rise, 800 fA (mV)  127.3   164.6   146.1    196.2   127.2
+bus_first_rst_mv       -0.82   -0.76   -0.92    -0.85   -0.85
+int_kick_mv            -7.65   -7.26   -8.09    -7.14   -7.90
+charge_ratio_f1        0.930   0.968   0.925    0.958   0.907
+int_dark_fa            6.3     381     4.7      428     4.8
+int_leak_change_fa     0.3     -1.6    0.0      -4.6    -0.1
+m1_vds_mv              193     231     155      209     171      m1_vds (150)
+m1c_vds_mv             375     438     274      362     355      m1c_vds (100)
+supply_ua              0.057   0.058   0.056    0.059   0.055    cluster_supply (2, stretch)
+leak_pct               0.067   0.008   0.121    0.011   0.075    leak_deselected (1, stretch)
 pass                   1       1       1        1       1
 =====================  ======  ======  =======  ======  =======  =================
 
-Every locked row holds at every corner. At the hot corners the dark current into INT, about
-1 pA with INT held and about 0.7 pA over a floating frame, almost all of it the selected
-photodiode's at the loop's balance of -1.3 to -2.1 mV (review case P3-1), takes INT up by 104 to
-110 mV in the dark frame, so the dark output sits 0.57 to 0.60 V above VREF and the 800 fA frame
-reaches 1.387 V at sf_hot, 0.16 V under the column's 1.55 V bend. ss_hot keeps 85 mV of swing
-over the 0.5 V row.
-
-Before RST held INT through the settle (review case RV-4), INT floated there and MIN charged it
-(to 0.74 V during power-up); the same runs at commit dc6a333 gave a dark output of 0.65 V
-(ss_hot) and 0.80 V (sf_hot), 1.606 V at 800 fA at sf_hot, 14 mV under the supply, with the gain
-down to 5.47 and 1.06 % of bend, and 0.535 V of swing at ss_hot.
+Every locked row holds at every corner. The load auto-zero (``doc/cluster.rst``) put the balance of
+the hot corners at -0.77 and -0.87 mV, where the T-switch before it left -2.05 and -1.86 mV, so
+the dark current into the held INT fell from about 1 pA to 0.38 and 0.43 pA. The dark output now
+sits 0.29 and 0.37 V above VREF at the hot corners (0.57 to 0.60 V before), and the 800 fA frame
+reaches 1.216 V at sf_hot, 0.33 V under the column's 1.55 V bend. The design target of row
+pd_bias_hot (stretch, 0.5 mV at the hot corners) is still missed at -0.77 and -0.87 mV: the
+balance is SAZ's release charge over C_AZ, and without a dummy it stays below VNW at every edge
+rate, which is what the hot corners need. The reset kick grew from -6.4 to about -7.6 mV, because
+RST's second row line now passes the follower's gate wiring in the fourth slot; the plan allows
+10 mV (review case DR-4). charge_ratio_f1 rose from 0.83 to 0.85 to 0.91 to 0.97 with RST's row
+line away from BUS (review case DR-9, still short of 0.99).
 
 Mismatch
 --------
 
 From the same ``make standin`` run, 40 samples (seeds 1 to 40, the kit's mismatch on every device
-of the cluster and the column) at tt, at 1.8 V and at 1.62 V:
+of the cluster and the column) at every corner. At ss_hot and sf_hot the corner's supply is
+already 1.62 V, so the reduced-supply rows take the same runs.
 
-=========================  ===============================  ===============================
-figure                     1.8 V                            1.62 V
-=========================  ===============================  ===============================
-pd_bias_mv                 mean -1.51, 3 sigma -2.13/-0.88  mean -1.46, 3 sigma -2.09/-0.82
-bus_hold_mv                mean -1.15, 3 sigma -1.77/-0.53  mean -1.13, 3 sigma -1.76/-0.50
-inj_eff                    0.976 at worst (seed 25)         0.977 at worst
-dds_nonlin_pct             0.29 at worst (seed 22)          0.30 at worst
-dds_swing_v                0.669 at worst (seed 10)         0.671 at worst
-dds_dark_mv                mean 10.17, sigma 0.58           mean 10.73, sigma 0.52
-int_kick_mv                mean -6.41, sigma 0.060          mean -6.46, sigma 0.066
-charge_ratio_f1            0.845 to 0.856                   0.860 to 0.871
-pass                       40 of 40                         40 of 40 (yield_low_vdd 1.0)
-=========================  ===============================  ===============================
+==========  ======  ===================  ==========  ==========  ==========  =============  =======
+corner      VDD     pd_bias_mv           inj_eff     dds_nonlin  dds_swing   dds_dark_mv    pass
+                    mean, sigma          least       pct, most   V, least    mean, sigma
+==========  ======  ===================  ==========  ==========  ==========  =============  =======
+tt          1.8     -0.860, 0.013        0.969       0.34        0.676       18.66, 0.70    40 / 40
+tt          1.62    -0.945, 0.022        0.970       0.30        0.675       19.55, 0.57    40 / 40
+ss_hot      1.62    -0.777, 0.016        0.979       0.52        0.600       292.8, 6.37    40 / 40
+ff_cold     1.98    -0.927, 0.016        0.975       0.25        0.780       22.75, 0.60    40 / 40
+ff_cold     1.62    -1.010, 0.023        0.975       0.23        0.779       24.75, 0.81    40 / 40
+sf_hot      1.62    -0.871, 0.020        0.978       0.38        0.686       374.9, 9.39    40 / 40
+fs_cold     1.98    -0.842, 0.012        0.975       0.24        0.675       23.84, 0.61    40 / 40
+fs_cold     1.62    -0.930, 0.022        0.974       0.30        0.674       25.59, 0.64    40 / 40
+==========  ======  ===================  ==========  ==========  ==========  =============  =======
 
-The rows dark_spread and dark_spread_low_vdd allow a sigma of 2 mV. The reset kick repeats to
-0.06 mV and the dark frame's rise of INT to 0.02 mV, so the spread is the column's and the
-follower's share after the DDS, and the numerics of the transient (Run time, below, gives how far
-each figure of the present deck lies from a reference run). The exponential fall of RST bounds the
-time step where the column bench writes 50 steps (review case CR-3). The figures above are from
-commit bfc60f4, whose frames dropped AZ at 50.2 us rather than 50 us.
+Every sample passes every per-sample row at every corner and supply, so yield_low_vdd is 1.0 at
+each corner. bus_hold follows pd_bias within 0.05 mV in every sample. Before the load auto-zero,
+17 and 19 of 40 samples at ss_hot and sf_hot fell under 0.95 efficiency (review cases R3-1, FD-1).
+The dark spread holds 2 mV at tt and the cold corners and misses at the hot corners (below).
+
+Dark spread at 85 C
+-------------------
+
+At 85 C the selected photodiode conducts about 0.45 pA per millivolt of bias, so a sample whose
+balance sits 10 uV off the mean integrates 29 aC more dark charge over the 6.5 ms window. On the
+41 to 47 fF of INT, through the follower (0.975) and the DDS gain of 5.5, that is 3.4 to 3.9 mV at
+OUT, about 370 mV of OUT per mV of bias (review case R3-2). The same charge carries the signal, so
+the ratio of swing to dark spread does not depend on C_INT or the gain:
+
+    swing / sigma(dark) = I(800 fA) / (g(PD) sigma(bias)) = 800 fA / (0.45 pA/mV x sigma(bias))
+
+and the rows need at least 0.5 V over 2 mV, 250, which asks for a bias sigma of 7 uV or less.
+The simulation gives 0.600 V / 6.37 mV = 94 at ss_hot with a bias sigma of 15.5 uV (the formula
+gives 115) and 0.686 V / 9.39 mV = 73 at sf_hot with 19.6 uV (91). The auto-zero's own kT/C on
+C_AZ (200 fF) at 85 C is 0.16 mV rms, which the mismatch samples do not simulate and which would
+make a real array's dark spread at 85 C twenty times larger than the row.
+
+Three designs were run against the row at the hot corners, each over mismatch with the kit's
+mismatch sections, outside CI:
+
+===  ==========================================  ================  ===================  ===========
+no   design                                      run               bias sigma (uV)      dark sigma
+===  ==========================================  ================  ===================  ===========
+1    T-switch, offset stored on AZG (main at     40 samples,       6400 (ss_hot)        OUT at the
+     9cf0830)                                    ``doc/cluster.rst``                    rail in half
+2    load auto-zero, C_AZ one plate of 100 fF,   20 samples at     29 (ss_hot)          11.9 mV
+     pfet switch on PBIAS                        ss_hot
+3    load auto-zero, C_AZ 200 fF, pfet switch    40 samples at     10 and 10            3.9 and
+     0.15 um long on PBIAS                       each hot corner                        4.9 mV
+4    the present design (complementary switch,   ``make standin``  15.5 and 19.6        6.37 and
+     SAZG 0.5 um long)                           above                                  9.39 mV
+===  ==========================================  ================  ===================  ===========
+
+Attempts 2 and 3 were run on the extracted clusters of intermediate layouts (commits between
+158ee89 and 1b0f1e4), with the stand-in deck of that time. Attempt 3 came closest and was dropped
+because its pfet alone could not pass PBIAS at -40 C and 1.62 V (review case LA-4). The bias
+sigma comes from the charge that the switches leave on AZG and PBIAS, which varies with each
+sample's thresholds; it falls with a larger C_AZ, and the cluster has no room for a third plate.
+dark_spread and dark_spread_low_vdd therefore stay unmet at ss_hot and sf_hot, best figure
+3.9 mV (attempt 3, ss_hot) and 6.37 mV with the present design, and stand in ``signoff/pending``.
+
+AZ edge
+-------
+
+The balance at the hot corners against the fall time of AZ, one run each of the present deck and
+netlists outside CI (commit e84b319):
+
+==========  ================  ================  ================
+corner      100 ns            1 us              2 us
+==========  ================  ================  ================
+ss_hot      -1.06 mV, 0.986   -0.77 mV, 0.980   -0.75 mV, 0.980
+sf_hot      -1.11 mV, 0.984   -0.87 mV, 0.980   -0.84 mV, 0.979
+==========  ================  ================  ================
+
+Each cell gives pd_bias_mv and inj_eff; every run passes every per-sample row, and the swing
+stays within 3 mV of the 1 us figure (review cases TS-1, HB-1). The 1 us column is the corner's
+``make standin`` run above, with the earlier deck.
 
 Run time
 --------
@@ -314,55 +376,51 @@ every frame and the post finds no span. The old step control gives the same, and
 Review cases on the frame
 -------------------------
 
-* DR-8, power-up: from every node at 0 V with a dark first frame, BUS sits 1.15 mV (tt) and
-  0.29 mV (ff_cold) under VNW just before the reset that starts the first integration, within
-  the 30 mV asked, and at most 1.72 mV under it at any corner or sample.
-* DR-4: the reset kick is -6.3 to -6.6 mV at the corners (10 mV allowed), and the leak into the
-  held INT changes by -1.9 fA (ss_hot) and -5.4 fA (sf_hot) from 0.25 V to 0.55 V (20 fA
-  allowed). The net dark current into INT at the hot corners is +0.95 to +1.04 pA: the junctions
-  on INT balance as INT-1 asks, and what remains is the photodiode's own current at the loop's
-  balance (P3-1).
-* DR-9: frame 1 receives 0.83 to 0.85 of 200 fA's charge at 27 C and below and 0.95 to 0.96 at
-  85 C, against the 0.99 asked: missed. Frames 2 to 4 rise by equal steps (32.1 mV at tt), so
-  each lit frame comes up about 0.2 fC (1200 electrons at tt) short of the line through the dark
-  frame while the transfer over 200 to 800 fA stays within 0.3 % of its line. Three frames were
-  run: INT floating through the settle gave 0.90 to 0.92 at 27 C and below; RST held through the
-  settle (this frame) 0.83 to 0.85; and this frame with RST's fall slowed to a 10 us and a 100 us
-  exponential 0.85 and 0.86 (tt, readout only, outside CI). A run that wrote BUS, G and INT
-  around the release (tt, frame 1, outside CI) shows the mechanism: RST's fall pulls BUS down by
-  0.67 mV through their coupling (0.035 fF of extracted wiring), the loop answers by raising G by
-  0.18 V, which turns MIN off, and G comes back over about 2 ms only as fast as the photocurrent
-  recharges what G's fall takes out of BUS through the G-BUS capacitance (0.54 fF of wiring and
-  MIN's gate): about 1 fF times 0.18 V, the 0.2 fC. In the dark frame G stays up (1.158 V to
-  1.152 V over the window), so no charge is lost there. The mend is in the cluster, a falling edge
-  that pulls BUS up as RST's pulls it down, or less coupling from RST to BUS; it is not made here.
-* DR-7: dds_swing is 0.585 V at ss_hot and 0.773 V at ff_cold; both hold 0.5 V.
-* B2-1: the dark-frame spread is 0.58 mV (1.8 V) and 0.52 mV (1.62 V) over 40 samples, against
-  2 mV.
+The figures below come from the ``make standin`` run of commit 2ce8906 (Five corners, above).
+
+* DR-8, power-up: from every node at 0 V with a dark first frame, BUS sits 0.76 to 0.92 mV under
+  VNW just before the reset that starts the first integration at the five corners, within the
+  30 mV asked. The column's hold of PBIAS returns to PBD so that PBIAS settles within the first
+  auto-zero (review case LA-1).
+* DR-4: the reset kick is -7.1 to -8.1 mV at the corners (10 mV allowed), and the leak into the
+  held INT changes by -1.6 fA (ss_hot) and -4.6 fA (sf_hot) from 0.25 V to 0.55 V (20 fA
+  allowed). The net dark current into INT at the hot corners is +0.38 and +0.43 pA, the
+  photodiode's own current at the loop's balance (P3-1).
+* DR-9: frame 1 receives 0.91 to 0.93 of 200 fA's charge at 27 C and below and 0.96 to 0.97 at
+  85 C, against the 0.99 asked: still missed, though nearer than the 0.83 to 0.85 before. The
+  mechanism is the one seen before (RST's fall disturbs BUS and G, and G's way back costs
+  photocurrent); moving RST's row line away from C_AZ's plates cut RST to BUS from 0.35 fF, with
+  which the ratio was 0.19 to 0.28 (review case LA-3), to 0.009 fF. The rest belongs to the issue
+  on the dimmest frames.
+* DR-7: dds_swing is 0.603 V at ss_hot and 0.782 V at ff_cold; both hold 0.5 V.
+* B2-1: the dark-frame spread is 0.70 mV (1.8 V) and 0.57 mV (1.62 V) over 40 samples at tt,
+  against 2 mV.
 
 Crossings
 ---------
 
-The same deck and netlists (commit bfc60f4), one run each outside CI with the stand-in
-photodiode:
+The crossings that the five corners leave out, one run each outside CI with the stand-in
+photodiode, on the present deck and netlists (commit e84b319):
 
-=============================  =========  ======  ======  ======  ========  ====
-condition                      pd_bias    swing   nonlin  dark    OUT top   pass
-                               (mV)       (V)     (%)     (mV)    (V)
-=============================  =========  ======  ======  ======  ========  ====
-ss, -40 C, 1.62 V              -0.18      0.674   0.11    11.9    0.836     1
-sf, -40 C, 1.62 V              +0.22      0.675   0.09    11.1    0.836     1
-ff, -40 C, 1.98 V, R, C high   -0.53      0.591   0.11    8.8     0.750     1
-ss, 85 C, 1.62 V, R, C low     -2.58      0.484   33.3    986     1.620     0
-ff, 85 C, 1.62 V               -3.04      0.376   45.8    1094    1.620     0
-fs, 85 C, 1.62 V               -3.58      0.145   66.7    1325    1.620     0
-=============================  =========  ======  ======  ======  ========  ====
+=============================  ========  =======  ======  ======  ======  ========  =====  ====
+condition                      pd_bias   inj_eff  swing   nonlin  dark    OUT top   M1     pass
+                               (mV)               (V)     (%)     (mV)    (V)       (mV)
+=============================  ========  =======  ======  ======  ======  ========  =====  ====
+ss, -40 C, 1.62 V              -0.91     0.976    0.678   0.03    20.5    0.849     166    1
+sf, -40 C, 1.62 V              -0.83     0.976    0.679   0.08    18.2    0.847     149    1
+ff, -40 C, 1.62 V              -0.89     0.976    0.680   0.01    21.3    0.851     151    1
+ff, -40 C, 1.98 V, R, C high   -0.71     0.976    0.595   0.02    17.2    0.762     155    1
+ss, 85 C, 1.62 V, R, C low     -0.99     0.980    0.801   0.11    497.7   1.449     231    1
+ff, 85 C, 1.62 V               -0.77     0.978    0.693   0.12    334.9   1.178     207    1
+fs, 85 C, 1.62 V               -0.82     0.980    0.693   0.15    355.5   1.199     228    1
+tt, 85 C, 1.62 V               -0.82     0.979    0.693   0.14    358.5   1.202     218    1
+=============================  ========  =======  ======  ======  ======  ========  =====  ====
 
-M1 keeps 154 mV of Vds at sf, -40 C, 1.62 V, 4 mV over the 150 mV of row m1_vds.
-
-At 85 C and 1.62 V with fast transistors, fs, or slow transistors with low capacitance, the dark
-current reaches 1.3 to 1.8 pA with INT held and the lit frames drive OUT into the supply, so
-dds_swing and dds_nonlin miss. These crossings are listed in ``signoff/pending`` (row
-tobpix:crossings:sky130). Lowering the gain does not mend them without taking ss_hot's swing
-under 0.5 V; the mend is a balance nearer VNW at 85 C, which cuts the dark current by about
-0.45 pA a millivolt (P3-1).
+Every locked per-sample row holds at every crossing, the 85 C crossings at 1.62 V among them,
+where the design before the load auto-zero drove OUT into the supply (review cases P3-1, R3-3).
+The highest OUT is 1.449 V (slow transistors, low R and C, 85 C), 0.10 V under the column's bend.
+M1 keeps 149 mV of Vds at sf, -40 C, 1.62 V, 1 mV under the 150 mV of our own row m1_vds, which
+that row does not run (it holds at the five corners). Two crossings failed on the way and were
+mended: SAZG alone did not pass PBIAS at slow pfet, -40 C and 1.62 V (bus_hold -32 and -42 mV,
+review case LA-4), and SAZG 0.15 um long leaked from G into PBIAS at fs, 85 C, 1.62 V
+(inj_eff 0.922, review case HR-2).

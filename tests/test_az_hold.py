@@ -211,9 +211,9 @@ def test_hold_deck_holds_both_blocks_devices_as_drawn(schematic):
     for name in az_hold.CLUSTER_DEVICES + az_hold.COLUMN_DEVICES:
         (held,) = [line for line in deck if line.startswith(f"X{name} ")]
         assert held == written(schematic, name)
-    # drawn diffusion of SAZG: 0.42 um by 0.06 + 0.17 + 0.055 um, outline included
-    assert "XSAZG PBIAS AZB G VNW sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41" in deck
-    assert "XMPBN PBIAS VSS PBD VSS sky130_fd_pr__nfet_01v8 W=0.52 L=0.15 ad=0.1482 as=0.1482 pd=1.61 ps=1.61" in deck
+    # drawn diffusion of the switch pair: 0.42 um by 0.06 + 0.17 + 0.055 um, outline included
+    assert "XSAZG PBIAS AZB G VNW sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41" in deck
+    assert "XSAZN PBIAS AZ G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41" in deck
     assert "Vg G 0 1.15" in deck and "Vpbd PBD 0 1.155" in deck
 
 
@@ -226,10 +226,10 @@ def test_leak_deck_reads_each_drain_on_pbias(schematic):
     deck = az_hold.leak_deck(CORNERS["ss_hot"], az_hold.Case("ss_hot", 1.0), pbias=1.00008).splitlines()
     assert deck[0].startswith("* az_leak")
     assert written(schematic, "SAZG").replace("XSAZG PBIAS ", "XSAZG PBIAS_SAZG ") in deck
-    assert written(schematic, "MPBN").replace("XMPBN PBIAS ", "XMPBN PBIAS_MPBN ") in deck
+    assert written(schematic, "SAZN").replace("XSAZN PBIAS ", "XSAZN PBIAS_SAZN ") in deck
     for name in ("CPB1", "CAZ1", "SAZ", "M1"):
         assert written(schematic, name) in deck
-    assert {"Vsazg PBIAS PBIAS_SAZG 0", "Vmpbn PBIAS PBIAS_MPBN 0", "Vaz AZ 0 0", "Vazg AZG 0 0.85",
+    assert {"Vsazg PBIAS PBIAS_SAZG 0", "Vsazn PBIAS PBIAS_SAZN 0", "Vaz AZ 0 0", "Vazg AZG 0 0.85",
             "Vpb PBIAS 0 dc 1.00008 ac 1"} <= set(deck)
 
 
@@ -304,8 +304,8 @@ def test_pbias_drift_matches_the_junction_leak_by_hand(hot):
     figures = holds[run].figures
     pbias = run[1] + figures["pb_kick_mv"] / 1000
     leak = az_hold.measure_leak(CORNERS[run[0]], base, az_hold.Case(*run), pbias).figures
-    assert leak["sazg_leak_fa"] > 0 > leak["mpbn_leak_fa"]
-    assert leak["pb_leak_fa"] == pytest.approx(leak["sazg_leak_fa"] + leak["mpbn_leak_fa"], abs=0.01)
+    assert leak["sazg_leak_fa"] > 0 > leak["sazn_leak_fa"]
+    assert leak["pb_leak_fa"] == pytest.approx(leak["sazg_leak_fa"] + leak["sazn_leak_fa"], abs=0.01)
     # four 15 by 16 um MiM units at 2 fF/um2, and a few femtofarads of the two junctions
     assert leak["pb_cap_ff"] == pytest.approx(4 * 15 * 16 * 2.0, rel=0.05)
     expected = az_hold.hand_drift_mv(leak["pb_leak_fa"], leak["pb_cap_ff"])

@@ -13,12 +13,12 @@ from ..blocks import cluster4, column
 from ..kits import get
 
 # hold and leak decks
-CLUSTER_DEVICES = ("SAZ", "SAZG", "CAZ1", "CAZ2", "M1", "MIAZN", "MIAZP")
-COLUMN_DEVICES = ("CPB1", "CPB2", "CPB3", "CPB4", "MPBN")
+CLUSTER_DEVICES = ("SAZ", "SAZG", "SAZN", "CAZ1", "CAZ2", "M1", "MIAZN", "MIAZP")
+COLUMN_DEVICES = ("CPB1", "CPB2", "CPB3", "CPB4")
 INSIDE = ("AZG", "AZB", "PBIAS")
 HELD = ("VSS", "VDDPIX", "VNW", "VCOM", "G", "PBD", "BUS", "TAIL", "N1", "AZ")
 FIGURES = ("az_kick_mv", "pb_kick_mv", "az_drift_mv", "pb_drift_mv")
-LEAK_FIGURES = ("pb_leak_fa", "sazg_leak_fa", "mpbn_leak_fa", "pb_cap_ff")
+LEAK_FIGURES = ("pb_leak_fa", "sazg_leak_fa", "sazn_leak_fa", "pb_cap_ff")
 
 # bias deck: the column's mirrors and reference half with the cluster's half of the gain stage
 GAIN_HALF = ("M1", "M1C", "ML", "MLC")
@@ -143,7 +143,7 @@ def leak_deck(corner, case=None, pbias=None, kit=None, cluster=None, reference=N
     kit = kit or get("sky130")
     case = case or Case(corner["name"])
     return bench.render("az_leak.spice.j2", pbias=case.g if pbias is None else pbias, frequency=FREQUENCY,
-                        **values(corner, case, kit, cluster, reference, diffusion, split=("SAZG", "MPBN")))
+                        **values(corner, case, kit, cluster, reference, diffusion, split=("SAZG", "SAZN")))
 
 
 def bias_deck(corner, kit=None, cluster=None, reference=None, diffusion=True):
@@ -255,7 +255,7 @@ def main(argv=None):
     print()
 
     print(f"{'corner':8} {'G (V)':>6} {'PBD (mV)':>8} {'edge (us)':>9} {'AZG kick':>9} {'PBIAS kick':>10} "
-          f"{'AZG drift':>10} {'PBIAS drift':>11} {'I t / C':>8} {'at M1':>8} {'SAZG (fA)':>9} {'MPBN (fA)':>9} "
+          f"{'AZG drift':>10} {'PBIAS drift':>11} {'I t / C':>8} {'at M1':>8} {'SAZG (fA)':>9} {'SAZN (fA)':>9} "
           f"{'net (fA)':>9} {'C (fF)':>7}")
     for case, (held, leak) in holds.items():
         found, probe = held.figures, leak.figures
@@ -263,7 +263,7 @@ def main(argv=None):
         print(f"{case.corner:8} {case.g:6.3f} {case.pbd_mv:+8g} {case.edge * 1e6:9g} {found['az_kick_mv']:+9.4f} "
               f"{found['pb_kick_mv']:+10.4f} {found['az_drift_mv']:+10.4f} {found['pb_drift_mv']:+11.5f} "
               f"{hand:+8.5f} {found['pb_drift_mv'] * gains[case.corner]:+8.4f} {probe['sazg_leak_fa']:+9.3f} "
-              f"{probe['mpbn_leak_fa']:+9.3f} {probe['pb_leak_fa']:+9.3f} {probe['pb_cap_ff']:7.1f}")
+              f"{probe['sazn_leak_fa']:+9.3f} {probe['pb_leak_fa']:+9.3f} {probe['pb_cap_ff']:7.1f}")
     referred = {str(case): dict(held.figures, load_gain=gains[case.corner]) for case, (held, _) in holds.items()}
     verdict = judge(referred)
     print(verdict)
