@@ -263,7 +263,8 @@ Measurement
 Each deck was written by ``tobpix.standin.deck()`` for the corner's own point, the same text that
 ``python -m tobpix.standin`` writes, and run in its own folder with the stand-in's ``.spiceinit``
 as ``taskset -c 4 ngspice -b pixel.spice``, timed by ``/usr/bin/time`` (CPU seconds below). The
-old deck is commit 63873b7's, the new one commit 427e39c's. This machine's speed drifted by up to
+old deck is commit 63873b7's, the new one commit 427e39c's, both on the cluster of commit 63873b7,
+before the load auto-zero. This machine's speed drifted by up to
 30 % over the afternoon, with and without other work on it, so the two decks were run side by
 side, on cores 4 and 5 and then swapped, while another engineer's stand-in run of five jobs
 shared the machine. The first column is the old deck alone on the idle machine earlier the same day.
@@ -326,7 +327,8 @@ by millivolts. With ngspice's own step control over the fall, the loop part at s
 the readout at reltol 3e-5 and trtol 140, OUT at ss_hot moved by up to 41 mV with 10 steps on the
 fall and by less than 0.9 mV with 100. The deck's reltol 2e-5 sits 1.5 times inside
 that setting. ``azfall`` sets the fall time of AZ in both parts. Runs with 100 ns and 2 us at tt
-gave pd_bias -0.59 mV and -1.51 mV, against -1.50 mV with 1 us.
+gave pd_bias -0.59 mV and -1.51 mV, against -1.50 mV with 1 us, on the T-switch cluster; the
+present cluster's edge sweep is under AZ edge, above.
 
 Accuracy
 ~~~~~~~~
@@ -367,11 +369,11 @@ where its dds_nonlin_pct was 0.135 too high. Bringing ss_hot under 1 mV took rel
 steps on each frame's fall of AZ (OUT within 0.8 mV), about 12 000 more iterations in the
 readout, which would put every corner over 10 s. No reference was run at the other three corners.
 
-The 85 runs of the ``make standin`` run above took 407 s at six at once. The new deck was not run
-as a whole ``make standin``. A run of ``python -m tobpix.standin --corner tt --samples 2 --jobs 3``
-on commit 427e39c gave figures for all five of its runs (9.7 to 12.3 s each, three at once). At
-ss_hot the mismatch samples 1 and 2 give no figures on either deck, because OUT sits at 1.62 V in
-every frame and the post finds no span. The old step control gives the same, and it stands open here.
+On the present cluster and deck (commit e84b319) a ``python -m tobpix.standin --samples 2`` run
+took 9.4 to 14.1 s a run at five at once on a machine shared with other work, and the whole
+``make standin`` of commit 2ce8906, on the earlier deck, 3045 s for 405 runs at five at once.
+The mismatch samples at ss_hot that gave no figures on the T-switch cluster (OUT at the supply in
+every frame) all give figures on the present one.
 
 Review cases on the frame
 -------------------------

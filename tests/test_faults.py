@@ -51,7 +51,7 @@ def test_starved_tail_turns_the_tail_off(starved_netlist):
 
 def test_starved_tail_misses_bus_hold_on_the_stand_in(starved_netlist, tmp_path):
     # One tt run of the pixel bench on the schematic cluster with the stand-in photodiode and the
-    # patched column. Without the fault bus_hold is -1.15 mV at tt on the extracted cluster; the row
+    # patched column. Without the fault bus_hold is -0.83 mV at tt on the extracted cluster; the row
     # allows 30 mV.
     from tobpix import kits, netlist, pixel, standin
     from tobpix.blocks import cluster4

@@ -455,3 +455,31 @@ def test_operating_point_from_a_transient_op_is_marked_not_failed(project, capsy
     assert standin.main(arguments(project)) == 0
     out = capsys.readouterr().out
     assert "within [op]" in out and "transient op, after gmin and source stepping failed, in tt." in out
+
+
+def test_rows_over_samples_are_shown_at_each_corner_in_either_order():
+    groups = [[standin.Point(corner, (), seed) for seed in (1, 2)] for corner in ("tt", "ss_hot")]
+    values = {groups[0][0]: 0.97, groups[0][1]: 0.96, groups[1][0]: 0.96, groups[1][1]: 0.9499}
+    outcomes = {point: standin.Outcome(point, None, 0.0, figures={"inj_eff": value}) for point, value in values.items()}
+    for order in (groups, groups[::-1]):
+        sampled = standin.Row("inj_eff_mismatch", "pixel.inj_eff", 0.95, groups=list(order))
+        entries = {entry["where"].split(",")[0]: entry for entry in standin.by_corner([sampled], outcomes)}
+        assert entries["tt"]["value"] == "0.96" and entries["tt"]["verdict"] == "within"
+        assert entries["ss_hot"]["value"] == "0.9499" and entries["ss_hot"]["verdict"] == "outside"
+        (whole,) = standin.verdicts([sampled], outcomes)
+        assert whole["verdict"] == "outside" and whole["where"].startswith("ss_hot")
+
+
+def test_rows_without_samples_are_not_shown_by_corner():
+    points = plain("tt", "ss_hot")
+    outcomes = {group[0]: standin.Outcome(group[0], None, 0.0, figures={"pd_bias_mv": 1.0}) for group in points}
+    assert standin.by_corner([row(-30, 30, "", points)], outcomes) == []
+
+
+def test_a_corner_whose_runs_failed_shows_no_figure():
+    groups = [[standin.Point(corner, (), seed) for seed in (1, 2)] for corner in ("tt", "ss_hot")]
+    outcomes = {point: standin.Outcome(point, None, 0.0, figures={"inj_eff": 0.97}) for group in groups for point in group}
+    outcomes[groups[1][1]] = standin.Outcome(groups[1][1], None, 0.0, error="ngspice exited with 1")
+    sampled = standin.Row("inj_eff_mismatch", "pixel.inj_eff", 0.95, groups=groups)
+    verdicts = [entry["verdict"] for entry in standin.by_corner([sampled], outcomes)]
+    assert verdicts == ["within", "no figure: 1 of 2 runs failed"]

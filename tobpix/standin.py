@@ -489,6 +489,19 @@ def verdicts(rows, outcomes):
     return lines
 
 
+def by_corner(rows, outcomes):
+    """Every row over samples judged at each of its corners and conditions on its own."""
+    lines = []
+    for row in rows:
+        if row.state != "run" or len(row.groups) < 2 or not row.groups[0][0].seed:
+            continue
+        for group in row.groups:
+            single = dataclasses.replace(row, groups=[group])
+            (entry,) = verdicts([single], outcomes)
+            lines.append(entry)
+    return lines
+
+
 # report
 
 COLUMNS = (("row", "row"), ("figure", "figure"), ("where", "where"), ("value", "value"), ("limits", "limits"),
@@ -596,18 +609,26 @@ def main(argv=None):
     print(note)
     print(f"Run folder: {shown(out)}")
     print("\n".join(table(entries)))
+    corners_seen = by_corner(rows, outcomes)
+    if corners_seen:
+        print()
+        print("Rows over samples at each corner they run:")
+        print("\n".join(table(corners_seen)))
     fallen = sorted(outcome.point.name for outcome in outcomes.values() if outcome.note)
     footnote = (f"{FALLBACK_MARK}: ngspice found the operating point only through a transient op, after gmin and "
                 f"source stepping failed, in {', '.join(fallen)}." if fallen else "")
     if footnote:
         print(footnote)
     (out / "table.md").write_text(markdown(f"{note} Run folder: {shown(out)}. Total {total:.0f} s.", entries)
-                                  + (f"\n{footnote}\n" if footnote else ""))
+                                  + (f"\n{footnote}\n" if footnote else "")
+                                  + (f"\n{markdown('Rows over samples at each corner they run.', corners_seen)}"
+                                     if corners_seen else ""))
     record = {
         "note": note, "folder": str(out.resolve()), "limits": str(options.limits), "deck": str(options.deck),
         "netlist": str(options.netlist), "standin_netlist": str(netlist), "cells": [str(path) for path in cells],
         "total_seconds": round(total, 2),
         "rows": entries,
+        "rows_by_corner": corners_seen,
         "runs": [{"point": outcome.point.name, "corner": outcome.point.corner, "seed": outcome.point.seed,
                   "settings": dict(outcome.point.settings), "folder": str(outcome.folder),
                   "seconds": round(outcome.seconds, 2), "figures": outcome.figures, "error": outcome.error,
