@@ -108,8 +108,8 @@ SWAPPED = {"MPRE"}
 # right of the devices, so no stub of a logic net crosses a quiet node. VNW comes first, since
 # across the strip, which has no met2, the next rail is the column line of the block alongside.
 # PREB is the exception: its rail only joins MPRE's gate to the row line, so it takes the INT
-# track, far below INT, and MPRE's gate stub stops before G's rail and the column. The empty track
-# keeps the logic rails where the bands' stubs expect them.
+# track, far below INT. G's rail sits last, past the logic rails and beside TAIL and VDDPIX,
+# because any stub of AZG that crosses it feeds G back to M1's floating gate and caps the loop gain.
 TRACKS = [
     ["VNW"], ["BUS"], ["VSS"], ["PBIAS"], ["PREB", "INT"], ["VCOM"], ["AZG"], ["VRST"],
     ["PCAS"], ["NCAS"],
@@ -130,6 +130,7 @@ COLUMN_Y = 4.415
 COLUMN = [
     ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
     (None, "VSS", [0.15, "M1", "M1C"]),
+    # the room of the T-switch devices that went keeps the bands above where they were
     ("ntap", "VCOM", [0.83, "SAZ", 4.65]),
     (None, "VSS", ["MIAZN", "SAZN"]),
     ("ntap", "VDDPIX", ["MIAZP", 1.74]),
