@@ -125,10 +125,11 @@ MN (mirror, 9 units)   nfet_01v8     2 / 4         IREF diode, TAIL (4 units), N
 MP (mirror, 7 units)   pfet_01v8     2 / 2         PB diode (2 units), column source on COL (5 units)
 MC (mirror)            pfet_01v8     2 / 4         NCAS current
 MNCD, MPCD             nfet, pfet    0.42 / 16     NCAS diode above TAIL, PCAS diode below VDD
-M2_k, M2C_k (4 each)   nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
-MLC2_k, ML2_k (4 each) pfet_01v8     2 / 2, 2 / 4  cascoded diode on PBD
+M2_k, M2C_k (four)     nfet_01v8     2 / 2, 2 / 1  reference half and its cascode
+MLC2_k, ML2_k (four)   pfet_01v8     2 / 2, 2 / 4  cascoded diode on PBD
 CPB1 to CPB4           cap_mim_m3_1  15 x 16       PBIAS hold, about 2 pF, returned to PBD
-MPK, MPKS              pfet_01v8     4 / 0.5, 1 / 0.15  park follower and its switch
+MPK                    pfet_01v8     4 / 0.5       park follower
+MPKS                   pfet_01v8     1 / 0.15      park follower's switch
 SS, SR, SC             pfet_01v8     0.42 / 0.5    SHS, SHR and crowbar switches (long, review case CR-5)
 SF                     nfet_01v8     0.42 / 0.15   RSTF switch, X to OUT
 SX                     nfet + pfet   0.42 / 0.15   XFER switch, F to OUT

@@ -209,18 +209,19 @@ gives 115) and 0.686 V / 9.39 mV = 73 at sf_hot with 19.6 uV (91). The auto-zero
 C_AZ (200 fF) at 85 C is 0.16 mV rms, which the mismatch samples do not simulate and which would
 make a real array's dark spread at 85 C twenty times larger than the row.
 
-Three designs were run against the row at the hot corners, each over mismatch with the kit's
-mismatch sections, outside CI:
+The present design and three earlier attempts were run against the row at the hot corners, each
+over mismatch with the kit's mismatch sections, outside CI:
 
 ===  ==========================================  ================  ===================  ===========
 no   design                                      run               bias sigma (uV)      dark sigma
 ===  ==========================================  ================  ===================  ===========
-1    T-switch, offset stored on AZG (main at     40 samples,       6400 (ss_hot)        OUT at the
-     9cf0830)                                    ``doc/cluster.rst``                    rail in half
+1    T-switch, offset stored on AZG (main at     40 samples of     6400 (ss_hot)        OUT at the
+     9cf0830)                                    the loop part                          rail in 10
+                                                                                        of 20 (FD-1)
 2    load auto-zero, C_AZ one plate of 100 fF,   20 samples at     29 (ss_hot)          11.9 mV
      pfet switch on PBIAS                        ss_hot
 3    load auto-zero, C_AZ 200 fF, pfet switch    40 samples at     10 and 10            3.9 and
-     0.15 um long on PBIAS                       each hot corner                        4.9 mV
+     0.15 um long on PBIAS                       each hot corner                        4.7 mV
 4    the present design (complementary switch,   ``make standin``  15.5 and 19.6        6.37 and
      SAZG 0.5 um long)                           above                                  9.39 mV
 ===  ==========================================  ================  ===================  ===========
