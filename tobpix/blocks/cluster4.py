@@ -113,11 +113,11 @@ SWAPPED = {"MPRE"}
 TRACKS = [
     ["VNW"], ["BUS"], ["VSS"], ["PBIAS"], ["PREB", "INT"], ["VCOM"], ["AZG"], ["VRST"],
     ["PCAS"], ["NCAS"],
-    ["N2", "N1", "SF"], ["RST"], ["AZB"], ["AZ"], ["RSEL"], ["TAIL"], ["G"],
+    ["N2", "N1", "SF"], ["RST"], ["AZB"], ["AZ"], ["RSEL"], ["TAIL"],
 ]
 # The column line runs along the right edge, as far from C_AZ's bottom plate as the block allows,
 # with the supply between them.
-EDGE_TRACKS = [["VDDPIX"], ["COL"]]
+EDGE_TRACKS = [["VDDPIX"], ["G"], ["COL"]]
 COLUMN_NETS = ["VDDPIX", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
 
 # Right-hand column, bottom up: a well with its tap, or bare substrate, and its bands. A number
@@ -267,6 +267,10 @@ def draw(kit, topo=None):
     spans = {net: (0.0, height) for net in COLUMN_NETS + ["VNW", "VSS"]}
     rails_end = floor.assign(TRACKS, tracks_x, spans)
     right = max(rails_end + TRACK / 2, max(well.x1 for well in wells) + kit.RULES["nwell.space"])
+    # G's rail runs past C_AZ's bottom plate, which would couple every move of G into BUS
+    plates = PHOTODIODE_X + pd["side"] + 0.2 + max(topo.device(name).size["width"] for name in SHIELDED)
+    plates += kit.RULES["capm.met3_enclosure"]
+    right = max(right, plates + 0.14 + (len(EDGE_TRACKS) - 1) * TRACK + 0.2)
     # the next block's strip has no met2 near its edge, so the edge tracks come within 0.2 um of it
     floor.assign(EDGE_TRACKS, right - 0.2 - (len(EDGE_TRACKS) - 1) * TRACK, spans)
 
