@@ -96,10 +96,11 @@ def test_pixels_stack_along_the_column(cell):
 
 
 def test_block_keeps_within_its_size(cell):
-    # the block's size while it still held the precharge inverter; it may shrink, not grow
+    # G's edge track past C_AZ widened it by one track and the clamps' row lines raised each slot
+    # by one line pitch; it may shrink, not grow
     (bx0, by0), (bx1, by1) = polygons(cell, 235, 4)[0].bounding_box()
-    assert bx1 - bx0 <= 16.14 + 1e-6
-    assert by1 - by0 <= 45.36 + 1e-6
+    assert bx1 - bx0 <= 16.60 + 1e-6
+    assert by1 - by0 <= 48.96 + 1e-6
 
 
 LINE = re.compile(r"^X(\S+) (.*) (sky130_fd_pr__\S+) (.*)$")
@@ -170,14 +171,14 @@ def test_auto_zero_switches_are_of_minimum_size(cell):
 
 
 def test_gain_stage_output_rail_is_far_from_the_gate_of_m1(sky130):
-    # G's rail sits right of the logic rails, so no stub of AZG crosses it: a capacitance from G to
-    # AZG caps the loop gain at C_AZ over that capacitance
-    tracks = [nets for nets in cluster4.TRACKS]
-    g = next(i for i, nets in enumerate(tracks) if "G" in nets)
-    azg = next(i for i, nets in enumerate(tracks) if "AZG" in nets)
-    logic = [i for i, nets in enumerate(tracks) if set(nets) & {"AZ", "AZB", "RST", "RSEL"}]
-    assert azg < min(logic) and g > max(logic)
-    assert "RST" not in tracks[g - 1] and "RST" not in tracks[g + 1 if g + 1 < len(tracks) else g - 1]
+    # G's rail takes an edge track, right of the logic rails, so no stub of AZG crosses it (a
+    # capacitance from G to AZG caps the loop gain at C_AZ over it), and past C_AZ's bottom plates,
+    # whose capacitance to G carries every move of G into BUS
+    assert ["G"] in cluster4.EDGE_TRACKS and all("G" not in nets for nets in cluster4.TRACKS)
+    azg = next(i for i, nets in enumerate(cluster4.TRACKS) if "AZG" in nets)
+    logic = [i for i, nets in enumerate(cluster4.TRACKS) if set(nets) & {"AZ", "AZB", "RST", "RSEL"}]
+    assert azg < min(logic)
+    assert all(net not in ("RST", "AZ", "AZB", "RSEL") for nets in cluster4.EDGE_TRACKS for net in nets)
 
 
 def test_fill_factor_against_the_gds(cell, sky130):

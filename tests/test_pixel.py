@@ -13,12 +13,12 @@ BASE = {"bus_s": 1.1996, "bus_e": 1.1996, "vnw": 1.2, "vddpix": 1.8, "int_p": 0.
         "supply": -60e-9}
 CURRENT = {"d0": 10e-15, "d1": 12e-15, "l0": 205e-15, "l1": 204e-15, "h0": 805e-15, "h1": 806e-15, "k0": 11e-15}
 
-# five frames: OUT above VREF and the rise of INT, worked out in the tests below
+# six frames: OUT above VREF and the rise of INT, worked out in the tests below
 FRAME = {"bus_pre": 1.1990, "g_pre": 0.9, "bus_w": 1.1995, "vnw_w": 1.2, "vddpix_w": 1.8, "int_start": 0.245,
          "vrst_w": 0.25, "int_end": 0.245, "g_end": 0.9, "col_s": 1.2, "col_r": 1.15, "dds_out": 0.15,
          "vref_w": 0.15}
-OUT = {"0": 0.010, "1": 0.180, "2": 0.353, "3": 0.518, "4": 0.690}
-RISE = {"0": 0.001, "1": 0.030, "2": 0.0615, "3": 0.093, "4": 0.1245}
+OUT = {"0": 0.010, "1": 0.180, "2": 0.353, "3": 0.518, "4": 0.690, "5": 0.182}
+RISE = {"0": 0.001, "1": 0.030, "2": 0.0615, "3": 0.093, "4": 0.1245, "5": 0.0303}
 
 
 def log(points=None, frames=None, skip=(), skip_frames=()):
@@ -146,8 +146,8 @@ def test_unknown_or_repeated_point_is_refused():
         figures(log() + "pixel_point x9\n")
     with pytest.raises(pixel.BenchError, match="point d0 appears twice"):
         figures(log() + "pixel_point d0\n")
-    with pytest.raises(pixel.BenchError, match="unknown frame '5'"):
-        figures(log() + "pixel_frame 5\n")
+    with pytest.raises(pixel.BenchError, match="unknown frame '6'"):
+        figures(log() + "pixel_frame 6\n")
 
 
 def test_empty_log_is_refused():
@@ -193,6 +193,8 @@ def test_readout_figures_of_a_hand_worked_run():
     assert found["int_kick_mv"] == pytest.approx(-5.0)
     # (30 - 1) mV over the 800 fA frame's rise less the 600 fA frame's, 31.5 mV
     assert found["charge_ratio_f1"] == pytest.approx(29 / 31.5)
+    # frame 5 rises 0.3 mV more than frame 1, over the same 31.5 mV
+    assert found["crosstalk_pct"] == pytest.approx(100 * 0.3 / 31.5)
     assert found["int_top_v"] == pytest.approx(0.245 + 0.1245)
     assert found["out_top_v"] == pytest.approx(0.15 + 0.690)
     assert found["dds_out_f3_mv"] == pytest.approx(518)
@@ -200,6 +202,17 @@ def test_readout_figures_of_a_hand_worked_run():
     # (690 - 10) mV over (690 - 10) / 5 mV of sampled difference
     assert found["dds_gain"] == pytest.approx(5)
     assert found["pass"] == 1
+
+
+@pytest.mark.parametrize("rise, expected", [(0.0290, -100 * 1.0 / 31.5), (0.0315, 100 * 1.5 / 31.5)])
+def test_crosstalk_keeps_its_sign(rise, expected):
+    found = figures(log(frames={"5": {"int_end": FRAME["int_start"] + rise}}))
+    assert found["crosstalk_pct"] == pytest.approx(expected)
+
+
+def test_a_log_without_the_moved_selection_frame_fails():
+    with pytest.raises(pixel.BenchError, match="frame 5"):
+        figures(log(skip_frames=("5",)))
 
 
 @pytest.mark.parametrize("order", [("2", "3"), ("3", "2")])

@@ -8,6 +8,7 @@ from tobpix.topology import Topology, mos
 
 ELEMENTS = """Xdut Xcol Vvdd Vvddpix Iref Cl Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivref Rvref
 Iph1 Iph2 Iph3 Iph4 Iph1f Rbl2 Rbl3 Rbl4 Vint Rhold Ioff Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4
+Isel1b Rsel1b Isel2b Rsel2b Isel3b Rsel3b Isel4b Rsel4b
 Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Irsth Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
 Ixfer Rxfer Icb Rcb Vmark Rmark Vread Rread""".split()
 
@@ -18,7 +19,8 @@ def pins(text):
 
 @pytest.fixture(scope="module")
 def deck(bench_netlist):
-    return bench_netlist("pixel").splitlines()
+    # continuation lines joined, since xschem wraps the long instance lines
+    return bench_netlist("pixel").replace("\n+", "").splitlines()
 
 
 def test_dut_follows_cluster_ports(deck):

@@ -13,7 +13,7 @@ def whole(sky130):
 
 def test_slice_ports_are_the_plans(whole):
     # the plan's ports, with PREB in place of PRE (the precharge line's slow edge, review case EX-1)
-    planned = {"VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF", "SEL1", "SEL2", "SEL3", "SEL4",
+    planned = {"VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF", "SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B",
                "PREB", "AZ", "RST", "RSEL", "SHS", "SHR", "CB", "RSTF", "XFER", "OUT",
                "PD1", "PD2", "PD3", "PD4", "BUS", "INT", "COL"}
     assert set(whole.ports) == planned and len(whole.ports) == len(planned)

@@ -408,7 +408,7 @@ def test_figure_outside_its_limits_does_not_fail_the_run(project, capsys):
     (lambda folder: (folder / "cluster.spice").unlink(), "extracted netlist .* is missing"),
     (lambda folder: (folder / "column.spice").unlink(), "schematic netlist .*column.spice is missing"),
     (lambda folder: (folder / "bin" / "log.txt").write_text(log()[:log().index("pixel_frame 3")]),
-     "no frame 3, 4 .*sample window"),
+     "no frame 3, 4, 5 .*sample window"),
     (lambda folder: (folder / "bin" / "ngspice").write_text("#!/bin/sh\necho 'bus_s = 1.2'\nexit 1\n"),
      "ngspice exited with 1"),
     (lambda folder: (folder / "bin" / "ngspice").write_text(

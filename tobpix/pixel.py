@@ -20,9 +20,10 @@ MEASURES = ("bus_s", "bus_e", "vnw", "vddpix", "int_p", "int_s", "int_e", "charg
             "n1_s", "n1_e", "tail_s", "tail_e", "supply")
 READINGS = ("s", "e")
 
-# frames of the readout transient: photocurrent on pixel 1, pixels 2 to 4 lit at 800 fA
-FRAMES = ("0", "1", "2", "3", "4")
-FRAME_PHOTOCURRENT = {"0": 0.0, "1": 200e-15, "2": 400e-15, "3": 600e-15, "4": 800e-15}
+# Frames of the readout transient: photocurrent on pixel 1, pixels 2 to 4 lit at 800 fA. In frame 5
+# the selection moves from pixel 1, lit, to pixel 2 at 200 fA.
+FRAMES = ("0", "1", "2", "3", "4", "5")
+FRAME_PHOTOCURRENT = {"0": 0.0, "1": 200e-15, "2": 400e-15, "3": 600e-15, "4": 800e-15, "5": 200e-15}
 FRAME_MEASURES = ("bus_pre", "g_pre", "bus_w", "vnw_w", "vddpix_w", "int_start", "vrst_w", "int_end", "g_end",
                   "col_s", "col_r", "dds_out", "vref_w")
 
@@ -172,6 +173,8 @@ def readout_figures(found):
         "int_kick_mv": worst([1e3 * (frame["int_start"] - frame["vrst_w"]) for frame in found.values()]),
         # frame 1's signal over 200 fA's worth, taken between the two brightest frames (review case DR-9)
         "charge_ratio_f1": (rise["1"] - rise["0"]) / step,
+        # what the just-deselected lit anode adds to the next pixel's 200 fA frame (review case R3-4)
+        "crosstalk_pct": 100 * (rise["5"] - rise["1"]) / step,
         "int_top_v": max(frame["int_end"] for frame in found.values()),
         "out_top_v": max(frame["dds_out"] for frame in found.values()),
     }

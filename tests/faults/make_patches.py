@@ -24,8 +24,10 @@ FAULTS = {
     dev.via(c, node.x, join_y, "met1", "met2")
 '''),
  "open_select": (CLUSTER, "Deliberate test bug: leaves out the via stack from the SEL1 row line to the gate of MRI1,\nso pixel 1 can never be selected. Signoff plants it in a copy of the project; LVS must fail on it.\n",
-   '''        dev.via(c, gate.x, gate.y, "met1", "met3")
-''', '''        if k != 0:
+   '''        gate = floor.access.pop(f"SEL{k + 1}")[0]
+        dev.via(c, gate.x, gate.y, "met1", "met3")
+''', '''        gate = floor.access.pop(f"SEL{k + 1}")[0]
+        if k != 0:
             dev.via(c, gate.x, gate.y, "met1", "met3")
 '''),
  "well_spacing": (CLUSTER, "Deliberate test bug: stretches the follower (MP1) well to 1.0 um from the VNW well,\nunder the kit's N-well spacing. Signoff plants it in a copy of the project; DRC must fail on it.\n",

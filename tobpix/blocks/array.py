@@ -10,7 +10,7 @@ ROWS, COLUMNS = 2, 2
 
 # nets shared along a column, along a row of clusters, and owned by one cluster
 COLUMN_NETS = ["VDDPIX", "VNW", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
-ROW_NETS = ["SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL"]
+ROW_NETS = ["SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B", "PREB", "AZ", "RST", "RSEL"]
 OWN_NETS = ["PD1", "PD2", "PD3", "PD4", "BUS", "INT"]
 
 

@@ -5,18 +5,19 @@ import math
 from ..primitives import devices as dev
 from ..primitives.canvas import Canvas, DrawingError, Rect
 from ..topology import Device, Topology, mos
-from .floor import SOURCE_DROP, TRACK, Access, Floor
+from .floor import SOURCE_DROP, TAP_HEIGHT, TRACK, Access, Floor
 
 NAME = "tobpix_cluster4"
 
 PORTS = ["VDDPIX", "VSS", "VNW", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL",
-         "SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL",
+         "SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B", "PREB", "AZ", "RST", "RSEL",
          "COL", "PD1", "PD2", "PD3", "PD4", "BUS", "INT"]
 
 # sizes in um, set with the pixel bench; the photodiode is a square with staircase corner cuts
 SIZES = {
     "photodiode": {"side": 5.5, "clip": 0.8, "step": 0.1},
     "MRI": (0.42, 1.0),
+    "MCL": (0.42, 0.5),
     "MPRE": (0.42, 0.5),
     "MIN": (0.42, 1.0),
     "M1": (2.0, 2.0),
@@ -44,10 +45,12 @@ def _topology(s):
     pd = s["photodiode"]
     devices = []
 
-    # pixels
+    # Pixels. A deselected anode is clamped to VNW, because a lit one would otherwise rise on its
+    # own capacitance through the next pixel's window and couple into BUS, AZG and INT.
     for k in range(1, 5):
         devices.append(Device(f"PD{k}", "photodiode", {"anode": f"PD{k}", "cathode": "VNW"}, dict(pd)))
         devices.append(mos(f"MRI{k}", "pmos", "BUS", f"SEL{k}", f"PD{k}", "VNW", *s["MRI"]))
+        devices.append(mos(f"MCL{k}", "pmos", f"PD{k}", f"SEL{k}B", "VNW", "VNW", *s["MCL"]))
 
     # bus precharge and common-gate device
     devices.append(mos("MPRE", "pmos", "BUS", "PREB", "VNW", "VNW", *s["MPRE"]))
@@ -93,10 +96,21 @@ PHOTODIODE_X = 0.5
 MRI_Y = 6.5  # select switch diffusion above its photodiode, within the slot
 ROW_PITCH = 0.9
 SECOND_ROW = {0: "PREB", 1: "RSEL", 2: "AZ", 3: "RST"}
+# The anode clamp sits above its select switch, its gate pad on the slot's third row line (SELkB).
+# Its anode end drops to the switch in met1, and its VNW end, drawn as the drain, takes a stub at
+# the height of MPRE's VNW stub, with a tap of its own beside it for the well.
+CLAMP_X = 0.7
+CLAMP_Y = 8.3
+CLAMP_DROP = 0.5
+CLAMP_TAP = (0.6, 7.6, 1.05)
 # devices in the spare room of a slot: diffusion bottom within the slot
-GAP_DEVICES = {0: ("MPRE", 8.3), 2: ("MIN", 9.0), 3: ("SAZG", 9.2)}
+GAP_DEVICES = {0: ("MPRE", 8.3), 2: ("MIN", 7.2), 3: ("SAZG", 9.42)}
 # gates brought up to met3 and across to their rail, clear of the drain stub below them
 RAISED_GATES = {"SAZG"}
+# Gate stubs that leave their pad this far up, in um, over a met2 jog (the strip has no met2 rails).
+# MIN's G stub would otherwise run beside its INT stub to the INT rail, and every move of G couples
+# into INT and BUS (the dark frame's tail).
+JOGGED = {"MIN": 1.0}
 # gap devices with a VSS wire across the channel above their gate stub
 GUARDED_GATES = {"MPRE"}
 # MPRE is drawn with its BUS end as the source, so that the stub of its VNW end runs between the
@@ -129,10 +143,9 @@ COLUMN_X = 10.0
 COLUMN_Y = 4.415
 COLUMN = [
     ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
-    (None, "VSS", [0.15, "M1", "M1C"]),
-    # the room of the T-switch devices that went keeps the bands above where they were
-    ("ntap", "VCOM", [0.83, "SAZ", 4.65]),
-    (None, "VSS", ["MIAZN", "SAZN"]),
+    (None, "VSS", [1.25, "M1", "M1C", "SAZN"]),
+    ("ntap", "VCOM", [0.83, "SAZ", 3.56]),
+    (None, "VSS", ["MIAZN"]),
     ("ntap", "VDDPIX", ["MIAZP", 1.74]),
     (None, "VSS", ["MRST"]),
     ("ntap", "SF", ["MP1", "MRSEL"]),
@@ -195,7 +208,7 @@ def draw(kit, topo=None):
     # a shielded plate, between its second row line and the next slot's select line.
     needs = [MIN_PITCH, column_top / 4]
     for name in MIM_SLOTS:
-        needs.append(ROW_PITCH + mim_stack(kit, topo.device(name), name in SHIELDED)["next"])
+        needs.append(2 * ROW_PITCH + mim_stack(kit, topo.device(name), name in SHIELDED)["next"])
     pitch = math.ceil(max(needs) * 100 - 1e-6) / 100
     height = 4 * pitch
 
@@ -220,11 +233,32 @@ def draw(kit, topo=None):
         rows[f"SEL{k + 1}"] = gate.y
         rows[SECOND_ROW[k]] = gate.y + ROW_PITCH
 
+        # anode clamp
+        clamp = topo.device(f"MCL{k + 1}")
+        floor.mos(clamp, CLAMP_X, y0 + CLAMP_Y, source_drop=CLAMP_DROP, mirror=True, swap=True)
+        tap_x0, tap_y, tap_x1 = CLAMP_TAP
+        dev.tap(c, "ntap", tap_x0, y0 + tap_y, tap_x1, y0 + tap_y + TAP_HEIGHT)
+        anode = floor.access.pop(clamp.nets["d"])[0]
+        c.rect("met1", min(anode.x, source.x) - 0.07, source.y, max(anode.x, source.x) + 0.07, anode.y)
+        gate = floor.access.pop(clamp.nets["g"])[0]
+        dev.via(c, gate.x, gate.y, "met1", "met3")
+        rows[clamp.nets["g"]] = gate.y
+        if abs(gate.y - rows[SECOND_ROW[k]] - ROW_PITCH) > 1e-6:
+            raise DrawingError(f"the gate of {clamp.name} does not land on the slot's third row line")
+
         if k in GAP_DEVICES:
             name, gap_y = GAP_DEVICES[k]
             device = topo.device(name)
             # right-aligned for short stubs, its implant 0.38 um from the channel's tap (psdm.1)
             floor.mos(device, STRIP - 0.4 - dev_width(kit, device), y0 + gap_y, swap=name in SWAPPED)
+            if name in JOGGED:
+                net = device.nets["g"]
+                pad = next(a for a in floor.access[net] if abs(a.x - floor.drawn[name].gate.cx) < 1e-6)
+                floor.access[net].remove(pad)
+                dev.via(c, pad.x, pad.y, "met1", "met2")
+                dev.via(c, pad.x, pad.y + JOGGED[name], "met1", "met2")
+                c.rect("met2", pad.x - 0.07, pad.y, pad.x + 0.07, pad.y + JOGGED[name])
+                floor.access[net].append(Access(net, pad.x, pad.y + JOGGED[name]))
         floor.tap("ntap", "VNW", PHOTODIODE_X + 0.1, PHOTODIODE_X + pd["side"] - 0.1, y0 + pitch - 0.6)
     c.rect("nwell", 0, 0, STRIP, height)
 
@@ -252,7 +286,7 @@ def draw(kit, topo=None):
     stacks, shields, landings = {}, [], {}
     for name, k in MIM_SLOTS.items():
         cap = topo.device(name)
-        stack = {key: rows[SECOND_ROW[k]] + y for key, y in mim_stack(kit, cap, name in SHIELDED).items()}
+        stack = {key: rows[f"SEL{k + 1}B"] + y for key, y in mim_stack(kit, cap, name in SHIELDED).items()}
         stacks[name] = stack
         floor.access[cap.nets["bottom"]].append(Access(cap.nets["bottom"], 0, stack["bottom"] - LANDING + PAD / 2, "met3"))
         if name in SHIELDED:

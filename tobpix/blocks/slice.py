@@ -9,7 +9,7 @@ NAME = "tobpix_slice"
 # PREB is the precharge line itself, active low, because its rising edge must be slow (20 us)
 # and an inverter in the slice would make it fast (cluster review case EX-1).
 PORTS = ["VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF",
-         "SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL",
+         "SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B", "PREB", "AZ", "RST", "RSEL",
          "SHS", "SHR", "CB", "RSTF", "XFER", "OUT",
          "PD1", "PD2", "PD3", "PD4", "BUS", "INT", "COL"]
 
