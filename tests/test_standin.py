@@ -115,6 +115,42 @@ tran 2u 8.08m
 """
 
 
+PROJECT = """
+include = "limits.toml"
+
+[[spec]]
+name = "m1_vds"
+figure = "pixel.m1_vds_mv"
+unit = "mV"
+about = "least drain-source voltage of M1"
+min = 150
+
+[[spec]]
+name = "bias_hot"
+figure = "pixel.pd_bias_mv"
+unit = "mV"
+about = "photodiode bias at the hot corner"
+corners = ["ss_hot"]
+reason = "the hot corner's budget"
+min = -0.5
+max = 0.5
+stretch = true
+
+[[spec]]
+name = "efficiency_spread"
+figure = "pixel.inj_eff"
+samples = 2
+statistic = "sigma"
+max = 0.01
+
+[[spec]]
+name = "col_gain"
+figure = "column.dds_gain"
+cell = "tobpix_column"
+min = 5.39
+max = 5.61
+"""
+
 CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS)["corner"]}
 
 
@@ -126,6 +162,14 @@ def plan(folder, **options):
 
 def by_name(rows):
     return {row.name: row for row in rows}
+
+
+def plan_own(folder, text=PROJECT, **options):
+    (folder / "limits.toml").write_text(LIMITS)
+    (folder / "project.toml").write_text(text)
+    corners, specs = standin.read_limits(folder / "limits.toml")
+    own = standin.read_project(folder / "project.toml")
+    return standin.plan(corners, specs, built={"pd_bias_mv", "inj_eff", "leak_pct", "m1_vds_mv"}, own=own, **options)
 
 
 # planning
@@ -189,6 +233,62 @@ def test_corner_and_sample_restriction(tmp_path):
 def test_the_post_gives_the_figures_the_rows_read():
     assert {"pd_bias_mv", "inj_eff", "leak_pct", "supply_ua", "bus_hold_mv", "dds_nonlin_pct", "dds_swing_v",
             "dds_dark_mv", "pass"} <= standin.built_figures()
+
+
+# the project's own rows
+
+def test_own_rows_are_planned_like_the_locked_ones(tmp_path):
+    rows = by_name(plan_own(tmp_path)[0])
+    assert [row.source for row in rows.values()] == ["locked"] * 8 + ["own"] * 4
+    assert [group[0].corner for group in rows["m1_vds"].groups] == ["tt", "ss_hot", "ff_cold"]
+    assert rows["bias_hot"].groups == [[standin.Point("ss_hot")]] and rows["bias_hot"].stretch
+    assert rows["efficiency_spread"].groups == [[standin.Point("tt", (), seed) for seed in (1, 2)]]
+    assert rows["col_gain"].state == "not on the pixel bench" and not rows["col_gain"].groups
+
+
+def test_own_rows_share_the_points_of_the_locked_ones(tmp_path):
+    assert plan_own(tmp_path)[1] == plan(tmp_path)[1]
+
+
+def test_own_rows_follow_the_corner_restriction(tmp_path):
+    rows, points = plan_own(tmp_path, only=["tt"])
+    rows = by_name(rows)
+    assert rows["bias_hot"].state == "left out by --corner"
+    assert rows["m1_vds"].groups == [[standin.Point("tt")]]
+
+
+BAD_ROWS = [
+    ('[[spec]]\nfigure = "pixel.m1_vds_mv"\nmin = 150\n', "spec row number 1 lacks name"),
+    ('[[spec]]\nname = "m1_vds"\nmin = 150\n', "spec row m1_vds lacks figure"),
+    ('[[spec]]\nname = "m1_vds"\nfigure = "pixel.m1_vds_mv"\ncorners = ["nokit_corner"]\nmin = 150\n',
+     "own row m1_vds names unknown corner nokit_corner"),
+    ('[[spec]]\nname = "m1_vds"\nfigure = "pixel.m1_vds_mv"\ncorners = "tt"\nmin = 150\n',
+     "own row m1_vds: corners must be a list"),
+    ('[[spec]]\nname = "spread"\nfigure = "pixel.inj_eff"\nsamples = 2\nstatistic = "2sigma"\nmax = 1\n',
+     "own row spread: unknown statistic '2sigma'"),
+    ('[[spec]]\nname = "spread"\nfigure = "column.dds_gain"\nsamples = 2\nstatistic = "2sigma"\nmax = 1\n',
+     "own row spread: unknown statistic '2sigma'"),
+    ('[[spec]]\nname = "spread"\nfigure = "pixel.inj_eff"\nsamples = "forty"\nstatistic = "sigma"\nmax = 1\n',
+     "own row spread: samples must be a whole number"),
+    ('[[spec]]\nname = "m1_vds"\nfigure = "pixel.m1_vds_mv"\n', "own row m1_vds has neither min nor max"),
+    ('[[spec]]\nname = "bias"\nfigure = "pixel.pd_bias_mv"\nmax = 1\n', "row bias is named twice"),
+    ('spec = "m1_vds"\n', "cannot be read: its spec rows must be"),
+]
+
+
+@pytest.mark.parametrize("text, message", BAD_ROWS,
+                         ids=["no name", "no figure", "unknown corner", "corners not a list", "unknown statistic",
+                              "unknown statistic off the bench", "garbled samples", "no limit", "named twice",
+                              "spec not a table"])
+def test_a_garbled_own_row_fails(tmp_path, text, message):
+    with pytest.raises(standin.StandinError, match=re.escape(message)):
+        plan_own(tmp_path, text)
+
+
+def test_a_project_file_without_rows_adds_none(tmp_path):
+    rows, points = plan_own(tmp_path, 'include = "limits.toml"\n')
+    assert [row.source for row in rows] == ["locked"] * 8
+    assert points == plan(tmp_path)[1]
 
 
 # stand-in netlist
@@ -358,10 +458,24 @@ max = 30
 """
 
 
+# the fake log gives m1_vds_mv = 1e3 * (n1 - tail) = 500 mV
+SMALL_PROJECT = """
+include = "limits.toml"
+
+[[spec]]
+name = "m1_vds"
+figure = "pixel.m1_vds_mv"
+unit = "mV"
+about = "least drain-source voltage of M1"
+min = 150
+"""
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """One row at tt, a deck, a netlist, and a fake ngspice that prints bin/log.txt."""
+    """One locked row and one own row at tt, a deck, a netlist, and a fake ngspice that prints bin/log.txt."""
     (tmp_path / "limits.toml").write_text(SMALL)
+    (tmp_path / "project.toml").write_text(SMALL_PROJECT)
     (tmp_path / "pixel.spice").write_text(DECK)
     (tmp_path / "cluster.spice").write_text(NETLIST)
     (tmp_path / "column.spice").write_text(".subckt tobpix_column A B\n.ends\n")
@@ -375,7 +489,8 @@ def project(tmp_path, monkeypatch):
 
 
 def arguments(folder, *more):
-    return ["--limits", str(folder / "limits.toml"), "--deck", str(folder / "pixel.spice"),
+    return ["--limits", str(folder / "limits.toml"), "--project", str(folder / "project.toml"),
+            "--deck", str(folder / "pixel.spice"),
             "--netlist", str(folder / "cluster.spice"), "--cell", str(folder / "column.spice"),
             "--out", str(folder / "out"), "--jobs", "1", *more]
 
@@ -483,3 +598,64 @@ def test_a_corner_whose_runs_failed_shows_no_figure():
     sampled = standin.Row("inj_eff_mismatch", "pixel.inj_eff", 0.95, groups=groups)
     verdicts = [entry["verdict"] for entry in standin.by_corner([sampled], outcomes)]
     assert verdicts == ["within", "no figure: 1 of 2 runs failed"]
+
+
+def test_own_rows_are_marked_in_the_tables_and_the_report(project, capsys):
+    assert standin.main(arguments(project)) == 0
+    out = capsys.readouterr().out
+    header = next(line for line in out.splitlines() if line.startswith("row "))
+    assert header.split()[:3] == ["row", "source", "figure"]
+    lines = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith(("bias ", "m1_vds "))}
+    assert lines["bias"][1] == "locked" and lines["m1_vds"][1] == "own"
+    report = json.loads((project / "out" / "report.json").read_text())
+    assert [(entry["row"], entry["source"], entry["value"], entry["verdict"]) for entry in report["rows"]] == [
+        ("bias", "locked", "0", "within"), ("m1_vds", "own", "500", "within")]
+    assert report["project"] == str(project / "project.toml")
+    table = (project / "out" / "table.md").read_text()
+    assert "| row | source | figure |" in table and "| m1_vds | own | pixel.m1_vds_mv |" in table
+
+
+@pytest.mark.parametrize("limit, verdict", [("min = 499.999", "within"), ("min = 500.001", "outside"),
+                                            ("max = 500.001", "within"), ("max = 499.999", "outside")])
+def test_own_row_just_past_its_limit(project, capsys, limit, verdict):
+    (project / "project.toml").write_text(SMALL_PROJECT.replace("min = 150", limit))
+    assert standin.main(arguments(project)) == 0
+    report = json.loads((project / "out" / "report.json").read_text())
+    (own,) = [entry for entry in report["rows"] if entry["source"] == "own"]
+    assert own["verdict"] == verdict
+
+
+def test_a_failing_own_row_leaves_pass_alone(project):
+    (project / "project.toml").write_text(SMALL_PROJECT.replace("min = 150", "min = 600"))
+    assert standin.main(arguments(project)) == 0
+    report = json.loads((project / "out" / "report.json").read_text())
+    assert report["rows"][1]["verdict"] == "outside"
+    assert report["runs"][0]["figures"]["pass"] == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: (folder / "project.toml").unlink(), "project file .*project.toml is missing"),
+    (lambda folder: (folder / "project.toml").write_text("[[spec]\nname = "), "project file .* cannot be read"),
+    (lambda folder: (folder / "project.toml").write_text(SMALL_PROJECT.replace('name = "m1_vds"\n', "")),
+     "spec row number 1 lacks name"),
+    (lambda folder: (folder / "project.toml").write_text(SMALL_PROJECT.replace("min = 150", 'corners = ["ss_hot"]\nmin = 150')),
+     "own row m1_vds names unknown corner ss_hot; the limits file has tt"),
+], ids=["missing", "garbled", "row without a name", "unknown corner"])
+def test_a_project_file_that_cannot_be_read_fails(project, capsys, change, message):
+    change(project)
+    assert standin.main(arguments(project)) == 1
+    error = capsys.readouterr().err
+    assert re.search(message, error)
+    assert not (project / "out" / "report.json").exists()
+
+
+def test_own_rows_over_samples_are_shown_at_each_corner_in_either_order():
+    groups = [[standin.Point(corner, (), seed) for seed in (1, 2)] for corner in ("tt", "ss_hot")]
+    values = {groups[0][0]: 0.97, groups[0][1]: 0.96, groups[1][0]: 0.96, groups[1][1]: 0.9499}
+    outcomes = {point: standin.Outcome(point, None, 0.0, figures={"inj_eff": value}) for point, value in values.items()}
+    for order in (groups, groups[::-1]):
+        sampled = standin.Row("inj_eff_own", "pixel.inj_eff", 0.95, groups=list(order), source="own")
+        entries = standin.by_corner([sampled], outcomes)
+        assert {entry["source"] for entry in entries} == {"own"}
+        (whole,) = standin.verdicts([sampled], outcomes)
+        assert whole["source"] == "own" and whole["value"] == "0.9499" and whole["where"].startswith("ss_hot")

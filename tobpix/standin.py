@@ -1,4 +1,5 @@
-"""Stand-in figures for the pixel rows of the limits file, from our own pixel runs: python -m tobpix.standin."""
+"""Stand-in figures for the pixel rows of the limits file and the project's own, from our own pixel runs:
+python -m tobpix.standin."""
 
 import argparse
 import concurrent.futures
@@ -21,6 +22,7 @@ from tobpix.bench import SPICEINIT, BenchError, floor_options
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "tobpix_sky130.limits.toml"
+PROJECT = ROOT / "signoff" / "tobpix_sky130.toml"
 DECK = ROOT / "build" / "sky130" / "bench" / "pixel.spice"
 NETLIST = ROOT / "build" / "extracted" / "tobpix_cluster4.spice"
 # cells that have no layout yet, taken from their schematic netlists as signoff takes them
@@ -47,7 +49,8 @@ FALLBACK_MARK = "[op]"
 
 NOTE = ("Stand-in figures, not signoff's: our own {bench} bench on the extracted netlist (cells with no layout from "
         "their schematics), with the kit photodiode's series resistance (rs_int) set to zero at run time. They stand "
-        "beside the open rows and sign nothing off.")
+        "beside the open rows and sign nothing off. Rows marked 'locked' come from the limits file, and rows marked "
+        "'own' are the project's own targets.")
 
 STATISTICS = {
     "mean": lambda mean, sigma: [mean],
@@ -85,6 +88,7 @@ class Row:
     statistic: str = ""
     stretch: bool = False
     state: str = "run"
+    source: str = "locked"
     groups: list = dataclasses.field(default_factory=list)
 
     @property
@@ -115,14 +119,29 @@ class Outcome:
 
 # limits file
 
-def read_limits(path):
+def read_table(path, kind):
+    """The table of a TOML file and its spec rows, each with a name and a figure."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise StandinError(f"limits file {path} is missing")
+        raise StandinError(f"{kind} file {path} is missing")
     try:
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise StandinError(f"limits file {path} cannot be read: {problem}") from None
+        raise StandinError(f"{kind} file {path} cannot be read: {problem}") from None
+    specs = table.get("spec", [])
+    if not isinstance(specs, list) or not all(isinstance(entry, dict) for entry in specs):
+        raise StandinError(f"{kind} file {path} cannot be read: its spec rows must be [[spec]] tables")
+    for number, entry in enumerate(specs, 1):
+        missing = [key for key in ("name", "figure") if not isinstance(entry.get(key), str) or not entry[key]]
+        if missing:
+            label = entry.get("name") or f"number {number}"
+            raise StandinError(f"{path}: spec row {label} lacks {' and '.join(missing)}; every row needs a name and "
+                               "a figure")
+    return table, specs
+
+
+def read_limits(path):
+    table, specs = read_table(path, "limits")
     corners = {}
     for entry in table.get("corner", []):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
@@ -131,11 +150,12 @@ def read_limits(path):
         corners[entry["name"]] = entry
     if not corners:
         raise StandinError(f"{path} names no corners")
-    specs = table.get("spec", [])
-    for entry in specs:
-        if "name" not in entry or "figure" not in entry:
-            raise StandinError(f"{path}: every spec row needs a name and a figure")
     return corners, specs
+
+
+def read_project(path):
+    """The project's own spec rows; its corners and the locked rows come from the limits file."""
+    return read_table(path, "project")[1]
 
 
 def built_figures():
@@ -169,17 +189,43 @@ def own_settings(corner, settings):
     return tuple((key, value) for key, value in settings if own_value(corner, key) != value)
 
 
-def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
-    """The rows of the bench, each with its points grouped by corner and condition, and every point once."""
+def checked(entry, source, corners):
+    """A row as its entry gives it, refused where its limits, statistic, samples or corners cannot be read."""
+    row = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
+              entry.get("statistic", ""), bool(entry.get("stretch", False)), source=source)
+    title = f"{source} row {row.name}"
+    if row.low is None and row.high is None:
+        raise StandinError(f"{title} has neither min nor max")
+    if row.statistic and row.statistic not in STATISTICS:
+        raise StandinError(f"{title}: unknown statistic '{row.statistic}'; the stand-in knows "
+                           f"{', '.join(STATISTICS)}")
+    count = entry.get("samples", 0)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+        raise StandinError(f"{title}: samples must be a whole number, not '{count}'")
+    named = entry.get("corners", [])
+    if not isinstance(named, list) or not all(isinstance(name, str) for name in named):
+        raise StandinError(f"{title}: corners must be a list of corner names")
+    unknown = [name for name in named if name not in corners]
+    if unknown:
+        raise StandinError(f"{title} names unknown corner {', '.join(unknown)}; the limits file has "
+                           f"{', '.join(corners)}")
+    return row
+
+
+def plan(corners, specs, bench="pixel", built=None, only=None, samples=None, own=()):
+    """The rows of the bench, the locked ones and then the project's own, each with its points grouped by corner
+    and condition, and every point once."""
     built = built_figures() if built is None else built
     if only:
         unknown = [name for name in only if name not in corners]
         if unknown:
             raise StandinError(f"unknown corner {', '.join(unknown)}; the limits file has {', '.join(corners)}")
-    rows, points = [], set()
-    for entry in specs:
-        row = Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                  entry.get("statistic", ""), bool(entry.get("stretch", False)))
+    rows, points, names = [], set(), set()
+    for source, entry in [("locked", entry) for entry in specs] + [("own", entry) for entry in own]:
+        row = checked(entry, source, corners)
+        if row.name in names:
+            raise StandinError(f"row {row.name} is named twice among the locked rows and the project's own")
+        names.add(row.name)
         rows.append(row)
         if not row.figure.startswith(f"{bench}."):
             row.state = f"not on the {bench} bench"
@@ -187,20 +233,14 @@ def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
         if row.quantity not in built:
             row.state = "not built yet"
             continue
-        if row.low is None and row.high is None:
-            raise StandinError(f"row {row.name} has neither min nor max")
-        if row.statistic and row.statistic not in STATISTICS:
-            raise StandinError(f"row {row.name}: unknown statistic '{row.statistic}'")
 
-        count = int(entry.get("samples", 0))
+        count = entry.get("samples", 0)
         if count and samples:
             count = min(count, samples)
         if row.statistic and count < 2:
-            raise StandinError(f"row {row.name} takes a {row.statistic} over samples and needs at least 2 of them")
+            raise StandinError(f"{source} row {row.name} takes a {row.statistic} over samples and needs at least 2 "
+                               "of them")
         named = entry.get("corners") or ([typical(corners)] if count else list(corners))
-        unknown = [name for name in named if name not in corners]
-        if unknown:
-            raise StandinError(f"row {row.name} names unknown corner {', '.join(unknown)}")
         named = [name for name in named if not only or name in only]
         if not named:
             row.state = "left out by --corner"
@@ -210,7 +250,7 @@ def plan(corners, specs, bench="pixel", built=None, only=None, samples=None):
         keys = sorted(conditions)
         choices = [value if isinstance(value, list) else [value] for value in (conditions[key] for key in keys)]
         if not all(isinstance(value, (int, float)) for choice in choices for value in choice):
-            raise StandinError(f"row {row.name}: the stand-in takes only numbers in 'at'")
+            raise StandinError(f"{source} row {row.name}: the stand-in takes only numbers in 'at'")
         for corner in named:
             for combination in itertools.product(*choices):
                 settings = own_settings(corners[corner], zip(keys, map(float, combination)))
@@ -466,8 +506,8 @@ def judge(row, values):
 def verdicts(rows, outcomes):
     lines = []
     for row in rows:
-        entry = {"row": row.name, "figure": row.figure, "where": "", "value": "", "limits": row.limits,
-                 "stretch": row.stretch}
+        entry = {"row": row.name, "source": row.source, "figure": row.figure, "where": "", "value": "",
+                 "limits": row.limits, "stretch": row.stretch}
         if row.state != "run":
             entry["verdict"] = row.state
             lines.append(entry)
@@ -504,8 +544,9 @@ def by_corner(rows, outcomes):
 
 # report
 
-COLUMNS = (("row", "row"), ("figure", "figure"), ("where", "where"), ("value", "value"), ("limits", "limits"),
-           ("verdict", "verdict"))
+# source is "locked" for a row of the limits file and "own" for one of the project's file
+COLUMNS = (("row", "row"), ("source", "source"), ("figure", "figure"), ("where", "where"), ("value", "value"),
+           ("limits", "limits"), ("verdict", "verdict"))
 
 
 def table(entries):
@@ -542,6 +583,8 @@ def clear(out):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m tobpix.standin", description=__doc__)
     parser.add_argument("--limits", type=pathlib.Path, default=LIMITS, help="limits file (default: %(default)s)")
+    parser.add_argument("--project", type=pathlib.Path, default=PROJECT,
+                        help="project file whose own spec rows run as well (default: %(default)s)")
     parser.add_argument("--deck", type=pathlib.Path, default=DECK, help="bench deck (default: %(default)s)")
     parser.add_argument("--bench", default="pixel", help="bench whose rows are run (default: %(default)s)")
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST,
@@ -574,7 +617,8 @@ def main(argv=None):
         if shutil.which("ngspice") is None:
             raise StandinError("ngspice is not on PATH")
         corners, specs = read_limits(options.limits)
-        rows, points = plan(corners, specs, options.bench, only=options.corner, samples=options.samples)
+        own = read_project(options.project)
+        rows, points = plan(corners, specs, options.bench, only=options.corner, samples=options.samples, own=own)
         if not points:
             raise StandinError(f"no row of the {options.bench} bench has a point to run")
         if not options.deck.is_file():
@@ -624,7 +668,8 @@ def main(argv=None):
                                   + (f"\n{markdown('Rows over samples at each corner they run.', corners_seen)}"
                                      if corners_seen else ""))
     record = {
-        "note": note, "folder": str(out.resolve()), "limits": str(options.limits), "deck": str(options.deck),
+        "note": note, "folder": str(out.resolve()), "limits": str(options.limits), "project": str(options.project),
+        "deck": str(options.deck),
         "netlist": str(options.netlist), "standin_netlist": str(netlist), "cells": [str(path) for path in cells],
         "total_seconds": round(total, 2),
         "rows": entries,
