@@ -179,6 +179,8 @@ starts with "tool:". The smallest own check stands in: ``make standin`` (run by 
 runs the same deck on the same extracted netlist, at the same corners and samples, with
 ``rs_int=0`` appended to each photodiode line of a copy written at run time
 (``tobpix/standin.py``). Its table is printed beside signoff's and never signs a row off.
+It also runs our own rows of ``signoff/tobpix_sky130.toml`` whose figure is on the bench (m1_vds,
+for example), and its source column marks each row as ``own`` or ``locked``.
 
 Run time
 --------

@@ -117,7 +117,7 @@ class Outcome:
     note: str = ""
 
 
-# limits file
+# limits and project files
 
 def read_table(path, kind):
     """The table of a TOML file and its spec rows, each with a name and a figure."""
