@@ -49,3 +49,10 @@ clean:
 standin: build
 	signoff extract signoff/tobpix_sky130.toml tobpix_cluster4
 	$(PY) -m tobpix.standin
+
+# The dim end of the transfer (0, 20, 50 and 200 fA on pixel 1) on the same stand-in, a design
+# target outside signoff and CI.
+.PHONY: dim
+dim: build
+	signoff extract signoff/tobpix_sky130.toml tobpix_cluster4
+	$(PY) -m tobpix.dim

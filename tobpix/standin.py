@@ -347,8 +347,18 @@ def deck(corner, point, netlist, body, bench="pixel", cells=()):
 
 # runs
 
-def run(point, text, folder, expected_vdd, rows, timeout=TIMEOUT, bench="pixel"):
-    """One run; `rows` are the per-sample rows that its pass figure is judged by."""
+def pixel_post(rows):
+    """The pixel bench's figures of a log, judged for pass by `rows`, and the VDDPIX of every point and frame."""
+    def post(output):
+        figures = pixel.figures(output, rows)
+        supplies = [(f"point {name}", values["vddpix"]) for name, values in pixel.points(output).items()]
+        supplies += [(f"frame {name}", values["vddpix_w"]) for name, values in pixel.frames(output).items()]
+        return figures, supplies
+    return post
+
+
+def run(point, text, folder, expected_vdd, rows, timeout=TIMEOUT, bench="pixel", post=None):
+    """One run; `rows` are the per-sample rows that its pass figure is judged by, unless `post` reads the log."""
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{bench}.spice").write_text(text)
@@ -380,9 +390,7 @@ def run(point, text, folder, expected_vdd, rows, timeout=TIMEOUT, bench="pixel")
         outcome.error = f"ngspice reported '{failure.group(0).strip()}'"
         return outcome
     try:
-        figures = pixel.figures(output, rows)
-        supplies = [(f"point {name}", values["vddpix"]) for name, values in pixel.points(output).items()]
-        supplies += [(f"frame {name}", values["vddpix_w"]) for name, values in pixel.frames(output).items()]
+        figures, supplies = (post or pixel_post(rows))(output)
     except pixel.BenchError as problem:
         outcome.error = str(problem)
         return outcome
@@ -398,11 +406,11 @@ def run(point, text, folder, expected_vdd, rows, timeout=TIMEOUT, bench="pixel")
     return outcome
 
 
-def run_all(jobs, count, timeout, rows, bench="pixel", report=print):
+def run_all(jobs, count, timeout, rows, bench="pixel", report=print, post=None):
     """Runs (point, deck, folder, vdd) jobs, `count` at once, and reports each as it ends."""
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run, point, text, folder, vdd, rows, timeout, bench)
+        futures = [pool.submit(run, point, text, folder, vdd, rows, timeout, bench, post)
                    for point, text, folder, vdd in jobs]
         for future in concurrent.futures.as_completed(futures):
             outcome = future.result()

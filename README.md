@@ -21,6 +21,7 @@ gdstk, numpy, scipy, jinja2, pytest) are installed into `.venv` by `make`.
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/tobpix_sky130.toml`, then `make standin` |
 | `make standin` | runs the pixel bench on the extracted cluster and the column's schematic with a stand-in photodiode (see below) |
+| `make dim` | runs the dim-end bench (0, 20, 50 and 200 fA on pixel 1) on the same stand-in at every corner; outside CI (`doc/slice.rst`, Dim end) |
 
 `.ci/run` runs the three in order and prints `signoff/pending`.
 
