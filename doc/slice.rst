@@ -427,3 +427,66 @@ that row does not run (it holds at the five corners). Two crossings failed on th
 mended: SAZG alone did not pass PBIAS at slow pfet, -40 C and 1.62 V (bus_hold -32 and -42 mV,
 review case LA-4), and SAZG 0.15 um long leaked from G into PBIAS at fs, 85 C, 1.62 V
 (inj_eff 0.922, review case HR-2).
+
+Dim end
+-------
+
+The pixel bench's frames start at 200 fA, so they say nothing about the dimmest signals. The
+dim-end bench (``benches/dim.sch``) is the pixel bench's readout transient alone: the same
+sources, power-up, frame timing and step control, with ``readout = 1`` from the start and four
+frames on pixel 1 instead of five. Pixels 2 to 4 stay lit at 800 fA, and every frame prints the
+readings of the pixel bench's frames.
+
+=====  =======  ======================
+frame  pixel 1  deviation allowed
+=====  =======  ======================
+0      0 fA     (the line's start)
+1      20 fA    10 %
+2      50 fA    5 %
+3      200 fA   (the line's end)
+=====  =======  ======================
+
+The line runs through OUT - VREF of the dark and the 200 fA frames, and a frame's deviation is
+its distance from the line as a percentage of the line's rise above dark at that current:
+
+    deviation = (OUT_k - line_k) / (line_k - OUT_dark) x 100
+
+So at tt below, the line reaches 13.92 + 0.1 x (177.97 - 13.92) = 30.33 mV at 20 fA, and an OUT
+of 23.54 mV lies 6.79 mV under it, -41.4 % of the 16.41 mV rise. The dark frame runs exactly as
+the pixel bench's frame 0 does, which is why the deck keeps Vread. At tt both give OUT - VREF of
+13.92 mV and an INT rise of 0.67 mV (one stand-in run of each bench on commit df60744).
+
+``make dim`` extracts the cluster and runs ``python -m tobpix.dim`` on the same stand-in as
+``make standin`` (the kit photodiode with rs_int = 0, the column from its schematic), one run a
+corner of ``signoff/tobpix_sky130.limits.toml``, each in its own folder under ``build/dim/runs``
+with one ngspice thread and seed 1, no mismatch. ``--corner`` picks corners, ``--jobs`` sets the
+runs at once and ``--out`` the folder, which receives ``table.md`` and ``report.json``. A missed
+target is printed as a figure. The command fails when a run fails or a frame or reading is
+missing or cannot be parsed, and it is not part of ``make signoff``, ``make test`` or CI.
+``tests/test_dim.py`` holds the arithmetic on made-up logs with cases just inside and outside each
+target in both signs, the refused logs, the schedule of the netlisted deck, and one real run on
+the schematic netlists at tt, whose INT rise at 200 fA must come within 25 % of 1.30 fC
+(200 fA over 6.492 ms) on 36.5 fF, 35.6 mV.
+
+Figures
+~~~~~~~
+
+The cluster of commit df60744, run there as ``taskset -c 5,6,7 make dim`` with three runs at once
+(5.2 to 5.9 s a run, 11.4 s in all). These figures will be rerun on the final layout.
+
+=======  ===============================  ===========================  ========  ========
+corner   OUT - VREF (mV)                  INT rise (mV)                20 fA     50 fA
+         0, 20, 50, 200 fA                0, 20, 50, 200 fA            (%)       (%)
+=======  ===============================  ===========================  ========  ========
+tt       13.92, 23.54, 48.42, 177.97      0.67, 2.49, 7.16, 31.19      -41.4     -15.9
+ss_hot   298.73, 309.57, 331.89, 444.92   54.03, 56.06, 60.25, 81.22   -25.9     -9.3
+ff_cold  18.01, 26.61, 55.76, 206.08      0.94, 2.61, 8.05, 35.67      -54.3     -19.7
+sf_hot   379.08, 391.03, 416.79, 546.74   68.75, 70.98, 75.77, 99.82   -28.7     -10.0
+fs_cold  19.63, 24.09, 49.24, 180.10      1.47, 2.29, 7.03, 31.07      -72.2     -26.2
+=======  ===============================  ===========================  ========  ========
+
+Both targets are missed at every corner, and the dim frames always fall under the line. The
+same deviations taken on the INT rise instead of OUT lie within 2.5 points of these, so the
+charge is lost on INT and the column passes it on linearly. On the schematic netlists at tt the
+same deck gives -2.6 % and -0.9 % (one run on commit df60744), so the loss comes with the
+layout's parasitics. Its mechanism has not been analysed yet.
