@@ -6,30 +6,34 @@ S {}
 E {}
 T {device under test: the extracted cluster and the column's schematic, joined as tobpix_slice joins them} -140 -220 0 0 0.4 0.4 {}
 C {tobpix_cluster4.sym} 0 0 0 0 {name=Xdut}
-C {lab_pin.sym} -140 -110 0 0 {name=p1 sig_type=std_logic lab=VDDPIX}
-C {gnd.sym} -140 -90 0 0 {name=l1 lab=0}
-C {lab_pin.sym} -140 -70 0 0 {name=p2 sig_type=std_logic lab=VNW}
-C {lab_pin.sym} -140 -50 0 0 {name=p3 sig_type=std_logic lab=VCOM}
-C {lab_pin.sym} -140 -30 0 0 {name=p4 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} -140 -10 0 0 {name=p5 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} -140 10 0 0 {name=p6 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} -140 30 0 0 {name=p7 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} -140 50 0 0 {name=p8 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -140 70 0 0 {name=p9 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} -140 90 0 0 {name=p10 sig_type=std_logic lab=SEL2}
-C {lab_pin.sym} -140 110 0 0 {name=p11 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 140 -110 0 1 {name=p12 sig_type=std_logic lab=SEL4}
-C {lab_pin.sym} 140 -90 0 1 {name=p13 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 140 -70 0 1 {name=p14 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 140 -50 0 1 {name=p15 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 140 -30 0 1 {name=p16 sig_type=std_logic lab=RSEL}
-C {lab_pin.sym} 140 -10 0 1 {name=p17 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 140 10 0 1 {name=p18 sig_type=std_logic lab=PD1}
-C {lab_pin.sym} 140 30 0 1 {name=p19 sig_type=std_logic lab=PD2}
-C {lab_pin.sym} 140 50 0 1 {name=p20 sig_type=std_logic lab=PD3}
-C {lab_pin.sym} 140 70 0 1 {name=p21 sig_type=std_logic lab=PD4}
-C {lab_pin.sym} 140 90 0 1 {name=p22 sig_type=std_logic lab=BUS}
-C {lab_pin.sym} 140 110 0 1 {name=p23 sig_type=std_logic lab=INT}
+C {lab_pin.sym} -140 -130 0 0 {name=p1 sig_type=std_logic lab=VDDPIX}
+C {gnd.sym} -140 -110 0 0 {name=l1 lab=0}
+C {lab_pin.sym} -140 -90 0 0 {name=p2 sig_type=std_logic lab=VNW}
+C {lab_pin.sym} -140 -70 0 0 {name=p3 sig_type=std_logic lab=VCOM}
+C {lab_pin.sym} -140 -50 0 0 {name=p4 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} -140 -30 0 0 {name=p5 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} -140 -10 0 0 {name=p6 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} -140 10 0 0 {name=p7 sig_type=std_logic lab=NCAS}
+C {lab_pin.sym} -140 30 0 0 {name=p8 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -140 50 0 0 {name=p9 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} -140 70 0 0 {name=p10 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} -140 90 0 0 {name=p11 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} -140 110 0 0 {name=p12 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} -140 130 0 0 {name=p200 sig_type=std_logic lab=SEL1B}
+C {lab_pin.sym} 140 -130 0 1 {name=p201 sig_type=std_logic lab=SEL2B}
+C {lab_pin.sym} 140 -110 0 1 {name=p202 sig_type=std_logic lab=SEL3B}
+C {lab_pin.sym} 140 -90 0 1 {name=p203 sig_type=std_logic lab=SEL4B}
+C {lab_pin.sym} 140 -70 0 1 {name=p13 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 140 -50 0 1 {name=p14 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 140 -30 0 1 {name=p15 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 140 -10 0 1 {name=p16 sig_type=std_logic lab=RSEL}
+C {lab_pin.sym} 140 10 0 1 {name=p17 sig_type=std_logic lab=COL}
+C {lab_pin.sym} 140 30 0 1 {name=p18 sig_type=std_logic lab=PD1}
+C {lab_pin.sym} 140 50 0 1 {name=p19 sig_type=std_logic lab=PD2}
+C {lab_pin.sym} 140 70 0 1 {name=p20 sig_type=std_logic lab=PD3}
+C {lab_pin.sym} 140 90 0 1 {name=p21 sig_type=std_logic lab=PD4}
+C {lab_pin.sym} 140 110 0 1 {name=p22 sig_type=std_logic lab=BUS}
+C {lab_pin.sym} 140 130 0 1 {name=p23 sig_type=std_logic lab=INT}
 C {tobpix_column.sym} 0 400 0 0 {name=Xcol}
 C {lab_pin.sym} -140 320 0 0 {name=p24 sig_type=std_logic lab=VDD}
 C {gnd.sym} -140 340 0 0 {name=l2 lab=0}
@@ -126,7 +130,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=p72 sig_type=std_logic lab=INTV}
 C {isource.sym} 1580 500 0 0 {name=Ioff value=\{1n*(1-readout)\}}
 C {lab_pin.sym} 1580 470 0 0 {name=p73 sig_type=std_logic lab=INT}
 C {gnd.sym} 1580 530 0 0 {name=l15 lab=0}
-T {logic lines, each a Norton source with 1 kOhm: pixel 1 selected all through, pixels 2 to 4 deselected} 340 680 0 0 0.4 0.4 {}
+T {logic lines, each a Norton source with 1 kOhm: pixel 1 selected all through, pixels 2 to 4 deselected; SEL1B to SEL4B the complements} 340 680 0 0 0.4 0.4 {}
 C {isource.sym} 400 800 2 0 {name=Isel1 value="0"}
 C {lab_pin.sym} 400 770 0 0 {name=p74 sig_type=std_logic lab=SEL1}
 C {gnd.sym} 400 830 0 0 {name=l16 lab=0}
@@ -151,6 +155,30 @@ C {gnd.sym} 1360 830 0 0 {name=l22 lab=0}
 C {res.sym} 1520 800 0 0 {name=Rsel4 value=1k}
 C {lab_pin.sym} 1520 770 0 0 {name=p81 sig_type=std_logic lab=SEL4}
 C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
+C {isource.sym} 1680 800 2 0 {name=Isel1b value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
+C {lab_pin.sym} 1680 770 0 0 {name=p302 sig_type=std_logic lab=SEL1B}
+C {gnd.sym} 1680 830 0 0 {name=l302 lab=0}
+C {res.sym} 1840 800 0 0 {name=Rsel1b value=1k}
+C {lab_pin.sym} 1840 770 0 0 {name=p303 sig_type=std_logic lab=SEL1B}
+C {gnd.sym} 1840 830 0 0 {name=l303 lab=0}
+C {isource.sym} 2000 800 2 0 {name=Isel2b value="0"}
+C {lab_pin.sym} 2000 770 0 0 {name=p304 sig_type=std_logic lab=SEL2B}
+C {gnd.sym} 2000 830 0 0 {name=l304 lab=0}
+C {res.sym} 2160 800 0 0 {name=Rsel2b value=1k}
+C {lab_pin.sym} 2160 770 0 0 {name=p305 sig_type=std_logic lab=SEL2B}
+C {gnd.sym} 2160 830 0 0 {name=l305 lab=0}
+C {isource.sym} 2320 800 2 0 {name=Isel3b value="0"}
+C {lab_pin.sym} 2320 770 0 0 {name=p306 sig_type=std_logic lab=SEL3B}
+C {gnd.sym} 2320 830 0 0 {name=l306 lab=0}
+C {res.sym} 2480 800 0 0 {name=Rsel3b value=1k}
+C {lab_pin.sym} 2480 770 0 0 {name=p307 sig_type=std_logic lab=SEL3B}
+C {gnd.sym} 2480 830 0 0 {name=l307 lab=0}
+C {isource.sym} 2640 800 2 0 {name=Isel4b value="0"}
+C {lab_pin.sym} 2640 770 0 0 {name=p308 sig_type=std_logic lab=SEL4B}
+C {gnd.sym} 2640 830 0 0 {name=l308 lab=0}
+C {res.sym} 2800 800 0 0 {name=Rsel4b value=1k}
+C {lab_pin.sym} 2800 770 0 0 {name=p309 sig_type=std_logic lab=SEL4B}
+C {gnd.sym} 2800 830 0 0 {name=l309 lab=0}
 T {RST is held from the start of each frame through auto-zero and the settle (to 1560 us), so that MIN charges no floating INT (review case RV-4).} 340 955 0 0 0.3 0.3 {}
 T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us and falling over azfall, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
 T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}
