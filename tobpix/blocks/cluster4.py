@@ -131,7 +131,7 @@ TRACKS = [
 ]
 # The column line runs along the right edge, as far from C_AZ's bottom plate as the block allows,
 # with the supply between them.
-EDGE_TRACKS = [["VDDPIX"], ["G"], ["COL"]]
+EDGE_TRACKS = [["VDDPIX"], ["COL"], ["G"]]
 COLUMN_NETS = ["VDDPIX", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
 
 # Right-hand column, bottom up: a well with its tap, or bare substrate, and its bands. A number
@@ -143,8 +143,8 @@ COLUMN_X = 10.0
 COLUMN_Y = 4.415
 COLUMN = [
     ("ntap", "VDDPIX", ["ML", 0.08, "MLC"]),
-    (None, "VSS", [1.25, "M1", "M1C", "SAZN"]),
-    ("ntap", "VCOM", [0.83, "SAZ", 3.56]),
+    (None, "VSS", [1.75, "M1", "M1C", "SAZN"]),
+    ("ntap", "VCOM", [0.83, "SAZ", 3.06]),
     (None, "VSS", ["MIAZN"]),
     ("ntap", "VDDPIX", ["MIAZP", 1.74]),
     (None, "VSS", ["MRST"]),
