@@ -130,7 +130,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=p72 sig_type=std_logic lab=INTV}
 C {isource.sym} 1580 500 0 0 {name=Ioff value=\{1n*(1-readout)\}}
 C {lab_pin.sym} 1580 470 0 0 {name=p73 sig_type=std_logic lab=INT}
 C {gnd.sym} 1580 530 0 0 {name=l15 lab=0}
-T {logic lines, each a Norton source with 1 kOhm: pixel 1 selected all through, pixels 2 to 4 deselected; SEL1B to SEL4B the complements} 340 680 0 0 0.4 0.4 {}
+T {logic lines, each a Norton source with 1 kOhm: pixel 1 selected all through, pixels 2 to 4 deselected; SEL1B to SEL4B made by an inverter each, as the slice makes them} 340 680 0 0 0.4 0.4 {}
 C {isource.sym} 400 800 2 0 {name=Isel1 value="0"}
 C {lab_pin.sym} 400 770 0 0 {name=p74 sig_type=std_logic lab=SEL1}
 C {gnd.sym} 400 830 0 0 {name=l16 lab=0}
@@ -155,30 +155,46 @@ C {gnd.sym} 1360 830 0 0 {name=l22 lab=0}
 C {res.sym} 1520 800 0 0 {name=Rsel4 value=1k}
 C {lab_pin.sym} 1520 770 0 0 {name=p81 sig_type=std_logic lab=SEL4}
 C {gnd.sym} 1520 830 0 0 {name=l23 lab=0}
-C {isource.sym} 1680 800 2 0 {name=Isel1b value="pwl(0 \{vdd/1k*(1-readout)\} 10u \{vdd/1k\})"}
-C {lab_pin.sym} 1680 770 0 0 {name=p302 sig_type=std_logic lab=SEL1B}
-C {gnd.sym} 1680 830 0 0 {name=l302 lab=0}
-C {res.sym} 1840 800 0 0 {name=Rsel1b value=1k}
-C {lab_pin.sym} 1840 770 0 0 {name=p303 sig_type=std_logic lab=SEL1B}
-C {gnd.sym} 1840 830 0 0 {name=l303 lab=0}
-C {isource.sym} 2000 800 2 0 {name=Isel2b value="0"}
-C {lab_pin.sym} 2000 770 0 0 {name=p304 sig_type=std_logic lab=SEL2B}
-C {gnd.sym} 2000 830 0 0 {name=l304 lab=0}
-C {res.sym} 2160 800 0 0 {name=Rsel2b value=1k}
-C {lab_pin.sym} 2160 770 0 0 {name=p305 sig_type=std_logic lab=SEL2B}
-C {gnd.sym} 2160 830 0 0 {name=l305 lab=0}
-C {isource.sym} 2320 800 2 0 {name=Isel3b value="0"}
-C {lab_pin.sym} 2320 770 0 0 {name=p306 sig_type=std_logic lab=SEL3B}
-C {gnd.sym} 2320 830 0 0 {name=l306 lab=0}
-C {res.sym} 2480 800 0 0 {name=Rsel3b value=1k}
-C {lab_pin.sym} 2480 770 0 0 {name=p307 sig_type=std_logic lab=SEL3B}
-C {gnd.sym} 2480 830 0 0 {name=l307 lab=0}
-C {isource.sym} 2640 800 2 0 {name=Isel4b value="0"}
-C {lab_pin.sym} 2640 770 0 0 {name=p308 sig_type=std_logic lab=SEL4B}
-C {gnd.sym} 2640 830 0 0 {name=l308 lab=0}
-C {res.sym} 2800 800 0 0 {name=Rsel4b value=1k}
-C {lab_pin.sym} 2800 770 0 0 {name=p309 sig_type=std_logic lab=SEL4B}
-C {gnd.sym} 2800 830 0 0 {name=l309 lab=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 820 0 0 {name=MSEL1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 820 0 0 {name=p314 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 1700 790 0 1 {name=p315 sig_type=std_logic lab=SEL1B}
+C {gnd.sym} 1700 850 0 0 {name=l312 lab=0}
+C {gnd.sym} 1700 820 0 0 {name=l313 lab=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 820 0 0 {name=MSEL1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 820 0 0 {name=p316 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 1860 790 0 1 {name=p317 sig_type=std_logic lab=VDDPIX}
+C {lab_pin.sym} 1860 850 0 1 {name=p332 sig_type=std_logic lab=SEL1B}
+C {lab_pin.sym} 1860 820 0 1 {name=p333 sig_type=std_logic lab=VDDPIX}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=MSEL2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 820 0 0 {name=p318 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2020 790 0 1 {name=p319 sig_type=std_logic lab=SEL2B}
+C {gnd.sym} 2020 850 0 0 {name=l314 lab=0}
+C {gnd.sym} 2020 820 0 0 {name=l315 lab=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 820 0 0 {name=MSEL2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 820 0 0 {name=p320 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2180 790 0 1 {name=p321 sig_type=std_logic lab=VDDPIX}
+C {lab_pin.sym} 2180 850 0 1 {name=p334 sig_type=std_logic lab=SEL2B}
+C {lab_pin.sym} 2180 820 0 1 {name=p335 sig_type=std_logic lab=VDDPIX}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 820 0 0 {name=MSEL3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 820 0 0 {name=p322 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 2340 790 0 1 {name=p323 sig_type=std_logic lab=SEL3B}
+C {gnd.sym} 2340 850 0 0 {name=l316 lab=0}
+C {gnd.sym} 2340 820 0 0 {name=l317 lab=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 820 0 0 {name=MSEL3P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 820 0 0 {name=p324 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 2500 790 0 1 {name=p325 sig_type=std_logic lab=VDDPIX}
+C {lab_pin.sym} 2500 850 0 1 {name=p336 sig_type=std_logic lab=SEL3B}
+C {lab_pin.sym} 2500 820 0 1 {name=p337 sig_type=std_logic lab=VDDPIX}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 820 0 0 {name=MSEL4N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 820 0 0 {name=p326 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 2660 790 0 1 {name=p327 sig_type=std_logic lab=SEL4B}
+C {gnd.sym} 2660 850 0 0 {name=l318 lab=0}
+C {gnd.sym} 2660 820 0 0 {name=l319 lab=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 820 0 0 {name=MSEL4P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 820 0 0 {name=p328 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 2820 790 0 1 {name=p329 sig_type=std_logic lab=VDDPIX}
+C {lab_pin.sym} 2820 850 0 1 {name=p338 sig_type=std_logic lab=SEL4B}
+C {lab_pin.sym} 2820 820 0 1 {name=p339 sig_type=std_logic lab=VDDPIX}
 T {RST is held from the start of each frame through auto-zero and the settle (to 1560 us), so that MIN charges no floating INT (review case RV-4).} 340 955 0 0 0.3 0.3 {}
 T {Frame timing (period tf, from 0 in each frame): AZ high to 50 us and falling over azfall, PREB rising from 60 us to 80 us, RST 1580 to 1591 us,} 340 980 0 0 0.4 0.4 {}
 T {integration to the fall of SHS at 8092 us, SHS from 7992 us, RST 8100 to 8111 us, SHR 8120 to 8220 us, then RSEL high,} 340 1005 0 0 0.4 0.4 {}

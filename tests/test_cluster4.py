@@ -96,10 +96,10 @@ def test_pixels_stack_along_the_column(cell):
 
 
 def test_block_keeps_within_its_size(cell):
-    # G's edge track past C_AZ widened it by one track and the clamps' row lines raised each slot
-    # by one line pitch; it may shrink, not grow
+    # the edge tracks past C_AZ (G, and TAIL beyond it) widened it by two tracks and the clamps' row
+    # lines raised each slot by one line pitch; it may shrink, not grow
     (bx0, by0), (bx1, by1) = polygons(cell, 235, 4)[0].bounding_box()
-    assert bx1 - bx0 <= 16.60 + 1e-6
+    assert bx1 - bx0 <= 17.06 + 1e-6
     assert by1 - by0 <= 48.96 + 1e-6
 
 

@@ -8,7 +8,7 @@ from tobpix.topology import Topology, mos
 
 ELEMENTS = """Xdut Xcol Vvdd Vvddpix Iref Cl Ivnw Rvnw Ivcom Rvcom Ivrst Rvrst Ivref Rvref
 Iph1 Iph2 Iph3 Iph4 Iph1f Rbl2 Rbl3 Rbl4 Vint Rhold Ioff Isel1 Rsel1 Isel2 Rsel2 Isel3 Rsel3 Isel4 Rsel4
-Isel1b Rsel1b Isel2b Rsel2b Isel3b Rsel3b Isel4b Rsel4b
+XMSEL1N XMSEL1P XMSEL2N XMSEL2P XMSEL3N XMSEL3P XMSEL4N XMSEL4P
 Ipreb Rpreb Iaz Raz Iazf Irst Rrst Irstr Irsth Crst Irsel Rrsel Ishs Rshs Ishsf Ishr Rshr Ishrf Irstf Rrstf Irstff
 Ixfer Rxfer Icb Rcb Vmark Rmark Vread Rread""".split()
 
@@ -35,6 +35,19 @@ def test_bench_joins_the_cluster_and_the_column_as_the_slice_does(deck, sky130):
         line = next(line for line in deck if line.startswith(f"{name} "))
         instance = whole.device(placed)
         assert line.split() == [name, *["0" if net == "VSS" else net for net in instance.pins], instance.cell.name]
+
+
+def test_bench_makes_the_select_complements_as_the_slice_does(deck, sky130):
+    whole = slice_block.topology(sky130)
+    for device in whole.devices:
+        if not device.name.startswith("MSEL"):
+            continue
+        line = next(line for line in deck if line.startswith(f"X{device.name} ")).split()
+        nets = [device.nets[key] for key in ("d", "g", "s", "b")]
+        assert line[1:5] == ["0" if net == "VSS" else net for net in nets]
+        assert line[5] == {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}[device.kind]
+        sizes = dict(word.split("=", 1) for word in line[6:] if word.split("=", 1)[0] in ("W", "L"))
+        assert (float(sizes["W"]), float(sizes["L"])) == (device.size["w"], device.size["l"])
 
 
 def test_nothing_drives_the_column_line_but_the_slice(deck):

@@ -13,24 +13,34 @@ def whole(sky130):
 
 def test_slice_ports_are_the_plans(whole):
     # the plan's ports, with PREB in place of PRE (the precharge line's slow edge, review case EX-1)
-    planned = {"VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF", "SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B",
+    planned = {"VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF", "SEL1", "SEL2", "SEL3", "SEL4",
                "PREB", "AZ", "RST", "RSEL", "SHS", "SHR", "CB", "RSTF", "XFER", "OUT",
                "PD1", "PD2", "PD3", "PD4", "BUS", "INT", "COL"}
     assert set(whole.ports) == planned and len(whole.ports) == len(planned)
 
 
 def test_cluster_and_column_are_placed_whole(whole):
-    placed = {device.name: device for device in whole.devices}
+    placed = {device.name: device for device in whole.devices if isinstance(device, Instance)}
     assert set(placed) == {"CLUSTER", "COLUMN"}
-    assert all(isinstance(device, Instance) for device in placed.values())
     assert placed["CLUSTER"].cell.name == cluster4.NAME and placed["COLUMN"].cell.name == column.NAME
+
+
+def test_the_select_complements_are_made_in_the_slice(whole):
+    # one inverter a pixel from SELk to the clamp line SELkB, on the cluster's supply
+    inverters = {device.name: device for device in whole.devices if not isinstance(device, Instance)}
+    assert set(inverters) == {f"MSEL{k}{side}" for k in range(1, 5) for side in "NP"}
+    for k in range(1, 5):
+        low, high = inverters[f"MSEL{k}N"], inverters[f"MSEL{k}P"]
+        assert (low.kind, low.nets) == ("nmos", {"d": f"SEL{k}B", "g": f"SEL{k}", "s": "VSS", "b": "VSS"})
+        assert (high.kind, high.nets) == ("pmos", {"d": f"SEL{k}B", "g": f"SEL{k}", "s": "VDDPIX", "b": "VDDPIX"})
+    assert all(f"SEL{k}B" in whole.device("CLUSTER").pins for k in range(1, 5))
 
 
 def test_blocks_share_the_bias_lines_and_the_column_line(whole):
     cluster, dds = whole.device("CLUSTER").cell, whole.device("COLUMN").cell
     assert slice_block.joined(cluster, dds) == ["COL", "NCAS", "PBIAS", "PCAS", "RSEL", "TAIL", "VCOM", "VRST", "VSS"]
     inner = set(whole.nets()) - set(whole.ports)
-    assert inner == set(slice_block.INNER)
+    assert inner == set(slice_block.INNER) | {f"SEL{k}B" for k in range(1, 5)}
     # the cluster's supply and the column's stay apart, so each can be measured
     assert "VDD" not in cluster.ports and "VDDPIX" not in dds.ports
 

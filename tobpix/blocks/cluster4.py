@@ -103,13 +103,18 @@ CLAMP_X = 0.7
 CLAMP_Y = 8.3
 CLAMP_DROP = 0.5
 CLAMP_TAP = (0.6, 7.6, 1.05)
+# Slots whose clamp line takes the second row and whose second-row net the third, the clamp's gate
+# dropping to it over a met2 jog. RST's line then sits one pitch further from the select switch's
+# BUS stub, with SEL4B, quiet in the window, between them.
+LOWERED_CLAMPS = {3}
 # devices in the spare room of a slot: diffusion bottom within the slot
 GAP_DEVICES = {0: ("MPRE", 8.3), 2: ("MIN", 7.2), 3: ("SAZG", 9.42)}
 # gates brought up to met3 and across to their rail, clear of the drain stub below them
 RAISED_GATES = {"SAZG"}
-# Gate stubs that leave their pad this far up, in um, over a met2 jog (the strip has no met2 rails).
-# MIN's G stub would otherwise run beside its INT stub to the INT rail, and every move of G couples
-# into INT and BUS (the dark frame's tail).
+# Gate stubs that leave their pad this far up (down where negative), in um, over a met2 jog (the
+# strip has no met2 rails). MIN's G stub would otherwise run beside its INT stub and across the INT
+# rail, and every move of G couples into INT and BUS (the dark frame's tail), so it leaves below
+# the foot of the INT rail.
 JOGGED = {"MIN": 1.0}
 # gap devices with a VSS wire across the channel above their gate stub
 GUARDED_GATES = {"MPRE"}
@@ -122,16 +127,16 @@ SWAPPED = {"MPRE"}
 # right of the devices, so no stub of a logic net crosses a quiet node. VNW comes first, since
 # across the strip, which has no met2, the next rail is the column line of the block alongside.
 # PREB is the exception: its rail only joins MPRE's gate to the row line, so it takes the INT
-# track, far below INT. G's rail sits last, past the logic rails and beside TAIL and VDDPIX,
-# because any stub of AZG that crosses it feeds G back to M1's floating gate and caps the loop gain.
+# track, far below INT. G's rail is an edge track, past the logic rails, because any stub of AZG
+# that crosses it feeds G back to M1's floating gate and caps the loop gain.
 TRACKS = [
     ["VNW"], ["BUS"], ["VSS"], ["PBIAS"], ["PREB", "INT"], ["VCOM"], ["AZG"], ["VRST"],
     ["PCAS"], ["NCAS"],
-    ["N2", "N1", "SF"], ["RST"], ["AZB"], ["AZ"], ["RSEL"], ["TAIL"],
+    ["N2", "N1", "SF"], ["RST"], ["AZB"], ["AZ"], ["RSEL"],
 ]
-# The column line runs along the right edge, as far from C_AZ's bottom plate as the block allows,
-# with the supply between them.
-EDGE_TRACKS = [["VDDPIX"], ["COL"], ["G"]]
+# Edge tracks past C_AZ's plates: G's rail there couples no move of G into BUS, and TAIL, which
+# moves little, keeps G and COL away from the next cluster's photodiode anodes across the edge.
+EDGE_TRACKS = [["VDDPIX"], ["COL"], ["G"], ["TAIL"]]
 COLUMN_NETS = ["VDDPIX", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
 
 # Right-hand column, bottom up: a well with its tap, or bare substrate, and its bands. A number
@@ -231,7 +236,7 @@ def draw(kit, topo=None):
         gate = floor.access.pop(f"SEL{k + 1}")[0]
         dev.via(c, gate.x, gate.y, "met1", "met3")
         rows[f"SEL{k + 1}"] = gate.y
-        rows[SECOND_ROW[k]] = gate.y + ROW_PITCH
+        rows[SECOND_ROW[k]] = gate.y + (2 if k in LOWERED_CLAMPS else 1) * ROW_PITCH
 
         # anode clamp
         clamp = topo.device(f"MCL{k + 1}")
@@ -241,10 +246,16 @@ def draw(kit, topo=None):
         anode = floor.access.pop(clamp.nets["d"])[0]
         c.rect("met1", min(anode.x, source.x) - 0.07, source.y, max(anode.x, source.x) + 0.07, anode.y)
         gate = floor.access.pop(clamp.nets["g"])[0]
-        dev.via(c, gate.x, gate.y, "met1", "met3")
-        rows[clamp.nets["g"]] = gate.y
-        if abs(gate.y - rows[SECOND_ROW[k]] - ROW_PITCH) > 1e-6:
-            raise DrawingError(f"the gate of {clamp.name} does not land on the slot's third row line")
+        if abs(gate.y - rows[f"SEL{k + 1}"] - 2 * ROW_PITCH) > 1e-6:
+            raise DrawingError(f"the gate of {clamp.name} does not reach the slot's third row line")
+        line = gate.y - (ROW_PITCH if k in LOWERED_CLAMPS else 0.0)
+        if k in LOWERED_CLAMPS:
+            dev.via(c, gate.x, gate.y, "met1", "met2")
+            c.rect("met2", gate.x - 0.07, line, gate.x + 0.07, gate.y)
+            dev.via(c, gate.x, line, "met2", "met3")
+        else:
+            dev.via(c, gate.x, gate.y, "met1", "met3")
+        rows[clamp.nets["g"]] = line
 
         if k in GAP_DEVICES:
             name, gap_y = GAP_DEVICES[k]
@@ -257,7 +268,7 @@ def draw(kit, topo=None):
                 floor.access[net].remove(pad)
                 dev.via(c, pad.x, pad.y, "met1", "met2")
                 dev.via(c, pad.x, pad.y + JOGGED[name], "met1", "met2")
-                c.rect("met2", pad.x - 0.07, pad.y, pad.x + 0.07, pad.y + JOGGED[name])
+                c.rect("met2", pad.x - 0.07, min(pad.y, pad.y + JOGGED[name]), pad.x + 0.07, max(pad.y, pad.y + JOGGED[name]))
                 floor.access[net].append(Access(net, pad.x, pad.y + JOGGED[name]))
         floor.tap("ntap", "VNW", PHOTODIODE_X + 0.1, PHOTODIODE_X + pd["side"] - 0.1, y0 + pitch - 0.6)
     c.rect("nwell", 0, 0, STRIP, height)
@@ -286,7 +297,7 @@ def draw(kit, topo=None):
     stacks, shields, landings = {}, [], {}
     for name, k in MIM_SLOTS.items():
         cap = topo.device(name)
-        stack = {key: rows[f"SEL{k + 1}B"] + y for key, y in mim_stack(kit, cap, name in SHIELDED).items()}
+        stack = {key: rows[f"SEL{k + 1}"] + 2 * ROW_PITCH + y for key, y in mim_stack(kit, cap, name in SHIELDED).items()}
         stacks[name] = stack
         floor.access[cap.nets["bottom"]].append(Access(cap.nets["bottom"], 0, stack["bottom"] - LANDING + PAD / 2, "met3"))
         if name in SHIELDED:

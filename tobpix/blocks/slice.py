@@ -1,6 +1,6 @@
 """tobpix_slice: one four-pixel cluster and its column, the block that the specification holds."""
 
-from ..topology import Instance, Topology
+from ..topology import Instance, Topology, mos
 from . import cluster4, column
 
 NAME = "tobpix_slice"
@@ -9,12 +9,16 @@ NAME = "tobpix_slice"
 # PREB is the precharge line itself, active low, because its rising edge must be slow (20 us)
 # and an inverter in the slice would make it fast (cluster review case EX-1).
 PORTS = ["VDD", "VDDPIX", "VSS", "VNW", "VCOM", "VRST", "VREF", "IREF",
-         "SEL1", "SEL2", "SEL3", "SEL4", "SEL1B", "SEL2B", "SEL3B", "SEL4B", "PREB", "AZ", "RST", "RSEL",
+         "SEL1", "SEL2", "SEL3", "SEL4", "PREB", "AZ", "RST", "RSEL",
          "SHS", "SHR", "CB", "RSTF", "XFER", "OUT",
          "PD1", "PD2", "PD3", "PD4", "BUS", "INT", "COL"]
 
 # lines between the cluster and the column that leave the slice nowhere
 INNER = ["TAIL", "PBIAS", "PCAS", "NCAS"]
+
+# The select complements for the anode clamps are made here, one inverter a pixel on the cluster's
+# supply, so SELkB can never lag SELk by more than a gate delay.
+INVERTER = {"n": (0.42, 0.15), "p": (0.42, 0.15)}
 
 
 def topology(kit, cluster=None, dds=None):
@@ -25,6 +29,9 @@ def topology(kit, cluster=None, dds=None):
     pixels = {port: port for port in cluster.ports}
     readout = {port: port for port in dds.ports}
     devices = [Instance("CLUSTER", cluster, pixels), Instance("COLUMN", dds, readout)]
+    for k in range(1, 5):
+        devices.append(mos(f"MSEL{k}N", "nmos", f"SEL{k}B", f"SEL{k}", "VSS", "VSS", *INVERTER["n"]))
+        devices.append(mos(f"MSEL{k}P", "pmos", f"SEL{k}B", f"SEL{k}", "VDDPIX", "VDDPIX", *INVERTER["p"]))
     return Topology(NAME, list(PORTS), devices)
 
 
