@@ -56,3 +56,10 @@ standin: build
 dim: build
 	signoff extract signoff/tobpix_sky130.toml tobpix_cluster4
 	$(PY) -m tobpix.dim
+
+# Charge that each logic edge couples into BUS, AZG, G and INT of the extracted cluster, against
+# its budget. The table goes into doc/cluster.rst, so over-budget rows do not fail the target.
+.PHONY: coupling
+coupling: build
+	signoff extract signoff/tobpix_sky130.toml tobpix_cluster4
+	$(PY) -m tobpix.checks.coupling

@@ -252,3 +252,72 @@ samples spread the balance with a sigma of 6.4 mV (ss_hot) and 7.0 mV (sf_hot), 
 them fell under 0.95 efficiency (review cases R2-2, RV-1, R3-1). The design target of row
 pd_bias_hot (stretch, within 0.5 mV at the hot corners) is missed at -0.77 mV (ss_hot) and
 -0.87 mV (sf_hot).
+
+Coupling budget
+---------------
+
+Every logic edge pushes charge through the wiring capacitance into the cluster's quiet nodes, and
+each coupling is judged by the phase of the frame in which its edge falls. A window row is an edge
+of RST, whose fall at 1591 us starts integration, so its charge on BUS, AZG or G must stay under
+1 % of what 200 fA gives over the 6.5 ms window (13 aC), and on INT under 10 % (130 aC) because the
+DDS subtracts the same kick at both resets (review case DR-4). The edges of AZ, AZB and PREB come
+before the settle, and the loop passes a kick that lifts the island through MIN into INT at once,
+which RST holds, while a kick that pulls it down (the fall of AZ) must be refilled within the
+1.5 ms settle by as little as 20 fA (30 aC). The select lines, their complements and RSEL switch
+at the frame start, while auto-zero re-zeroes every node, so their rows carry no budget.
+
+The table was written by ``python -m tobpix.checks.coupling`` (``make coupling``) on the
+extraction of commit f1eb6d1. C is the sum of the extracted wiring capacitances between the two
+nets, and the charge is C times a 1.8 V swing.
+
+=====  ====  ======  ====================  ===========  ===========  =========
+line   node  C (aF)  charge per edge (aC)  phase        budget (aC)  verdict
+=====  ====  ======  ====================  ===========  ===========  =========
+RST    BUS   10.4    18.7                  window       13           over
+RST    AZG   2.5     4.5                   window       13           within
+RST    G     63.3    113.9                 window       13           over
+RST    INT   61.8    111.2                 window       130          within
+AZ     BUS   365.3   657.5                 settle       30           over
+AZ     AZG   16.2    29.2                  settle       30           within
+AZ     G     260.6   469.1                 settle       30           over
+AZ     INT   43.6    78.4                  settle       30           over
+AZB    BUS   492.6   886.6                 settle       no limit     within
+AZB    AZG   54.9    98.9                  settle       no limit     within
+AZB    G     103.1   185.6                 settle       no limit     within
+AZB    INT   6.9     12.4                  settle       no limit     within
+PREB   BUS   107.7   193.9                 settle       no limit     within
+PREB   AZG   7.8     14.1                  settle       no limit     within
+PREB   G     1.0     1.9                   settle       no limit     within
+SEL1   BUS   92.2    165.9                 frame start  none         re-zeroed
+SEL1   AZG   4.0     7.3                   frame start  none         re-zeroed
+SEL2   BUS   63.5    114.3                 frame start  none         re-zeroed
+SEL2   AZG   37.6    67.7                  frame start  none         re-zeroed
+SEL2   G     56.3    101.4                 frame start  none         re-zeroed
+SEL3   BUS   78.5    141.2                 frame start  none         re-zeroed
+SEL3   AZG   10.8    19.5                  frame start  none         re-zeroed
+SEL3   G     50.0    90.0                  frame start  none         re-zeroed
+SEL3   INT   51.4    92.5                  frame start  none         re-zeroed
+SEL4   BUS   62.3    112.2                 frame start  none         re-zeroed
+SEL4   G     37.4    67.4                  frame start  none         re-zeroed
+SEL4   INT   20.9    37.6                  frame start  none         re-zeroed
+SEL1B  BUS   22.9    41.3                  frame start  none         re-zeroed
+SEL1B  AZG   10.5    18.9                  frame start  none         re-zeroed
+SEL1B  G     8.0     14.4                  frame start  none         re-zeroed
+SEL2B  BUS   21.8    39.2                  frame start  none         re-zeroed
+SEL2B  AZG   36.5    65.6                  frame start  none         re-zeroed
+SEL2B  G     32.3    58.1                  frame start  none         re-zeroed
+SEL3B  BUS   25.3    45.6                  frame start  none         re-zeroed
+SEL3B  AZG   3.7     6.6                   frame start  none         re-zeroed
+SEL3B  G     131.0   235.8                 frame start  none         re-zeroed
+SEL3B  INT   47.5    85.5                  frame start  none         re-zeroed
+SEL4B  G     105.7   190.3                 frame start  none         re-zeroed
+RSEL   BUS   284.8   512.6                 frame start  none         re-zeroed
+RSEL   AZG   43.4    78.2                  frame start  none         re-zeroed
+RSEL   G     161.2   290.2                 frame start  none         re-zeroed
+RSEL   INT   13.2    23.8                  frame start  none         re-zeroed
+=====  ====  ======  ====================  ===========  ===========  =========
+
+Five couplings miss their budget: RST to BUS (18.7 aC against 13 aC), RST to G (113.9 aC against
+13 aC), AZ to BUS (657.5 aC against 30 aC), AZ to G (469.1 aC against 30 aC) and AZ to INT
+(78.4 aC against 30 aC). Note that RST still holds INT at VRST when AZ falls, so the charge of the
+AZ to INT row is taken up by MRST rather than by the photocurrent.
