@@ -6,7 +6,8 @@ that sits with them. Each pixel is a P+/N-well photodiode (PDk) behind a pfet se
 (MRIk) on the shared bus BUS. The gain stage compares BUS with VCOM and drives G, the gate of
 the common-gate pfet MIN, which passes the selected photocurrent from BUS onto the integration
 node INT. INT is reset to the rail VRST by MRST and drives the follower MP1, whose row-select
-switch MRSEL joins it to the column line COL.
+switch MRSEL joins it to the column line COL. Each deselected anode is held at VNW by its clamp
+MCLk, a pfet whose gate SELkB is the complement of SELk.
 
 The gain stage is half a differential pair with cascodes: M1 and its cascode M1C, and the
 cascoded load ML and MLC from VDDPIX. The other half (four copies of M2 with their diode load, and
@@ -68,6 +69,7 @@ TAIL                       bias            common source node of M1 and the colu
 PBIAS                      held bias       load gate, held in the column; joined to G during auto-zero
 PCAS, NCAS                 bias            load cascode gate and M1 cascode gate, from the column
 SEL1 to SEL4               logic, low      pixel select
+SEL1B to SEL4B             logic, high     complements of SEL1 to SEL4, made by one inverter a pixel in the slice
 PREB                       logic, low      bus precharge; its rising edge must be slow (20 us)
 AZ                         logic, high     auto-zero
 RST                        logic, high     reset of INT
@@ -93,6 +95,7 @@ device          kind                       W / L (um)     nets (d g s b, or anod
 ==============  =========================  =============  =========================================
 PD1 to PD4      diode_pd2nw_05v5           28.81 um2      PDk VNW
 MRI1 to MRI4    pfet_01v8                  0.42 / 1       BUS SELk PDk VNW
+MCL1 to MCL4    pfet_01v8                  0.42 / 0.5     PDk SELkB VNW VNW
 MPRE            pfet_01v8                  0.42 / 0.5     BUS PREB VNW VNW
 MIN             pfet_01v8                  0.42 / 1       INT G BUS VNW
 M1              nfet_01v8                  2 / 2          N1 AZG TAIL VSS
@@ -160,20 +163,30 @@ nets that come within the met1 spacing.
 
 The cluster's femtoampere nodes are BUS, AZG, G and INT, and the floorplan keeps the logic
 lines off them. The rails of BUS, AZG and INT have DC rails on both sides, and C_AZ's plates have
-a VSS met3 line between them and the row lines on each side. G's rail runs at the right of the
-channel, past the logic rails, with TAIL between it and the nearest logic rail: a capacitance
-from G to AZG feeds the stage's output back to its floating input and caps the loop gain at
-C_AZ over that capacitance, which with G's rail beside PBIAS was 0.16 to 0.20 fF. RST's second
-row line sits in the fourth slot, away from both plates of C_AZ: in the second slot, under
-the plate of CAZ2, it gave 0.35 to 0.49 fF from RST to BUS, and each fall of RST then kicked G
-up by 0.66 V and cost frame 1 most of its charge (tt, outside CI). In ``signoff extract`` of the
-present layout (commit 158ee89) the largest wire capacitance from a logic net to BUS, AZG, G or
-INT is 0.55 fF (AZB to BUS, which moves only while MPRE holds BUS), RSEL to BUS is 0.35 fF, AZG's
-sum over the logic nets is 0.19 fF, RST to G and to INT are 0.09 fF and 0.07 fF, and AZG-G,
-INT-G and BUS-G are 0.05 fF, 0.29 fF and 0.97 fF. PREB to PBIAS is 0.30 fF, which moves PBIAS
-by 0.24 mV at PREB's rise on the 2 pF of the column.
+a VSS met3 line between them and the row lines on each side. G's rail takes an edge track past
+the plates, right of the logic rails and of COL, with TAIL outermost so that G stays clear of the
+next cluster's photodiodes (review case AC-1). G is the node that moves most slowly in the dark:
+after auto-zero MIN's current can only fall as fast as it carries the charge that G's own move
+pushes into BUS, so G climbs logarithmically through the whole dark frame, and every capacitance
+from G to BUS, INT or AZG turns that climb into charge on INT (review case DF-1). Under the plates
+G's rail had 1.0 fF to BUS. M1C's and SAZN's drains now sit in the gap between the plates, and
+MIN's G stub leaves its pad 1 um higher over a met2 jog, away from MIN's INT stub. A capacitance
+from G to AZG also feeds the stage's output back to its floating input and caps the loop gain at
+C_AZ over that capacitance.
 
-The row signals run across the block on met3, two lines in each gap between photodiodes, so
+RST's line sits in the fourth slot, away from both plates of C_AZ, and there above SEL4B, so that
+a quiet line lies between it and MRI4's BUS stub: as the second line of the slot it had 0.010 fF
+to BUS, and each fall of RST kicked G up by 48 mV (review cases LA-3, DF-2). In ``signoff
+extract`` of commit 8f07a82 G has 0.213 fF to BUS, 0.153 fF to INT and 0.052 fF to AZG (1.0 fF,
+0.29 fF and 0.05 fF before this work), RST has 0.002 fF to BUS, and INT has 0.137 fF to BUS and
+0.052 fF to AZG. ``python -m tobpix.checks.coupling`` lists every coupling of a logic line to the
+four nodes (Coupling budget, below).
+
+Each pixel's clamp sits above its select switch, with its gate on the slot's clamp line, a third
+row line that raised every slot by 0.9 um. Its anode end joins the switch's anode pad in met1,
+and its VNW end takes a stub at the height of MPRE's VNW stub, beside an N-well tap of its own.
+
+The row signals run across the block on met3, three lines in each gap between photodiodes, so
 they tile across columns. C_AZ and C_INT sit over the channel between row-line pairs, because
 the kit wants 1.34 um from a MiM plate to any other met3.
 
@@ -192,11 +205,11 @@ the commit that last changed this file (DRC, LVS, extraction and the three layou
 ===================================  ==========================================
 figure                               value
 ===================================  ==========================================
-block                                16.14 um x 45.36 um
-pixel pitch                          16.14 um across the column, 11.34 um along it
+block                                17.06 um x 48.96 um
+pixel pitch                          17.06 um across the column, 12.24 um along it
 photodiode area                      4 x 28.81 um2
-fill factor                          15.7 % (photodiode area over the cluster's boundary)
-stretch rows pitch_x and pitch_y     missed: 16.14 um against 10 um, 45.36 um against 40 um
+fill factor                          13.8 % (photodiode area over the cluster's boundary)
+stretch rows pitch_x and pitch_y     missed: 17.06 um against 10 um, 48.96 um against 40 um
 ===================================  ==========================================
 
 Across the column C_AZ alone takes 9.3 um of met3 beside the strip, so the pitch cannot come
@@ -207,44 +220,46 @@ Loop figures
 
 The loop part of the pixel bench (``doc/readout_bench.rst``) was run on the extracted cluster
 with the photodiode's series resistance set to zero at run time, because the kit model as
-supplied does not converge (review case DR-2). The five corners come from the ``make standin``
-run of commit 2ce8906 (``doc/slice.rst``); the six crossings below them were run once outside CI
-on the present deck and netlists (commit e84b319). BUS - VNW is read at the end of the window for
-dark (d0), 200 fA (l0) and 800 fA (h0) with INT at 0.25 V; the points at 0.55 V differ by under
-0.01 mV. The loop's input conductance is 600 fA over the BUS shift from 200 fA to 800 fA, and the
-loop gain is that over MIN's transconductance at 500 fA, I / (1.35 kT/q). At 85 C a hundredth of a
-millivolt is two digits of the table, so the gain there is good to about 30 %.
+supplied does not converge (review case DR-2). The five corners come from a ``python -m
+tobpix.standin`` run of commit 8f07a82 (``doc/slice.rst``); the six crossings below them were run
+once on the same commit outside CI. BUS - VNW is read at the end of the window for dark (d0),
+200 fA (l0) and 800 fA (h0) with INT at 0.25 V; the points at 0.55 V differ by under 0.01 mV. The
+loop's input conductance is 600 fA over the BUS shift from 200 fA to 800 fA, and the loop gain is
+that over MIN's transconductance at 500 fA, I / (1.35 kT/q). At 85 C a hundredth of a millivolt is
+two digits of the table, so the gain there is good to about 30 %. The supply column includes the
+slice's four select inverters, which the bench draws from VDDPIX.
 
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
 condition          BUS - VNW (mV)         inj_eff  settle   charge  M1 Vds  loop  dark         supply
                    d0 / l0 / h0                    reading  ratio   (mV)    gain  I(INT) (fA)  (nA)
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
-tt                 -0.86 / -0.80 / -0.78  0.971    0.828    0.939   193     1900  6.3          57.4
-ss_hot             -0.76 / -0.75 / -0.73  0.980    0.982    0.981   231     3800  381          58.3
-ff_cold            -0.92 / -0.87 / -0.84  0.976    0.861    0.950   155     1400  4.7          55.9
-sf_hot             -0.84 / -0.84 / -0.82  0.979    0.981    0.980   209     3600  428          58.9
-fs_cold            -0.84 / -0.79 / -0.77  0.976    0.860    0.951   171     1700  4.8          55.1
-ss, -40 C, 1.62 V  -0.90 / -0.85 / -0.83  0.976    0.861    0.950   166     1550  4.9          56.3
-sf, -40 C, 1.62 V  -0.83 / -0.77 / -0.75  0.976    0.864    0.951   149     1400  4.8          57.2
-ff, 85 C, 1.62 V   -0.75 / -0.74 / -0.72  0.978    0.980    0.979   207     3300  377          58.6
-fs, 85 C, 1.62 V   -0.81 / -0.80 / -0.79  0.980    0.982    0.980   228     3600  408          58.0
-tt, 85 C, 1.62 V   -0.80 / -0.79 / -0.78  0.979    0.981    0.980   218     3600  405          58.4
-ss, 85 C, 1.62 V,  -0.97 / -0.96 / -0.95  0.980    0.982    0.981   231     3600  493          58.3
+tt                 -1.02 / -0.95 / -0.93  0.990    0.940    0.979   193     1900  2.24         57.4
+ss_hot             -0.89 / -0.88 / -0.87  0.983    0.984    0.983   231     4200  456          58.4
+ff_cold            -1.11 / -1.04 / -1.02  0.991    0.952    0.983   155     1400  1.7          55.9
+sf_hot             -0.98 / -0.97 / -0.96  0.982    0.983    0.982   209     3800  504          58.9
+fs_cold            -1.02 / -0.95 / -0.93  0.991    0.952    0.982   171     1700  1.81         55.0
+ss, -40 C, 1.62 V  -1.03 / -0.96 / -0.94  0.991    0.950    0.982   166     1500  1.75         56.3
+sf, -40 C, 1.62 V  -0.96 / -0.89 / -0.86  0.991    0.952    0.983   149     1400  1.72         57.2
+ff, 85 C, 1.62 V   -0.90 / -0.89 / -0.88  0.980    0.982    0.981   207     3800  461          66.6
+fs, 85 C, 1.62 V   -0.95 / -0.95 / -0.93  0.983    0.984    0.983   228     4200  491          71.9
+tt, 85 C, 1.62 V   -0.95 / -0.94 / -0.93  0.982    0.983    0.983   218     4200  488          59.6
+ss, 85 C, 1.62 V,  -1.13 / -1.13 / -1.11  0.983    0.984    0.984   231     3800  584          58.4
 R, C low
 =================  =====================  =======  =======  ======  ======  ====  ===========  ======
 
-Three deselected pixels lit at 800 fA move the current into INT by 0.13 % of 200 fA or less at
-every corner (0.121 % at ff_cold, review case DR-3). M1 keeps 149 mV of Vds at sf, -40 C, 1.62 V, 1 mV under the
-150 mV target that our row m1_vds holds at the five corners.
+With the anode clamps the three deselected pixels, lit at 800 fA, sit at VNW, so they move the
+current into INT by 0.014 % of 200 fA or less at every corner (review case DR-3). M1 keeps 149 mV
+of Vds at sf, -40 C, 1.62 V, 1 mV under the 150 mV target that our row m1_vds holds at the five
+corners.
 
-The balance sits 0.75 to 0.97 mV under VNW everywhere. At 85 C that costs 0.38 to 0.49 pA of dark
-current, where the T-switch before cost 0.93 to 1.5 pA at -1.8 to -3.5 mV (review case P3-1), and
-the loop gain of 3300 to 3800 there, up from 1500 to 2000, keeps the efficiency at 0.98 although
-MIN carries less current. Below 85 C a dark point is not settled by the end of the settle: G
-creeps up towards the rail through the whole frame, and its charge reaches INT through MIN's gate
-capacitance and the BUS-G wiring as a tail of tens of femtoamperes at 1.58 ms. That is why the
-settle reading of the efficiency sits near 0.83 to 0.86 at 27 C and below, and why the charge
-ratio over the window, 0.94 to 0.98, misses the 0.99 that review case DR-9 asks.
+The balance sits 0.86 to 1.13 mV under VNW everywhere, about 0.1 mV further than before the
+clamps and the new wiring of G, and at 85 C it costs 0.46 to 0.58 pA of dark current. The loop
+gain of 3800 to 4200 there keeps the efficiency at 0.98. Below 85 C a dark point is not settled by
+the end of the settle: G creeps up towards the rail through the whole frame, and its charge
+reaches INT through MIN's gate capacitance and G's wiring to BUS and INT as a tail of a few
+femtoamperes (review case DF-1). That is why the settle reading of the efficiency sits near 0.94 to
+0.95 at 27 C and below (0.83 to 0.86 with G's rail under C_AZ's plates), and why the charge ratio
+over the window, 0.979 to 0.984, still misses the 0.99 that review case DR-9 asks.
 
 Over 40 mismatch samples at every corner (``doc/slice.rst``, Mismatch) the balance has a sigma of
 12 to 23 uV, and every sample holds every per-sample row. Before the load auto-zero the same 40
@@ -267,57 +282,64 @@ which RST holds, while a kick that pulls it down (the fall of AZ) must be refill
 at the frame start, while auto-zero re-zeroes every node, so their rows carry no budget.
 
 The table was written by ``python -m tobpix.checks.coupling`` (``make coupling``) on the
-extraction of commit f1eb6d1. C is the sum of the extracted wiring capacitances between the two
+extraction of commit 8f07a82. C is the sum of the extracted wiring capacitances between the two
 nets, and the charge is C times a 1.8 V swing.
 
 =====  ====  ======  ====================  ===========  ===========  =========
 line   node  C (aF)  charge per edge (aC)  phase        budget (aC)  verdict
 =====  ====  ======  ====================  ===========  ===========  =========
-RST    BUS   10.4    18.7                  window       13           over
+RST    BUS   2.0     3.7                   window       13           within
 RST    AZG   2.5     4.5                   window       13           within
-RST    G     63.3    113.9                 window       13           over
-RST    INT   61.8    111.2                 window       130          within
-AZ     BUS   365.3   657.5                 settle       30           over
+RST    G     138.1   248.6                 window       13           over
+RST    INT   60.9    109.6                 window       130          within
+AZ     BUS   365.5   657.9                 settle       30           over
 AZ     AZG   16.2    29.2                  settle       30           within
-AZ     G     260.6   469.1                 settle       30           over
+AZ     G     263.5   474.3                 settle       30           over
 AZ     INT   43.6    78.4                  settle       30           over
-AZB    BUS   492.6   886.6                 settle       no limit     within
+AZB    BUS   492.9   887.3                 settle       no limit     within
 AZB    AZG   54.9    98.9                  settle       no limit     within
-AZB    G     103.1   185.6                 settle       no limit     within
+AZB    G     100.1   180.1                 settle       no limit     within
 AZB    INT   6.9     12.4                  settle       no limit     within
 PREB   BUS   107.7   193.9                 settle       no limit     within
 PREB   AZG   7.8     14.1                  settle       no limit     within
-PREB   G     1.0     1.9                   settle       no limit     within
 SEL1   BUS   92.2    165.9                 frame start  none         re-zeroed
 SEL1   AZG   4.0     7.3                   frame start  none         re-zeroed
 SEL2   BUS   63.5    114.3                 frame start  none         re-zeroed
 SEL2   AZG   37.6    67.7                  frame start  none         re-zeroed
-SEL2   G     56.3    101.4                 frame start  none         re-zeroed
+SEL2   G     59.7    107.4                 frame start  none         re-zeroed
 SEL3   BUS   78.5    141.2                 frame start  none         re-zeroed
 SEL3   AZG   10.8    19.5                  frame start  none         re-zeroed
-SEL3   G     50.0    90.0                  frame start  none         re-zeroed
+SEL3   G     52.6    94.7                  frame start  none         re-zeroed
 SEL3   INT   51.4    92.5                  frame start  none         re-zeroed
 SEL4   BUS   62.3    112.2                 frame start  none         re-zeroed
-SEL4   G     37.4    67.4                  frame start  none         re-zeroed
+SEL4   G     40.1    72.1                  frame start  none         re-zeroed
 SEL4   INT   20.9    37.6                  frame start  none         re-zeroed
 SEL1B  BUS   22.9    41.3                  frame start  none         re-zeroed
 SEL1B  AZG   10.5    18.9                  frame start  none         re-zeroed
-SEL1B  G     8.0     14.4                  frame start  none         re-zeroed
+SEL1B  G     7.8     14.0                  frame start  none         re-zeroed
 SEL2B  BUS   21.8    39.2                  frame start  none         re-zeroed
 SEL2B  AZG   36.5    65.6                  frame start  none         re-zeroed
-SEL2B  G     32.3    58.1                  frame start  none         re-zeroed
+SEL2B  G     35.0    63.0                  frame start  none         re-zeroed
 SEL3B  BUS   25.3    45.6                  frame start  none         re-zeroed
 SEL3B  AZG   3.7     6.6                   frame start  none         re-zeroed
-SEL3B  G     131.0   235.8                 frame start  none         re-zeroed
+SEL3B  G     135.5   243.9                 frame start  none         re-zeroed
 SEL3B  INT   47.5    85.5                  frame start  none         re-zeroed
-SEL4B  G     105.7   190.3                 frame start  none         re-zeroed
-RSEL   BUS   284.8   512.6                 frame start  none         re-zeroed
+SEL4B  BUS   8.8     15.9                  frame start  none         re-zeroed
+SEL4B  G     60.8    109.4                 frame start  none         re-zeroed
+SEL4B  INT   1.7     3.1                   frame start  none         re-zeroed
+RSEL   BUS   420.7   757.3                 frame start  none         re-zeroed
 RSEL   AZG   43.4    78.2                  frame start  none         re-zeroed
-RSEL   G     161.2   290.2                 frame start  none         re-zeroed
+RSEL   G     174.8   314.6                 frame start  none         re-zeroed
 RSEL   INT   13.2    23.8                  frame start  none         re-zeroed
 =====  ====  ======  ====================  ===========  ===========  =========
 
-Five couplings miss their budget: RST to BUS (18.7 aC against 13 aC), RST to G (113.9 aC against
-13 aC), AZ to BUS (657.5 aC against 30 aC), AZ to G (469.1 aC against 30 aC) and AZ to INT
-(78.4 aC against 30 aC). Note that RST still holds INT at VRST when AZ falls, so the charge of the
-AZ to INT row is taken up by MRST rather than by the photocurrent.
+Four couplings miss their budget: RST to G (248.6 aC against 13 aC), AZ to BUS (657.9 aC against
+30 aC), AZ to G (474.3 aC against 30 aC) and AZ to INT (78.4 aC against 30 aC). RST to BUS, which
+missed at 18.7 aC while RST's line ran next to MRI4's BUS stub, is 3.7 aC (review case DF-2). The
+budget of G is a bound, not a measured cost: taking every RST capacitance to G out of the extracted
+netlist moved charge_ratio_f1 at tt by 0.0001 (one run of each outside CI, on this layout before
+TAIL took the outermost track), because the gain
+stage drives G and restores it within microseconds. RST still holds INT at VRST when AZ falls, so
+the charge of the AZ to INT row is taken up by MRST rather than by the photocurrent, and the AZ
+edges to BUS and G fall 1.5 ms before the window, where the loop carries them through MIN into the
+held INT.

@@ -11,7 +11,9 @@ RV-4, TS-1 to TS-4, P3-1 and P3-2, below), and the column's design went to one m
 CR-5, with our own CL-1 to CL-5). Cases that the steering repository's later reviews
 sent (INT-1, B2-1 to B2-4, NL-1, and the third round R3-1 to R3-5, FD-1 and HB-1) are listed with
 the work that answers them. The load auto-zero that answers the third round went to one more
-fresh review (HR-1 to HR-3), with our own cases LA-1 to LA-4 from its design. Each row gives the
+fresh review (HR-1 to HR-3), with our own cases LA-1 to LA-4 from its design, and so did the
+anode clamps and the rework of G's wiring for the dimmest frames (AC-1 to AC-6, with our own DF-1
+to DF-4). Each row gives the
 failing case as found, the fix or the reason for none, what covers it, and where it stands.
 
 The status names the work that brings a missing test: *column* is the column and its own bench,
@@ -107,9 +109,9 @@ Findings on the plan
      - M1 is cascoded (M1C), and a measured settle of 1.5 ms or more precedes RST.
      - charge_ratio of the loop part (window charge at 200 fA less dark, over the ideal);
        charge_ratio_f1 of the readout (frame 1 after the dark frame, ``doc/slice.rst``)
-     - missed: charge_ratio 0.94 to 0.98; charge_ratio_f1 0.91 to 0.93 at 27 C and below and
-       0.96 to 0.97 at 85 C (``doc/slice.rst``), against 0.99. RST's row line moved away from
-       C_AZ (LA-3); the rest of the mend is in the issue on the dimmest frames
+     - missed: charge_ratio_f1 0.977 to 0.978 at 27 C and below and 0.99 at 85 C against 0.99
+       (own row charge_ratio_f1, ``doc/slice.rst``); was 0.91 to 0.93. The rest is the dark
+       frame's tail through G's remaining coupling (DF-1, DF-2)
    * - DR-10
      - serious
      - A tail cut to a tenth passed every bias row, and the nominal design had only 55 mV of Vds
@@ -602,10 +604,11 @@ before the load auto-zero. The figures under status come from the ``make standin
      - serious
      - A just-deselected lit anode couples through 0.215 fF to BUS, 0.170 fF to AZG and 0.072 fF to
        INT, so the next pixel's 200 fA frame gets 4 to 9 % extra charge.
-     - Not in this change; the rotating-selection frame and the clamp belong to the issue on the
-       dimmest frames. In the present extraction PD2 to AZG is 0.18 fF and PD3 to AZG 0.17 fF.
-     - none yet
-     - open
+     - A clamp on each anode (MCL1 to MCL4, pfets to VNW on SEL1B to SEL4B, the complements made
+       by an inverter each in the slice); the bench's frame 5 moves the selection from pixel 1,
+       lit, to pixel 2 at 200 fA.
+     - own row crosstalk (1 %) at every corner and sample of the stand-in
+     - done: 0.21 % at worst (``doc/slice.rst``)
    * - R3-5
      - serious (hand estimate)
      - Light on the diffusions of BUS, INT and G in the lit strip collects 3 fA or more each.
@@ -697,3 +700,109 @@ netlists (commit 158ee89, before LA-4 and HR-2 were mended).
      - ``doc/cluster.rst``
      - done
 
+
+The anode clamps and the dim end
+--------------------------------
+
+Our own cases from the work on the dimmest frames (DF), each found with the pixel bench and the dim
+bench (``doc/slice.rst``) on the extracted cluster outside CI, and the cases of a fresh review of
+the clamps and of G's new wiring (AC), which was given the request, the plan, the earlier review
+and a description of the change, and ran decks of its own on commit f1eb6d1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 18 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - DF-1
+     - serious
+     - In the dark G climbs logarithmically after auto-zero, since MIN's current can only fall as
+       fast as it carries the charge that G's own move pushes into BUS, about C nVt / t. With
+       1.0 fF from G to BUS (G's rail under C_AZ's plates) and 0.29 fF from G to INT, the dark
+       frame took about 70 aC over the window from that tail alone, and frame 1 received 0.93 of
+       its charge (tt).
+     - G's rail on an edge track past the plates, M1C's and SAZN's drains moved clear of them, and
+       MIN's G stub lifted over a met2 jog away from its INT stub: 0.21 fF to BUS, 0.15 fF to INT
+       and 0.05 fF to AZG.
+     - own row charge_ratio_f1; the dim bench
+     - partly: 0.977 at tt and the cold corners. The tail left needs about 0.2 fF in all, which
+       asks for the gain stage's output devices beside MIN; not made
+   * - DF-2
+     - serious
+     - With the clamps' row lines, RST's line in the fourth slot ran 1.5 um above MRI4's BUS stub
+       (0.010 fF). Each fall of RST kicked G up by 48 mV at tt, and the lit frames paid for its
+       return: charge_ratio_f1 0.970, and 0.978 with that one capacitance taken out of the netlist.
+     - In the fourth slot SEL4B, quiet in the window, takes the second line and RST the third:
+       0.002 fF from RST to BUS.
+     - own row charge_ratio_f1
+     - done: G's jump at the fall is 25 mV
+   * - DF-3
+     - moderate
+     - The jump left comes from MRST's own overlap. INT falls 6 mV at the reset release with every
+       RST wiring capacitance taken out of the netlist, and reaches BUS through 0.14 fF from INT to
+       BUS and 0.05 fF from INT to AZG, so the loop still moves G and the lit frames lose about
+       25 aC against the dark frame.
+     - Not made; less wiring from INT to BUS and AZG, or a reset whose release the loop follows.
+     - the dim bench
+     - open: 20 fA is 22 to 23 % and 50 fA 8 to 9 % under the line at 27 C and below
+   * - DF-4
+     - minor
+     - With the clamps the starved-tail fault no longer gives a bus_hold figure: BUS drifts 3 to
+       90 mV above VNW, INT stays put, and the readout refuses the run because the sampled
+       difference does not grow.
+     - ``tests/test_faults.py`` takes either a refused readout or bus_hold beyond 30 mV as caught.
+     - the starved_tail fault
+     - done
+   * - AC-1
+     - serious
+     - G's edge track on the cluster's outer edge lay against the next cluster's photodiodes:
+       0.147 fF from G to the neighbour's PD2 and 0.128 fF to PD3 and PD4 in the 2 x 2 array's
+       extraction. A lit neighbour's G moves 49 to 71 mV through its window, 7 to 10 aC into the
+       selected pixel's BUS.
+     - TAIL, which moves little, takes the outermost track beyond G.
+     - extraction of ``tobpix_cluster4_array2x2``
+     - done: 0.016 fF to the neighbour's PD2, 0.001 fF to the others
+   * - AC-2
+     - serious
+     - The dead band at the dim end stayed: at tt 20 fA was 32 % and 50 fA 12 % under the line
+       through the dark frame and 200 fA on f1eb6d1 (dim bench, five corners; the hot corners
+       meet their targets).
+     - DF-2; the rest is DF-1 and DF-3.
+     - the dim bench
+     - open: 22 to 23 % and 8 to 9 % at 27 C and below
+   * - AC-3
+     - serious
+     - With SEL2B driven from outside and late by 100 us, past PREB's release, the clamp and MRI2
+       together held BUS at VNW while the loop ran on, and frame 5 rose 15 % less (tt).
+     - The complements are made in the slice, as the plan asks, by one inverter a pixel on
+       VDDPIX; the benches draw the same inverters from kit devices.
+     - ``tests/test_slice.py`` and ``tests/test_pixel_netlist.py`` tie the benches' inverters to
+       the slice's
+     - done
+   * - AC-4
+     - moderate
+     - Complements brought from outside cost four slice ports, against the plan, and four row
+       lines that made the cluster 3.6 um taller.
+     - The slice's ports are the plan's again. The cluster keeps its four clamp lines.
+     - ``tests/test_slice.py``
+     - partly: the cluster is 48.96 um tall (pitch_y, stretch, 40 um)
+   * - AC-5
+     - minor
+     - In the selected pixel the clamp's drain junction adds about 1.3 % to the anode's conductance:
+       3.16 fA against 239.6 fA of the photodiode at -0.5 mV, 85 C. No channel current and no GIDL
+       (gate 0.6 V above source).
+     - None needed; it is part of the 85 C dark current.
+     - the hot corners of the stand-in
+     - done
+   * - AC-6
+     - minor
+     - After the track change a comment still said COL ran at the edge with the supply between it
+       and C_AZ, and BUS to COL doubled to 0.061 fF (0.15 % of the 800 fA frame as COL follows INT).
+     - The comment says what the edge tracks hold now. The coupling is linear in the signal.
+     - ``doc/cluster.rst``
+     - done

@@ -52,14 +52,18 @@ Frame sequence
 
 After the loop part (``doc/readout_bench.rst``) the run sets ``readout = 1``, resets the circuit
 and runs one transient: every source starts at 0 V, so the operating point has every node at 0 V,
-and the supplies, references and IREF rise over the first 10 us. Five frames of 8.3 ms follow,
-frame k from k x 8.3 ms:
+and the supplies, references and IREF rise over the first 10 us. Six frames of 8.3 ms follow,
+frame k from k x 8.3 ms. Frames 0 to 4 read pixel 1 at 0, 200, 400, 600 and 800 fA. In frame 5
+the selection moves on: pixel 1, lit at 800 fA, is deselected and pixel 2 is read at 200 fA
+(review case R3-4). SEL1B to SEL4B come from one inverter a pixel, drawn from kit devices as the
+slice makes them.
 
 ===============  ================================================================================
 time in frame    event
 ===============  ================================================================================
 0                the photocurrent on PD1 steps to the frame's (0, 200, 400, 600, 800 fA); RSEL, PREB
-                 fall, AZ and RST rise (in frame 0 while the supplies rise). PD2 to PD4 stay at 800 fA
+                 fall, AZ and RST rise (in frame 0 while the supplies rise). PD2 to PD4 stay at 800 fA.
+                 In frame 5 SEL1 rises, SEL2 falls and PD2 steps to 200 fA
 50 to 51 us      AZ falls, over ``azfall`` (1 us unless set)
 60 to 80 us      PREB rises (MPRE opens)
 80 to 1580 us    settle, 1.5 ms; RST holds INT at VRST until 1560 us
@@ -102,6 +106,8 @@ int_kick_mv        INT - VRST 9 us after each integration-start reset is release
                    magnitude (review case DR-4)
 charge_ratio_f1    (rise of INT in frame 1 less frame 0) over (frame 4 less frame 3): frame 1's charge
                    against 200 fA's worth measured between the two brightest frames (review case DR-9)
+crosstalk_pct      (rise of INT in frame 5 less frame 1) over (frame 4 less frame 3), in %: what the
+                   just-deselected lit pixel adds to the next pixel's 200 fA frame (review case R3-4)
 int_top_v          highest INT at the end of a window
 out_top_v          highest OUT
 =================  ===================================================================================
