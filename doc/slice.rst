@@ -32,14 +32,19 @@ must take 20 us and an inverter in the slice would make it fast (cluster review 
 blocks share VSS, VCOM, VRST, RSEL and COL, and four lines that leave the slice nowhere: TAIL,
 PBIAS, PCAS and NCAS, the gain stage's tail and the bias of its load and cascodes, which the
 column makes from IREF. The cluster's supply (VDDPIX) and the column's (VDD) stay apart, so the
-cluster's current can be measured. ``tests/test_slice.py`` holds these joins.
+cluster's current can be measured. The slice also makes the complements SEL1B to SEL4B of the
+select lines for the cluster's anode clamps, one minimum inverter (MSELkN, MSELkP, 0.42/0.15) a
+pixel on VDDPIX, as the plan asks; brought in from outside, a complement that lagged past the
+precharge release held BUS at VNW through the clamp and cost the next frame 15 % (review case
+AC-3). ``tests/test_slice.py`` holds these joins.
 
 How the bench takes the slice
 -----------------------------
 
 The pixel bench (``benches/pixel.sch``, ``doc/readout_bench.rst``) places ``tobpix_cluster4`` and
-``tobpix_column`` side by side, wired as the slice wires them (``tests/test_pixel_netlist.py``
-compares the two instance lines with the slice's topology). signoff supplies the cluster from
+``tobpix_column`` side by side with the four select inverters drawn from kit devices, wired as the
+slice wires them (``tests/test_pixel_netlist.py`` compares the two instance lines and the eight
+transistors with the slice's topology). signoff supplies the cluster from
 its own extraction and the column from its schematic netlist, because the column has no layout
 yet (``[[cell]] tobpix_column`` with no layout in ``signoff/tobpix_sky130.toml``). So every row
 that the loop part measured on the extracted cluster is still measured on it, and the column's
@@ -128,75 +133,77 @@ schematic) and the swing.
 Five corners
 ------------
 
-``make standin`` (``python -m tobpix.standin``), run outside CI on commit 2ce8906 with five runs at
-once: the extracted cluster with the stand-in photodiode (rs_int = 0) and the column's schematic,
-with the bench of that commit (before the step-control changes of Run time, below). signoff's own
-runs of this bench give no figures (review case DR-2), so these are the figures of the rows, and
-they sign nothing off.
+``python -m tobpix.standin --jobs 6`` (the runs of ``make standin``), run outside CI on commit
+8f07a82 with six runs at once: the extracted cluster with the stand-in photodiode (rs_int = 0),
+the column's schematic and the select inverters from kit devices. signoff's own runs of this bench
+give no figures (review case DR-2), so these are the figures of the rows, and they sign nothing
+off. The 325 runs took 816 s, 15.0 s a run on average at six at once.
 
-=====================  ======  ======  =======  ======  =======  =================
+=====================  ======  ======  =======  ======  =======  ==========================
 figure                 tt      ss_hot  ff_cold  sf_hot  fs_cold  row (limit)
-=====================  ======  ======  =======  ======  =======  =================
-pd_bias_mv             -0.86   -0.77   -0.92    -0.87   -0.84    pd_bias (30)
-inj_eff                0.971   0.980   0.976    0.979   0.976    inj_eff (0.95)
-bus_hold_mv            -0.83   -0.75   -0.96    -0.86   -0.91    bus_hold (30)
-dds_dark_mv            19.7    291.3   22.8     373.2   24.5
-dds_swing_v            0.678   0.603   0.782    0.693   0.677    dds_swing (0.5)
-dds_nonlin_pct         0.17    0.38    0.05     0.21    0.13     dds_nonlin (3)
-dds_gain               5.523   5.520   5.531    5.523   5.526
-out_top_v              0.847   1.044   0.955    1.216   0.851
-int_top_v              0.370   0.407   0.388    0.439   0.370
-INT rise, dark (mV)    1.5     52.7    1.8      67.9    2.2
-INT rise, 800 fA (mV)  127.3   164.6   146.1    196.2   127.2
-bus_first_rst_mv       -0.82   -0.76   -0.92    -0.85   -0.85
-int_kick_mv            -7.65   -7.26   -8.09    -7.14   -7.90
-charge_ratio_f1        0.930   0.968   0.925    0.958   0.907
-int_dark_fa            6.3     381     4.7      428     4.8
-int_leak_change_fa     0.3     -1.6    0.0      -4.6    -0.1
+=====================  ======  ======  =======  ======  =======  ==========================
+pd_bias_mv             -1.02   -0.90   -1.11    -0.99   -1.02    pd_bias (30)
+inj_eff                0.990   0.983   0.991    0.982   0.991    inj_eff (0.95)
+bus_hold_mv            -0.97   -0.89   -1.05    -0.99   -0.96    bus_hold (30)
+dds_dark_mv            12.1    340.4   14.0     429.2   13.2
+dds_swing_v            0.683   0.604   0.787    0.695   0.684    dds_swing (0.5)
+dds_nonlin_pct         0.03    0.14    0.13     0.07    0.07     dds_nonlin (3)
+dds_gain               5.522   5.514   5.530    5.523   5.525
+out_top_v              0.845   1.094   0.951    1.274   0.847
+int_top_v              0.370   0.417   0.388    0.450   0.369
+INT rise, dark (mV)    0.4     61.7    0.2      78.0    0.2
+INT rise, 800 fA (mV)  126.6   173.8   145.0    206.6   126.4
+bus_first_rst_mv       -0.96   -0.86   -1.05    -0.95   -0.96
+int_kick_mv            -7.17   -6.83   -7.62    -6.79   -7.36
+charge_ratio_f1        0.978   0.991   0.979    0.990   0.980    charge_ratio_f1 (0.99)
+crosstalk_pct          -0.001  -0.172  0.001    -0.167  -0.003   crosstalk (1)
+int_dark_fa            2.24    456     1.7      504     1.81
+int_leak_change_fa     0.0     -1.8    -0.0     -4.7    0.2
 m1_vds_mv              193     231     155      209     171      m1_vds (150)
-m1c_vds_mv             375     438     274      362     355      m1c_vds (100)
+m1c_vds_mv             374     435     274      360     355      m1c_vds (100)
 supply_ua              0.057   0.058   0.056    0.059   0.055    cluster_supply (2, stretch)
-leak_pct               0.067   0.008   0.121    0.011   0.075    leak_deselected (1, stretch)
+leak_pct               0.005   -0.011  -0.014   -0.009  -0.014   leak_deselected (1, stretch)
 pass                   1       1       1        1       1
-=====================  ======  ======  =======  ======  =======  =================
+=====================  ======  ======  =======  ======  =======  ==========================
 
-Every locked row holds at every corner. The load auto-zero (``doc/cluster.rst``) put the balance of
-the hot corners at -0.77 and -0.87 mV, where the T-switch before it left -2.05 and -1.86 mV, so
-the dark current into the held INT fell from about 1 pA to 0.38 and 0.43 pA. The dark output now
-sits 0.29 and 0.37 V above VREF at the hot corners (0.57 to 0.60 V before), and the 800 fA frame
-reaches 1.216 V at sf_hot, 0.33 V under the column's 1.55 V bend. The design target of row
-pd_bias_hot (stretch, 0.5 mV at the hot corners) is still missed at -0.77 and -0.87 mV: the
-balance is SAZ's release charge over C_AZ, and without a dummy it stays below VNW at every edge
-rate, which is what the hot corners need. The reset kick grew from -6.4 to about -7.6 mV, because
-RST's second row line now passes the follower's gate wiring in the fourth slot; the plan allows
-10 mV (review case DR-4). charge_ratio_f1 rose from 0.83 to 0.85 to 0.91 to 0.97 with RST's row
-line away from BUS (review case DR-9, still short of 0.99).
+Every locked row holds at every corner. Of our own rows crosstalk holds (0.17 % at worst), and
+charge_ratio_f1 misses at 27 C and below (0.978 to 0.980) and just meets at 85 C (0.990 and
+0.991). The anode clamps took the crosstalk of a moved selection from 4 to 9 % to under 0.2 %
+(review case R3-4), and the wiring of G (``doc/cluster.rst``, Floorplan) took charge_ratio_f1 from
+0.91 to 0.93 to 0.98 (review cases DR-9, DF-1, DF-2). The balance sits about 0.1 mV further under
+VNW than before this work (-0.90 and -0.99 mV at the hot corners, where it was -0.77 and
+-0.87 mV), so the dark current into INT at 85 C rose from 0.38 and 0.43 pA to 0.46 and 0.50 pA and
+the dark output to 0.34 and 0.43 V above VREF. The 800 fA frame reaches 1.274 V at sf_hot, 0.28 V
+under the column's bend. The design target of row pd_bias_hot (stretch, 0.5 mV at the hot
+corners) is still missed. The reset kick is -6.8 to -7.6 mV; the plan allows 10 mV (review case
+DR-4).
 
 Mismatch
 --------
 
-From the same ``make standin`` run, 40 samples (seeds 1 to 40, the kit's mismatch on every device
-of the cluster and the column) at every corner. At ss_hot and sf_hot the corner's supply is
+From the same run, 40 samples (seeds 1 to 40, the kit's mismatch on every device of the cluster,
+the column and the select inverters) at every corner. At ss_hot and sf_hot the corner's supply is
 already 1.62 V, so the reduced-supply rows take the same runs.
 
 ==========  ======  ===================  ==========  ==========  ==========  =============  =======
 corner      VDD     pd_bias_mv           inj_eff     dds_nonlin  dds_swing   dds_dark_mv    pass
                     mean, sigma          least       pct, most   V, least    mean, sigma
 ==========  ======  ===================  ==========  ==========  ==========  =============  =======
-tt          1.8     -0.860, 0.013        0.969       0.34        0.676       18.66, 0.70    40 / 40
-tt          1.62    -0.945, 0.022        0.970       0.30        0.675       19.55, 0.57    40 / 40
-ss_hot      1.62    -0.777, 0.016        0.979       0.52        0.600       292.8, 6.37    40 / 40
-ff_cold     1.98    -0.927, 0.016        0.975       0.25        0.780       22.75, 0.60    40 / 40
-ff_cold     1.62    -1.010, 0.023        0.975       0.23        0.779       24.75, 0.81    40 / 40
-sf_hot      1.62    -0.871, 0.020        0.978       0.38        0.686       374.9, 9.39    40 / 40
-fs_cold     1.98    -0.842, 0.012        0.975       0.24        0.675       23.84, 0.61    40 / 40
-fs_cold     1.62    -0.930, 0.022        0.974       0.30        0.674       25.59, 0.64    40 / 40
+tt          1.8     -1.023, 0.009        0.990       0.09        0.680       12.21, 0.54    40 / 40
+tt          1.62    -1.068, 0.016        0.990       0.08        0.680       12.76, 0.47    40 / 40
+ss_hot      1.62    -0.895, 0.012        0.982       0.15        0.602       338.75, 5.57   40 / 40
+ff_cold     1.98    -1.115, 0.012        0.991       0.14        0.785       14.07, 0.67    40 / 40
+ff_cold     1.62    -1.155, 0.017        0.991       0.12        0.783       15.39, 0.73    40 / 40
+sf_hot      1.62    -0.994, 0.015        0.981       0.17        0.692       428.66, 7.70   40 / 40
+fs_cold     1.98    -1.016, 0.009        0.991       0.20        0.682       13.02, 0.58    40 / 40
+fs_cold     1.62    -1.044, 0.016        0.991       0.13        0.681       13.95, 0.63    40 / 40
 ==========  ======  ===================  ==========  ==========  ==========  =============  =======
 
 Every sample passes every per-sample row at every corner and supply, so yield_low_vdd is 1.0 at
-each corner. bus_hold follows pd_bias within 0.05 mV in every sample. Before the load auto-zero,
-17 and 19 of 40 samples at ss_hot and sf_hot fell under 0.95 efficiency (review cases R3-1, FD-1).
-The dark spread holds 2 mV at tt and the cold corners and misses at the hot corners (below).
+each corner. Over all 320 sampled runs charge_ratio_f1 lies between 0.977 and 0.992 and
+crosstalk_pct between -0.29 % and +0.03 %. Before the load auto-zero, 17 and 19 of 40 samples at
+ss_hot and sf_hot fell under 0.95 efficiency (review cases R3-1, FD-1). The dark spread holds 2 mV
+at tt and the cold corners and misses at the hot corners (below).
 
 Dark spread at 85 C
 -------------------
@@ -210,12 +217,12 @@ the ratio of swing to dark spread does not depend on C_INT or the gain:
     swing / sigma(dark) = I(800 fA) / (g(PD) sigma(bias)) = 800 fA / (0.45 pA/mV x sigma(bias))
 
 and the rows need at least 0.5 V over 2 mV, 250, which asks for a bias sigma of 7 uV or less.
-The simulation gives 0.600 V / 6.37 mV = 94 at ss_hot with a bias sigma of 15.5 uV (the formula
-gives 115) and 0.686 V / 9.39 mV = 73 at sf_hot with 19.6 uV (91). The auto-zero's own kT/C on
+The simulation gives 0.602 V / 5.57 mV = 108 at ss_hot with a bias sigma of 12.3 uV (the formula
+gives 145) and 0.692 V / 7.70 mV = 90 at sf_hot with 15.4 uV (115). The auto-zero's own kT/C on
 C_AZ (200 fF) at 85 C is 0.16 mV rms, which the mismatch samples do not simulate and which would
 make a real array's dark spread at 85 C twenty times larger than the row.
 
-The present design and three earlier attempts were run against the row at the hot corners, each
+The present design and four earlier attempts were run against the row at the hot corners, each
 over mismatch with the kit's mismatch sections, outside CI:
 
 ===  ==========================================  ================  ===================  ===========
@@ -228,8 +235,10 @@ no   design                                      run               bias sigma (u
      pfet switch on PBIAS                        ss_hot
 3    load auto-zero, C_AZ 200 fF, pfet switch    40 samples at     10 and 10            3.9 and
      0.15 um long on PBIAS                       each hot corner                        4.7 mV
-4    the present design (complementary switch,   ``make standin``  15.5 and 19.6        6.37 and
-     SAZG 0.5 um long)                           above                                  9.39 mV
+4    complementary switch, SAZG 0.5 um long      ``make standin``  15.5 and 19.6        6.37 and
+     (main at 28384bd)                           of 2ce8906                             9.39 mV
+5    the present design (4, with the anode       Mismatch, above   12.3 and 15.4        5.57 and
+     clamps and G's new wiring)                                                         7.70 mV
 ===  ==========================================  ================  ===================  ===========
 
 Attempts 2 and 3 were run on the extracted clusters of intermediate layouts (commits between
@@ -238,31 +247,34 @@ because its pfet alone could not pass PBIAS at -40 C and 1.62 V (review case LA-
 sigma comes from the charge that the switches leave on AZG and PBIAS, which varies with each
 sample's thresholds; it falls with a larger C_AZ, and the cluster has no room for a third plate.
 dark_spread and dark_spread_low_vdd therefore stay unmet at ss_hot and sf_hot, best figure
-3.9 mV (attempt 3, ss_hot) and 6.37 mV with the present design, and stand in ``signoff/pending``.
+3.9 mV (attempt 3, ss_hot) and 5.57 mV with the present design, and stand in ``signoff/pending``.
 
 AZ edge
 -------
 
 The balance at the hot corners against the fall time of AZ, one run each of the present deck and
-netlists outside CI (commit e84b319):
+netlists outside CI (commit 8f07a82):
 
 ==========  ================  ================  ================
 corner      100 ns            1 us              2 us
 ==========  ================  ================  ================
-ss_hot      -1.06 mV, 0.986   -0.77 mV, 0.980   -0.75 mV, 0.980
-sf_hot      -1.11 mV, 0.984   -0.87 mV, 0.980   -0.84 mV, 0.979
+ss_hot      -1.26 mV, 0.988   -0.90 mV, 0.983   -0.86 mV, 0.983
+sf_hot      -1.35 mV, 0.986   -0.99 mV, 0.982   -0.96 mV, 0.982
 ==========  ================  ================  ================
 
 Each cell gives pd_bias_mv and inj_eff; every run passes every per-sample row, and the swing
 stays within 3 mV of the 1 us figure (review cases TS-1, HB-1). The 1 us column is the corner's
-``make standin`` run above, with the earlier deck.
+run under Five corners, above.
 
 Run time
 --------
 
-One run simulates seven 8.08 ms loop points and 41.5 ms of readout. CI runs about 330 of them in
-``make standin`` on two cores within its hour, so one run has to take 10 s or less on one core at
-every corner. At commit 63873b7 a run took 21.5 s (ss_hot) to 28.5 s (fs_cold).
+One run simulates seven 8.08 ms loop points and 49.8 ms of readout. CI runs 325 of them in
+``make standin`` on two cores within its hour, so one run has to take about 10 s on one core at
+every corner. At commit 63873b7 a run took 21.5 s (ss_hot) to 28.5 s (fs_cold). The sixth frame
+(frame 5, the moved selection) made the readout a fifth longer: on commit 8f07a82 one tt run took
+13.0 s of CPU on one core while five other runs shared the machine, and the 325 runs of Five
+corners averaged 15.0 s at six at once. The measurements below are of the five-frame deck.
 
 Measurement
 ~~~~~~~~~~~
@@ -376,63 +388,69 @@ where its dds_nonlin_pct was 0.135 too high. Bringing ss_hot under 1 mV took rel
 steps on each frame's fall of AZ (OUT within 0.8 mV), about 12 000 more iterations in the
 readout, which would put every corner over 10 s. No reference was run at the other three corners.
 
-On the present cluster and deck (commit e84b319) a ``python -m tobpix.standin --samples 2`` run
-took 9.4 to 14.1 s a run at five at once on a machine shared with other work, and the whole
-``make standin`` of commit 2ce8906, on the earlier deck, 3045 s for 405 runs at five at once.
-The mismatch samples at ss_hot that gave no figures on the T-switch cluster (OUT at the supply in
+On the cluster and five-frame deck of commit e84b319 a ``python -m tobpix.standin --samples 2``
+run took 9.4 to 14.1 s a run at five at once on a machine shared with other work. The six-frame
+deck's figures are under Run time, above. The mismatch samples at ss_hot that gave no figures on the T-switch cluster (OUT at the supply in
 every frame) all give figures on the present one.
 
 Review cases on the frame
 -------------------------
 
-The figures below come from the ``make standin`` run of commit 2ce8906 (Five corners, above).
+The figures below come from the run of commit 8f07a82 (Five corners, above).
 
-* DR-8, power-up: from every node at 0 V with a dark first frame, BUS sits 0.76 to 0.92 mV under
+* DR-8, power-up: from every node at 0 V with a dark first frame, BUS sits 0.86 to 1.05 mV under
   VNW just before the reset that starts the first integration at the five corners, within the
   30 mV asked. The column's hold of PBIAS returns to PBD so that PBIAS settles within the first
   auto-zero (review case LA-1).
-* DR-4: the reset kick is -7.1 to -8.1 mV at the corners (10 mV allowed), and the leak into the
-  held INT changes by -1.6 fA (ss_hot) and -4.6 fA (sf_hot) from 0.25 V to 0.55 V (20 fA
-  allowed). The net dark current into INT at the hot corners is +0.38 and +0.43 pA, the
+* DR-4: the reset kick is -6.8 to -7.6 mV at the corners (10 mV allowed), and the leak into the
+  held INT changes by -1.8 fA (ss_hot) and -4.7 fA (sf_hot) from 0.25 V to 0.55 V (20 fA
+  allowed). The net dark current into INT at the hot corners is +0.46 and +0.50 pA, the
   photodiode's own current at the loop's balance (P3-1).
-* DR-9: frame 1 receives 0.91 to 0.93 of 200 fA's charge at 27 C and below and 0.96 to 0.97 at
-  85 C, against the 0.99 asked: still missed, though nearer than the 0.83 to 0.85 before. The
-  mechanism is the one seen before (RST's fall disturbs BUS and G, and G's way back costs
-  photocurrent); moving RST's row line away from C_AZ's plates cut RST to BUS from 0.35 fF, with
-  which the ratio was 0.19 to 0.28 (review case LA-3), to 0.009 fF. The rest belongs to the issue
-  on the dimmest frames.
-* DR-7: dds_swing is 0.603 V at ss_hot and 0.782 V at ff_cold; both hold 0.5 V.
-* B2-1: the dark-frame spread is 0.70 mV (1.8 V) and 0.57 mV (1.62 V) over 40 samples at tt,
+* DR-9: frame 1 receives 0.978 to 0.980 of 200 fA's charge at 27 C and below and 0.990 and 0.991
+  at 85 C, against the 0.99 of our row charge_ratio_f1. What is left is the dark frame: after
+  auto-zero G climbs logarithmically in the dark, and its move reaches INT through G's remaining
+  0.42 fF to BUS, INT and AZG (review case DF-1), while the lit frames pay for the 25 mV that G
+  jumps at each reset release, which MRST's own overlap causes through INT (DF-3). Taking every
+  RST wiring capacitance out of the netlist gives 0.979 at tt, so the rest is in G's wiring and the
+  device. Three designs were run: G's rail under C_AZ's plates (0.929 at tt), G's wiring reworked
+  with the clamps (0.968), and RST's line moved a pitch further from BUS (0.977, the present).
+* R3-4: pixel 2's 200 fA frame right after pixel 1, lit at 800 fA, is deselected rises within
+  0.17 % of frame 1's at the five corners and within 0.29 % over every mismatch sample, against
+  our row crosstalk (1 %). Before the clamps the same case gave 4 to 9 %.
+* DR-7: dds_swing is 0.604 V at ss_hot and 0.787 V at ff_cold; both hold 0.5 V.
+* B2-1: the dark-frame spread is 0.54 mV (1.8 V) and 0.47 mV (1.62 V) over 40 samples at tt,
   against 2 mV.
 
 Crossings
 ---------
 
 The crossings that the five corners leave out, one run each outside CI with the stand-in
-photodiode, on the present deck and netlists (commit e84b319):
+photodiode, on the present deck and netlists (commit 8f07a82):
 
-=============================  ========  =======  ======  ======  ======  ========  =====  ====
-condition                      pd_bias   inj_eff  swing   nonlin  dark    OUT top   M1     pass
-                               (mV)               (V)     (%)     (mV)    (V)       (mV)
-=============================  ========  =======  ======  ======  ======  ========  =====  ====
-ss, -40 C, 1.62 V              -0.91     0.976    0.678   0.03    20.5    0.849     166    1
-sf, -40 C, 1.62 V              -0.83     0.976    0.679   0.08    18.2    0.847     149    1
-ff, -40 C, 1.62 V              -0.89     0.976    0.680   0.01    21.3    0.851     151    1
-ff, -40 C, 1.98 V, R, C high   -0.71     0.976    0.595   0.02    17.2    0.762     155    1
-ss, 85 C, 1.62 V, R, C low     -0.99     0.980    0.801   0.11    497.7   1.449     231    1
-ff, 85 C, 1.62 V               -0.77     0.978    0.693   0.12    334.9   1.178     207    1
-fs, 85 C, 1.62 V               -0.82     0.980    0.693   0.15    355.5   1.199     228    1
-tt, 85 C, 1.62 V               -0.82     0.979    0.693   0.14    358.5   1.202     218    1
-=============================  ========  =======  ======  ======  ======  ========  =====  ====
+=============================  ========  =======  ======  ======  ======  ========  =====  ======  ======  ====
+condition                      pd_bias   inj_eff  swing   nonlin  dark    OUT top   M1     ratio   cross   pass
+                               (mV)               (V)     (%)     (mV)    (V)       (mV)   f1      (%)
+=============================  ========  =======  ======  ======  ======  ========  =====  ======  ======  ====
+ss, -40 C, 1.62 V              -1.03     0.991    0.682   0.08    13.5    0.846     166    0.981   0.00    1
+sf, -40 C, 1.62 V              -0.96     0.991    0.681   0.15    12.6    0.844     149    0.982   0.00    1
+ff, -40 C, 1.62 V              -1.02     0.992    0.685   0.08    13.5    0.848     151    0.981   0.00    1
+ff, -40 C, 1.98 V, R, C high   -0.86     0.992    0.600   0.13    10.5    0.760     155    0.981   0.00    1
+ss, 85 C, 1.62 V, R, C low     -1.14     0.983    0.805   0.06    574.9   1.529     231    0.993   -0.29   1
+ff, 85 C, 1.62 V               -0.91     0.981    0.696   0.10    395.7   1.242     208    0.990   -0.21   1
+fs, 85 C, 1.62 V               -0.96     0.983    0.695   0.07    417.3   1.263     228    0.991   -0.22   1
+tt, 85 C, 1.62 V               -0.96     0.982    0.696   0.09    420.6   1.266     219    0.991   -0.21   1
+=============================  ========  =======  ======  ======  ======  ========  =====  ======  ======  ====
 
 Every locked per-sample row holds at every crossing, the 85 C crossings at 1.62 V among them,
 where the design before the load auto-zero drove OUT into the supply (review cases P3-1, R3-3).
-The highest OUT is 1.449 V (slow transistors, low R and C, 85 C), 0.10 V under the column's bend.
-M1 keeps 149 mV of Vds at sf, -40 C, 1.62 V, 1 mV under the 150 mV of our own row m1_vds, which
-that row does not run (it holds at the five corners). Two crossings failed on the way and were
-mended: SAZG alone did not pass PBIAS at slow pfet, -40 C and 1.62 V (bus_hold -32 and -42 mV,
-review case LA-4), and SAZG 0.15 um long leaked from G into PBIAS at fs, 85 C, 1.62 V
-(inj_eff 0.922, review case HR-2).
+The highest OUT is 1.529 V (slow transistors, low R and C, 85 C), 0.02 V under the column's bend,
+where it was 1.449 V before the balance moved 0.1 mV further under VNW; the swing there holds with
+0.06 % of nonlinearity. crosstalk holds at every crossing, and charge_ratio_f1 misses at -40 C as
+at the cold corners. M1 keeps 149 mV of Vds at sf, -40 C, 1.62 V, 1 mV under the 150 mV of our own
+row m1_vds, which that row does not run (it holds at the five corners). Two crossings failed on
+the way and were mended: SAZG alone did not pass PBIAS at slow pfet, -40 C and 1.62 V (bus_hold
+-32 and -42 mV, review case LA-4), and SAZG 0.15 um long leaked from G into PBIAS at fs, 85 C,
+1.62 V (inj_eff 0.922, review case HR-2).
 
 Dim end
 -------
@@ -457,10 +475,10 @@ its distance from the line as a percentage of the line's rise above dark at that
 
     deviation = (OUT_k - line_k) / (line_k - OUT_dark) x 100
 
-So at tt below, the line reaches 13.92 + 0.1 x (177.97 - 13.92) = 30.33 mV at 20 fA, and an OUT
-of 23.54 mV lies 6.79 mV under it, -41.4 % of the 16.41 mV rise. The dark frame runs exactly as
+So at tt below, the line reaches 12.10 + 0.1 x (179.29 - 12.10) = 28.82 mV at 20 fA, and an OUT
+of 24.98 mV lies 3.84 mV under it, -23.0 % of the 16.72 mV rise. The dark frame runs exactly as
 the pixel bench's frame 0 does, which is why the deck keeps Vread. At tt both give OUT - VREF of
-13.92 mV and an INT rise of 0.67 mV (one stand-in run of each bench on commit df60744).
+12.10 mV and an INT rise of 0.354 mV (the runs of commit 8f07a82 in Five corners and below).
 
 ``make dim`` extracts the cluster and runs ``python -m tobpix.dim`` on the same stand-in as
 ``make standin`` (the kit photodiode with rs_int = 0, the column from its schematic), one run a
@@ -477,22 +495,32 @@ the schematic netlists at tt, whose INT rise at 200 fA must come within 25 % of 
 Figures
 ~~~~~~~
 
-The cluster of commit df60744, run there as ``taskset -c 5,6,7 make dim`` with three runs at once
-(5.2 to 5.9 s a run, 11.4 s in all). These figures will be rerun on the final layout.
+The cluster of commit 8f07a82, run there as ``taskset -c 6,7 python -m tobpix.dim --jobs 2``
+with two runs at once (6.2 to 9.4 s a run). The first figures of this bench, on commit df60744
+(G's rail under C_AZ's plates' edge, before the clamps), were -41 to -72 % at 20 fA and -16 to
+-26 % at 50 fA at 27 C and below.
 
 =======  ===============================  ===========================  ========  ========
 corner   OUT - VREF (mV)                  INT rise (mV)                20 fA     50 fA
          0, 20, 50, 200 fA                0, 20, 50, 200 fA            (%)       (%)
 =======  ===============================  ===========================  ========  ========
-tt       13.92, 23.54, 48.42, 177.97      0.67, 2.49, 7.16, 31.19      -41.4     -15.9
-ss_hot   298.73, 309.57, 331.89, 444.92   54.03, 56.06, 60.25, 81.22   -25.9     -9.3
-ff_cold  18.01, 26.61, 55.76, 206.08      0.94, 2.61, 8.05, 35.67      -54.3     -19.7
-sf_hot   379.08, 391.03, 416.79, 546.74   68.75, 70.98, 75.77, 99.82   -28.7     -10.0
-fs_cold  19.63, 24.09, 49.24, 180.10      1.47, 2.29, 7.03, 31.07      -72.2     -26.2
+tt       12.10, 24.98, 50.61, 179.29      0.35, 2.77, 7.52, 31.36      -23.0     -7.9
+ss_hot   340.36, 355.23, 377.51, 490.45   61.69, 64.46, 68.62, 89.56   -0.9      -1.0
+ff_cold  14.01, 28.95, 58.47, 206.44      0.23, 3.02, 8.49, 35.85      -22.4     -7.6
+sf_hot   429.23, 446.42, 472.22, 601.63   77.97, 81.15, 85.93, 109.93  -0.3      -0.3
+fs_cold  13.15, 26.16, 51.48, 181.29      0.21, 2.66, 7.42, 31.27      -22.6     -8.8
 =======  ===============================  ===========================  ========  ========
 
-Both targets are missed at every corner, and the dim frames always fall under the line. The
-same deviations taken on the INT rise instead of OUT lie within 2.5 points of these, so the
-charge is lost on INT and the column passes it on linearly. On the schematic netlists at tt the
-same deck gives -2.6 % and -0.9 % (one run on commit df60744), so the loss comes with the
-layout's parasitics. Its mechanism has not been analysed yet.
+Both targets are met at the hot corners and missed at 27 C and below, where the dim frames fall
+under the line: 20 fA by 22 to 23 % against 10 %, 50 fA by 8 to 9 % against 5 %. In the INT rise
+at tt (about 38.5 fF) the 20, 50 and 200 fA frames fall 15, 16 and 13 aC short of the slope that the
+pixel bench's two brightest frames give through zero, and the dark frame rises 14 aC. Both come
+from G. In the dark G climbs logarithmically for the
+whole frame and pushes charge through its wiring into INT (review case DF-1), and in a lit frame
+G jumps 25 mV at the reset release, through MRST's overlap, INT and INT's wiring to BUS (DF-3),
+and the photocurrent pays for its way back. At 85 C the dark current settles G within
+microseconds, so neither shows. On the schematic netlists at tt the same deck gives -2.6 % and
+-0.9 % (one run on commit df60744), so the loss comes with the layout's parasitics. Meeting the
+targets would take about 0.2 fF from G to BUS, INT and AZG in all, half of the present 0.42 fF, and
+less wiring from INT to BUS; both are left open in ``signoff/pending`` under the charge_ratio_f1
+row, which this bench shares its cause with.
