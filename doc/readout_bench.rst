@@ -7,7 +7,7 @@ The readout bench ``pixel`` (``benches/pixel.sch``) drives the slice: ``tobpix_c
 runs that deck with the extracted cluster and the column's schematic at every corner and mismatch
 sample of ``signoff/tobpix_sky130.limits.toml``. Each run has two parts in one ngspice process:
 the loop part, with INT held from the bench, and the readout transient, with INT floating, from
-power-up through five frames. A parameter ``readout`` chooses between them; the control block
+power-up through six frames. A parameter ``readout`` chooses between them; the control block
 sets it to 1 and resets the circuit between the parts. The loop figures come from a transient
 after auto-zero, because C_AZ leaves no closed loop at DC (review case R2-1).
 
@@ -24,15 +24,18 @@ Vvdd, Vvddpix, Iref         column supply, cluster supply, 100 nA into IREF; wit
                             each rises from 0 over 10 us
 Cl                          1 pF on OUT
 Iph1 to Iph4                photocurrent from VNW into each anode, set by the loop part
-Iph1f                       the five frames' photocurrent on PD1 (readout); Iph2 to Iph4 are
-                            800 fA there
+Iph1f                       frames 0 to 4's photocurrent on PD1 (readout), 800 fA after them;
+                            Iph2 to Iph4 are 800 fA there, Iph2 200 fA in frame 5
 Rbl2 to Rbl4                1e15 Ohm from VNW to the deselected anodes (see below)
 Vint, Rhold, Ioff           INT held at 0.25 V or 0.55 V through 1 Ohm in the loop part; in the
                             readout Rhold is 1e18 Ohm and Ioff 0, so INT floats
 VNW, VCOM, VRST, VREF       references, each a Norton source with 1 kOhm
-SEL1 to SEL4, PREB, AZ,     logic drivers with 1 kOhm: pixel 1 selected throughout; the loop
-RST, RSEL, SHS, SHR, CB,    part's waveforms and the frame's are separate sources on one
-RSTF, XFER                  resistor, each scaled by readout or 1 - readout
+SEL1 to SEL4, PREB, AZ,     logic drivers with 1 kOhm: pixel 1 selected until frame 5, which
+RST, RSEL, SHS, SHR, CB,    selects pixel 2; the loop part's waveforms and the frame's are
+RSTF, XFER                  separate sources on one resistor, each scaled by readout or
+                            1 - readout
+MSEL1N to MSEL4P            the slice's four select inverters (kit nfet and pfet 0.42/0.15 on
+                            VDDPIX), which make SEL1B to SEL4B for the anode clamps
 Crst                        1 nF on RST, so that each reset falls as a 1 us exponential
 Vmark, Rmark                no current, and each corner of Vmark is a time step that ngspice
                             must take, 10 over each fall of AZ, repeated every frame
@@ -47,7 +50,8 @@ at -40 C carries about 1e-20 A, less than gmin (1e-18 S) draws. Their operating 
 answer, gmin stepping failed at ff_cold and fs_cold, and ngspice's transient fallback left them
 anywhere from 0 V to VNW. Rbl2 to Rbl4 give them 1e-15 S to VNW: a lit deselected anode 0.45 V
 above VNW loses 0.45 fA of its 800 fA to them, and with them every corner's operating points
-converged through gmin stepping alone.
+converged through gmin stepping alone. Since the anode clamps, a deselected anode is also held
+at VNW by its clamp, and the resistors are kept so that the bench runs an older cluster too.
 
 The row is selected so that the follower's source sits on COL. With RSEL high it floats, drifts
 by 0.12 to 0.16 V over the window at the cold corners, and Mp1's gate capacitance turns that
@@ -99,7 +103,7 @@ the frames' OUT moved by up to 41 mV with 10 steps over the fall and by less tha
 a step on each end of the loop part's readings, so that no average falls between two steps.
 ``.option noopiter`` skips the first plain Newton attempt of each operating point, which failed at
 every loop point of all five corners. The readout runs with the trapezoidal rule at reltol 2e-5,
-trtol 140, 1e-19 C and a 100 us ceiling, and ends at 41.48 ms, just after its last reading. gmin
+trtol 140, 1e-19 C and a 100 us ceiling, and ends at 49.78 ms, just after its last reading. gmin
 and abstol stay at 1e-18 everywhere.
 
 The anode check of review case DR-2 used to be an ``op`` of its own before each transient, the

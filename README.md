@@ -22,6 +22,7 @@ gdstk, numpy, scipy, jinja2, pytest) are installed into `.venv` by `make`.
 | `make signoff` | runs `signoff run signoff/tobpix_sky130.toml`, then `make standin` |
 | `make standin` | runs the pixel bench on the extracted cluster and the column's schematic with a stand-in photodiode (see below) |
 | `make dim` | runs the dim-end bench (0, 20, 50 and 200 fA on pixel 1) on the same stand-in at every corner; outside CI (`doc/slice.rst`, Dim end) |
+| `make coupling` | lists every extracted capacitance from a logic line to BUS, G, AZG and INT against its budget; outside CI (`doc/cluster.rst`, Coupling budget) |
 
 `.ci/run` runs the three in order and prints `signoff/pending`.
 
@@ -45,10 +46,10 @@ has no layout yet, so signoff judges those rows on the schematic item (`ROW/sche
 
 | cell | contents | status |
 |---|---|---|
-| tobpix_cluster4 | four pixels stacked along the column, the cluster half of the gain stage, C_AZ and the auto-zero switches that store the stage's offset on the load's gate, Min, the reset, C_INT, the follower and row select | sized with the pixel bench at every corner and over mismatch, clean in DRC, LVS and extraction |
+| tobpix_cluster4 | four pixels stacked along the column with a clamp on each anode, the cluster half of the gain stage, C_AZ and the auto-zero switches that store the stage's offset on the load's gate, Min, the reset, C_INT, the follower and row select | sized with the pixel bench at every corner and over mismatch, clean in DRC, LVS and extraction |
 | tobpix_cluster4_array2x2 | four clusters abutted, two along the column and two across | clean in DRC, LVS and extraction; a tiling check only, because one column line PBIAS holds one cluster's offset (review case HR-1) |
 | tobpix_column | reference half and tail, the hold of the load's gate (PBIAS), bias mirrors, column source and park follower, sample pair, crowbar and the DDS stage (OTA tobpix_ota) | schematic with its own bench in signoff (`benches/column.sch`); no layout yet |
-| tobpix_slice | one cluster and its column, the specification's block | topology, schematic netlist and symbol; the pixel bench runs its power-up and five frames on the extracted cluster beside the column's schematic; no layout yet |
+| tobpix_slice | one cluster, its column and the four inverters that make the select complements, the specification's block | topology, schematic netlist and symbol; the pixel bench runs its power-up and six frames on the extracted cluster beside the column's schematic; no layout yet |
 | tobpix_pair, tobpix_mirror, tobpix_switch_row, tobpix_mim_pair | the primitives the column is built from | topologies and schematic netlists; no layout yet |
 
 The design notes are in `doc/`: `doc/cluster.rst` for the cluster and its loop figures,
