@@ -51,7 +51,7 @@ answer, gmin stepping failed at ff_cold and fs_cold, and ngspice's transient fal
 anywhere from 0 V to VNW. Rbl2 to Rbl4 give them 1e-15 S to VNW: a lit deselected anode 0.45 V
 above VNW loses 0.45 fA of its 800 fA to them, and with them every corner's operating points
 converged through gmin stepping alone. Since the anode clamps, a deselected anode is also held
-at VNW by its clamp, and the resistors are kept so that the bench runs an older cluster too.
+at VNW by its clamp; the resistors stay and draw nothing then.
 
 The row is selected so that the follower's source sits on COL. With RSEL high it floats, drifts
 by 0.12 to 0.16 V over the window at the cold corners, and Mp1's gate capacitance turns that
