@@ -458,17 +458,8 @@ max = 30
 """
 
 
-# the fake log gives m1_vds_mv = 1e3 * (n1 - tail) = 500 mV
-SMALL_PROJECT = """
-include = "limits.toml"
-
-[[spec]]
-name = "m1_vds"
-figure = "pixel.m1_vds_mv"
-unit = "mV"
-about = "least drain-source voltage of M1"
-min = 150
-"""
+# the first row of PROJECT alone; the fake log gives m1_vds_mv = 1e3 * (n1 - tail) = 500 mV
+SMALL_PROJECT = PROJECT[:PROJECT.index("[[spec]]", PROJECT.index("min = 150"))].rstrip() + "\n"
 
 
 @pytest.fixture

@@ -111,10 +111,9 @@ LOWERED_CLAMPS = {3}
 GAP_DEVICES = {0: ("MPRE", 8.3), 2: ("MIN", 7.2), 3: ("SAZG", 9.42)}
 # gates brought up to met3 and across to their rail, clear of the drain stub below them
 RAISED_GATES = {"SAZG"}
-# Gate stubs that leave their pad this far up (down where negative), in um, over a met2 jog (the
-# strip has no met2 rails). MIN's G stub would otherwise run beside its INT stub and across the INT
-# rail, and every move of G couples into INT and BUS (the dark frame's tail), so it leaves below
-# the foot of the INT rail.
+# Gate stubs that leave their pad this far up, in um, over a met2 jog (the strip has no met2
+# rails). MIN's G stub would otherwise run beside its INT stub to the INT rail, and every move of G
+# couples into INT and BUS (the dark frame's tail).
 JOGGED = {"MIN": 1.0}
 # gap devices with a VSS wire across the channel above their gate stub
 GUARDED_GATES = {"MPRE"}
@@ -141,9 +140,9 @@ COLUMN_NETS = ["VDDPIX", "VCOM", "VRST", "PBIAS", "PCAS", "NCAS", "TAIL", "COL"]
 
 # Right-hand column, bottom up: a well with its tap, or bare substrate, and its bands. A number
 # is extra room in um before the next band. The start and the room are set by hand against the
-# strip: they keep the stubs of MLC and M1 clear of MPRE's gate stub, the guard wire and C_AZ's
-# top landing, and line SAZ up with SAZG, whose stubs share its heights. The room under the
-# column is spare.
+# strip and the plates: the room before M1 puts the G drains of M1C and SAZN in the gap between
+# C_AZ's plates, and the room after SAZ keeps MRST's stubs clear of MIN's G stub. The room under
+# the column is spare.
 COLUMN_X = 10.0
 COLUMN_Y = 4.415
 COLUMN = [
@@ -268,7 +267,7 @@ def draw(kit, topo=None):
                 floor.access[net].remove(pad)
                 dev.via(c, pad.x, pad.y, "met1", "met2")
                 dev.via(c, pad.x, pad.y + JOGGED[name], "met1", "met2")
-                c.rect("met2", pad.x - 0.07, min(pad.y, pad.y + JOGGED[name]), pad.x + 0.07, max(pad.y, pad.y + JOGGED[name]))
+                c.rect("met2", pad.x - 0.07, pad.y, pad.x + 0.07, pad.y + JOGGED[name])
                 floor.access[net].append(Access(net, pad.x, pad.y + JOGGED[name]))
         floor.tap("ntap", "VNW", PHOTODIODE_X + 0.1, PHOTODIODE_X + pd["side"] - 0.1, y0 + pitch - 0.6)
     c.rect("nwell", 0, 0, STRIP, height)
