@@ -416,7 +416,12 @@ The figures below come from the run of commit 8f07a82 (Five corners, above).
   with the clamps (0.968), and RST's line moved a pitch further from BUS (0.977, the present).
 * R3-4: pixel 2's 200 fA frame right after pixel 1, lit at 800 fA, is deselected rises within
   0.17 % of frame 1's at the five corners and within 0.29 % over every mismatch sample, against
-  our row crosstalk (1 %). Before the clamps the same case gave 4 to 9 %.
+  our row crosstalk (1 %). As a second reading of the figure, the same run at tt with pixel 1's
+  clamp held off (SEL1B at VDDPIX in the deck, one run outside CI) gives +0.72 %, where PD1's
+  0.125 fF to BUS and AZG and an anode rising about 95 mV over the window (review case R3-4) give
+  0.9 % by hand. Pixel 1 is the least coupled anode: PD2 and PD3 have 0.40 fF to BUS and AZG,
+  and PD4 0.18 fF to BUS and INT, so unclamped they would give the 4 to 9 % of the review case.
+  With the clamps every deselected anode sits at VNW, whichever pixel was read last.
 * DR-7: dds_swing is 0.604 V at ss_hot and 0.787 V at ff_cold; both hold 0.5 V.
 * B2-1: the dark-frame spread is 0.54 mV (1.8 V) and 0.47 mV (1.62 V) over 40 samples at tt,
   against 2 mV.
